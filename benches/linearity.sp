@@ -1,0 +1,47 @@
+linearity: DC transfer of the whole DAC over all 256 codes
+
+.include $ROOT/ip/buffer.spice
+.include $ROOT/ip/rouse_ladder.spice
+
+.param cload = 20p
+.param rref = 2
+
+.include $ROOT/benches/supplies.inc
+
+* CODE BUS
+* One DC sweep steps VCODE through the codes. Each bit source rounds the code before
+* taking its bit, because the sweep's running sum is not an exact integer.
+VCODE code 0 0
+BB7 b7_source 0 v = {vdd} * (floor((v(code) + 0.5) / 128) - 2 * floor((v(code) + 0.5) / 256))
+BB6 b6_source 0 v = {vdd} * (floor((v(code) + 0.5) / 64) - 2 * floor((v(code) + 0.5) / 128))
+BB5 b5_source 0 v = {vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
+BB4 b4_source 0 v = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+BB3 b3_source 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+BB2 b2_source 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+BB1 b1_source 0 v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+BB0 b0_source 0 v = {vdd} * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))
+RB7 b7_source b7 1k
+RB6 b6_source b6 1k
+RB5 b5_source b5 1k
+RB4 b4_source b4 1k
+RB3 b3_source b3 1k
+RB2 b2_source b2 1k
+RB1 b1_source b1 1k
+RB0 b0_source b0 1k
+
+XDAC vdd 0 refh refl ibias b7 b6 b5 b4 b3 b2 b1 b0 vout rouse_ladder
+CLOAD vout 0 {cload}
+
+.control
+set num_threads=1
+save v(vout)
+
+* Bit flips upset Newton between points. More iterations per point avoid a gmin
+* stepping run at nearly every code, which takes four times as long.
+option itl2=400
+dc vcode 0 255 1
+wrdata linearity.txt v(vout)
+quit 0
+.endc
+
+.end

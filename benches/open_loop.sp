@@ -1,0 +1,44 @@
+open_loop: open-loop gain of the buffer at mid-scale output, DC servo on the feedback input
+
+.include $ROOT/ip/buffer.spice
+
+.param cload = 20p
+
+VDDS vdd 0 {vdd}
+VBIAS bias_supply 0 1.8
+IBIAS bias_supply ibias 10u
+
+* INPUT AND SERVO
+* The servo's pole sits near 0.2 uHz, so the loop is closed at DC and open from 1 Hz up.
+VIN vin 0 0.3 ac 1
+XBUFFER vin vfb vout ibias vdd 0 buffer
+RSERVO vout vfb 1e6
+CSERVO vfb 0 1
+CLOAD vout 0 {cload}
+
+.control
+set num_threads=1
+save v(vout) v(vin)
+op
+let error_mv = 1e3 * (v(vout) - 0.3)
+echo "servo_error_mv = $&error_mv"
+if abs(error_mv) > 1
+  echo "open_loop: output is not at 0.3 V, the operating point is wrong"
+  quit 1
+end
+
+ac dec 10 1 1e9
+let gain = db(v(vout) / v(vin))
+let gain_db = gain[0]
+let k = 0
+while gain[k] > 0
+  let k = k + 1
+end
+let f = real(frequency)
+let gbw_mhz = f[k] / 1e6
+echo "gain_db = $&gain_db"
+echo "gbw_mhz = $&gbw_mhz"
+quit 0
+.endc
+
+.end

@@ -1,0 +1,11 @@
+* SUPPLY AND BIAS
+* IBIAS has its own source, so the supply current is the IP's alone.
+VDDS vdd 0 {vdd}
+VBIAS bias_supply 0 1.8
+IBIAS bias_supply ibias 10u
+
+* REFERENCES
+VREFHS refh_source 0 0.5
+RREFH refh_source refh {rref}
+VREFLS refl_source 0 0.1
+RREFL refl_source refl {rref}

@@ -1,0 +1,21 @@
+.subckt fvf V2 X Y VBP VDD VSS
+
+* CURRENT SOURCE
+XM7 Y VBP VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=40 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ 100 uA, five bias units
+
+* FOLLOWER
+* The body is tied to X in its own p-well over deep n-well. With the body at VSS the
+* follower loses 1.4 dB to body effect and X drops to 0.16 V, at the shunt's Vdsat.
+XM9 Y V2 X X sky130_fd_pr__nfet_01v8_lvt l=0.5 w=60 nf=12 ad=8.7 as=10.44 pd=64.35 ps=77.22 $ 1.7 uA/um, gm9 above 1.5 mS
+
+* SHUNT
+XM10 X Y VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=8 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ 2.5 uA/um keeps Vdsat near 0.1 V under X
+
+* LOOP COMPENSATION
+* gm9 Cy must exceed 2 gm10 Cx, and X carries Cm2 in series with V1.
+XCY Y VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.5 pF
+
+* WIRE LOAD
+CXW X VSS 20f $ estimated p-well to deep n-well junction
+
+.ends fvf

@@ -1,0 +1,123 @@
+.subckt ladder_drive B GH GL VDD VSS
+
+* INPUT INVERTER
+XMNI BN B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPI BN B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* NON-OVERLAP NOR PAIR
+* SH = NOR(BN, DL) and SL = NOR(B, DH). Each side is released only after the
+* other switch gate has been seen low through its own delay chain.
+XMNH1 SH BN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNH2 SH DL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPH1 PH BN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series stack, twice the inverter pfet
+XMPH2 SH DL PH VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNL1 SL B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNL2 SL DH VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPL1 PL B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series stack, twice the inverter pfet
+XMPL2 SL DH PL VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* GATE BUFFERS
+XMNH3 SHB SH VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fanout about 4 into the last stage
+XMPH3 SHB SH VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNH4 GH SHB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.5 pF switch gate in about 0.3 ns at ss_hot
+XMPH4 GH SHB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=12 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMNL3 SLB SL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fanout about 4 into the last stage
+XMPL3 SLB SL VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNL4 GL SLB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same stage as GH
+XMPL4 GL SLB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=12 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* FEEDBACK DELAY CHAINS
+* The first stage of each chain has a low threshold (wide nfet, narrow pfet),
+* so a switch gate counts as low only once it is well below the switch threshold.
+XMNH5 GHN GH VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ low threshold
+XMPH5 GHN GH VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNH6 DH GHN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, delay only
+XMPH6 DH GHN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNL5 GLN GL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ low threshold
+XMPL5 GLN GL VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNL6 DL GLN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, delay only
+XMPL6 DL GLN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* WIRE LOAD
+CGH GH VSS 10f $ estimated wire load
+CGL GL VSS 10f $ estimated wire load
+
+.ends ladder_drive
+
+
+.subckt ladder B7 B6 B5 B4 B3 B2 B1 B0 VREFH VREFL VLAD VDD VSS
+
+* BIT DRIVERS
+XD7 B7 GH7 GL7 VDD VSS ladder_drive
+XD6 B6 GH6 GL6 VDD VSS ladder_drive
+XD5 B5 GH5 GL5 VDD VSS ladder_drive
+XD4 B4 GH4 GL4 VDD VSS ladder_drive
+XD3 B3 GH3 GL3 VDD VSS ladder_drive
+XD2 B2 GH2 GL2 VDD VSS ladder_drive
+XD1 B1 GH1 GL1 VDD VSS ladder_drive
+XD0 B0 GH0 GL0 VDD VSS ladder_drive
+
+* SWITCHES
+* Every leg carries about the same current in a voltage-mode ladder, so bits 7
+* to 3 keep the full MSB size. Halving per bit from the MSB would leave an
+* error of about 0.04 LSB per bit that does not follow the bit weight.
+XSH7 SW7 GH7 VREFH VSS sky130_fd_pr__nfet_01v8 l=0.15 w=280 nf=56 ad=81.2 as=81.2 pd=560.58 ps=560.58 $ 7.1 Ohm at ss_cold
+XSL7 SW7 GL7 VREFL VSS sky130_fd_pr__nfet_01v8 l=0.15 w=140 nf=28 ad=40.6 as=40.6 pd=280.58 ps=280.58 $ 6.3 Ohm at ss_cold
+XSH6 SW6 GH6 VREFH VSS sky130_fd_pr__nfet_01v8 l=0.15 w=280 nf=56 ad=81.2 as=81.2 pd=560.58 ps=560.58 $ same as bit 7
+XSL6 SW6 GL6 VREFL VSS sky130_fd_pr__nfet_01v8 l=0.15 w=140 nf=28 ad=40.6 as=40.6 pd=280.58 ps=280.58
+XSH5 SW5 GH5 VREFH VSS sky130_fd_pr__nfet_01v8 l=0.15 w=280 nf=56 ad=81.2 as=81.2 pd=560.58 ps=560.58 $ same as bit 7
+XSL5 SW5 GL5 VREFL VSS sky130_fd_pr__nfet_01v8 l=0.15 w=140 nf=28 ad=40.6 as=40.6 pd=280.58 ps=280.58
+XSH4 SW4 GH4 VREFH VSS sky130_fd_pr__nfet_01v8 l=0.15 w=280 nf=56 ad=81.2 as=81.2 pd=560.58 ps=560.58 $ same as bit 7
+XSL4 SW4 GL4 VREFL VSS sky130_fd_pr__nfet_01v8 l=0.15 w=140 nf=28 ad=40.6 as=40.6 pd=280.58 ps=280.58
+XSH3 SW3 GH3 VREFH VSS sky130_fd_pr__nfet_01v8 l=0.15 w=280 nf=56 ad=81.2 as=81.2 pd=560.58 ps=560.58 $ same as bit 7
+XSL3 SW3 GL3 VREFL VSS sky130_fd_pr__nfet_01v8 l=0.15 w=140 nf=28 ad=40.6 as=40.6 pd=280.58 ps=280.58
+XSH2 SW2 GH2 VREFH VSS sky130_fd_pr__nfet_01v8 l=0.15 w=140 nf=28 ad=40.6 as=40.6 pd=280.58 ps=280.58 $ half size, error under 0.002 LSB
+XSL2 SW2 GL2 VREFL VSS sky130_fd_pr__nfet_01v8 l=0.15 w=70 nf=14 ad=20.3 as=20.3 pd=140.58 ps=140.58
+XSH1 SW1 GH1 VREFH VSS sky130_fd_pr__nfet_01v8 l=0.15 w=70 nf=14 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ quarter size, error under 0.003 LSB
+XSL1 SW1 GL1 VREFL VSS sky130_fd_pr__nfet_01v8 l=0.15 w=35 nf=7 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XSH0 SW0 GH0 VREFH VSS sky130_fd_pr__nfet_01v8 l=0.15 w=35 nf=7 ad=10.15 as=10.15 pd=70.58 ps=70.58 $ eighth size, error under 0.003 LSB
+XSL0 SW0 GL0 VREFL VSS sky130_fd_pr__nfet_01v8 l=0.15 w=17.5 nf=7 ad=5.075 as=5.075 pd=35.58 ps=35.58
+
+* BIT LEGS
+XRL7A SW7 M7 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
+XRL7B M7 VLAD VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
+XRL6A SW6 M6 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
+XRL6B M6 N6 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
+XRL5A SW5 M5 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
+XRL5B M5 N5 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
+XRL4A SW4 M4 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
+XRL4B M4 N4 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
+XRL3A SW3 M3 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
+XRL3B M3 N3 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
+XRL2A SW2 M2 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
+XRL2B M2 N2 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
+XRL1A SW1 M1 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
+XRL1B M1 N1 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
+XRL0A SW0 M0 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
+XRL0B M0 N0 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
+
+* SERIES CHAIN
+XRS6 N6 VLAD VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
+XRS5 N5 N6 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
+XRS4 N4 N5 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
+XRS3 N3 N4 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
+XRS2 N2 N3 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
+XRS1 N1 N2 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
+XRS0 N0 N1 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
+
+* TERMINATION
+XRTA N0 MT VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
+XRTB MT VREFL VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
+
+* WIRE LOAD
+CSW7 SW7 VSS 5f $ estimated wire load
+CSW6 SW6 VSS 5f $ estimated wire load
+CSW5 SW5 VSS 5f $ estimated wire load
+CSW4 SW4 VSS 5f $ estimated wire load
+CSW3 SW3 VSS 5f $ estimated wire load
+CSW2 SW2 VSS 5f $ estimated wire load
+CSW1 SW1 VSS 5f $ estimated wire load
+CSW0 SW0 VSS 5f $ estimated wire load
+CVLAD VLAD VSS 10f $ estimated wire load
+
+.ends ladder

@@ -1,0 +1,20 @@
+.subckt stage3 V1 V2 VOUT VDD VSS
+
+* COMMON SOURCE
+XM11 D11 V2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 100 uA, sets V2 so X clears the FVF shunt's Vdsat
+
+* PMOS MIRROR 1 TO 4
+XM12 D11 D11 VDD VDD sky130_fd_pr__pfet_01v8 l=0.25 w=12 nf=4 ad=1.74 as=2.61 pd=12.87 ps=19.3 $ short channel, mirror pole above 20 x UGF
+XM13A VOUT D11 VDD VDD sky130_fd_pr__pfet_01v8 l=0.25 w=12 nf=4 ad=1.74 as=2.61 pd=12.87 ps=19.3 $ four copies of XM12, 400 uA
+XM13B VOUT D11 VDD VDD sky130_fd_pr__pfet_01v8 l=0.25 w=12 nf=4 ad=1.74 as=2.61 pd=12.87 ps=19.3
+XM13C VOUT D11 VDD VDD sky130_fd_pr__pfet_01v8 l=0.25 w=12 nf=4 ad=1.74 as=2.61 pd=12.87 ps=19.3
+XM13D VOUT D11 VDD VDD sky130_fd_pr__pfet_01v8 l=0.25 w=12 nf=4 ad=1.74 as=2.61 pd=12.87 ps=19.3
+
+* FEEDFORWARD PULL-DOWN
+* Ten times the first-stage mirror device, so it idles at 400 uA and matches the pull-up.
+XMFF VOUT V1 VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=80 nf=20 ad=11.6 as=13.92 pd=85.8 ps=102.96 $ gmff above 4.5 mS
+
+* WIRE LOAD
+CD11 D11 VSS 10f $ estimated wire load
+
+.ends stage3

@@ -1,0 +1,242 @@
+package require Tcl 8.6
+package provide measure 1.0
+
+namespace eval measure {
+    variable vzero 0.1         ;# output at code 0, V
+    variable lsb 1.5625e-3     ;# (0.5 V - 0.1 V) / 256
+    variable codes 256
+    variable midscale 128
+
+    # Decimal numbers only, so hex, nan and inf are refused
+    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
+    namespace export read_pairs linearity settling function_error ideal
+}
+
+# READER
+
+proc measure::read_pairs {path {minimum 1}} {
+    variable number
+
+    if {[catch {
+        set channel [open $path r]
+        try {
+            set text [read $channel]
+        } finally {
+            close $channel
+        }
+    } message]} {
+        error "$path: cannot read file: $message"
+    }
+
+    set pairs {}
+    set lineno 0
+    set previous {}
+    foreach line [split $text \n] {
+        incr lineno
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $fields] != 2} {
+            error "$path: line $lineno: expected two numbers, found\
+                [llength $fields] fields: [string trim $line]"
+        }
+        foreach field $fields {
+            if {![regexp $number $field] || !(abs(double($field)) < 1e300)} {
+                error "$path: line $lineno: not a finite number: $field"
+            }
+        }
+        lassign $fields x y
+        set x [expr {double($x)}]
+        set y [expr {double($y)}]
+        if {$previous ne {} && $x <= $previous} {
+            error "$path: line $lineno: x does not increase ($x after $previous)"
+        }
+        set previous $x
+        lappend pairs [list $x $y]
+        set last $lineno
+    }
+
+    if {[llength $pairs] == 0} {
+        error "$path: no data"
+    }
+    if {[llength $pairs] < $minimum} {
+        error "$path: line $last: too few points ([llength $pairs],\
+            at least $minimum needed)"
+    }
+    return $pairs
+}
+
+# IDEAL TRANSFER
+
+proc measure::ideal {code} {
+    variable vzero
+    variable lsb
+    return [expr {$vzero + $code * $lsb}]
+}
+
+# LINEARITY
+
+proc measure::linearity {pairs} {
+    variable codes
+    variable midscale
+
+    if {[llength $pairs] != $codes} {
+        error "linearity: expected $codes codes, found [llength $pairs]"
+    }
+    set volts {}
+    set index 0
+    foreach pair $pairs {
+        lassign $pair code vout
+        if {round($code) != $index} {
+            error "linearity: point $index has code $code, expected $index"
+        }
+        lappend volts $vout
+        incr index
+    }
+
+    set first [lindex $volts 0]
+    set last [lindex $volts end]
+    set step [expr {($last - $first) / ($codes - 1)}]
+    if {$step <= 0} {
+        error "linearity: output at the top code ($last V) is not above\
+            the bottom code ($first V)"
+    }
+
+    set inl 0.0
+    set dnl 0.0
+    for {set k 0} {$k < $codes} {incr k} {
+        set v [lindex $volts $k]
+        set deviation [expr {abs(($v - ($first + $k * $step)) / $step)}]
+        if {$deviation > $inl} {
+            set inl $deviation
+        }
+        if {$k > 0} {
+            set below [lindex $volts [expr {$k - 1}]]
+            set deviation [expr {abs(($v - $below) / $step - 1.0)}]
+            if {$deviation > $dnl} {
+                set dnl $deviation
+            }
+        }
+    }
+
+    set offset [expr {([lindex $volts $midscale] - [ideal $midscale]) * 1e3}]
+    return [dict create inl_lsb $inl dnl_lsb $dnl offset_mv $offset]
+}
+
+# SETTLING
+
+# A window that has not settled raises an error rather than returning the
+# window length, because a clipped number could still pass a loose limit.
+proc measure::settling {pairs t_step t_end} {
+    variable lsb
+
+    if {!($t_end > $t_step)} {
+        error "settling: window end $t_end is not after the step at $t_step"
+    }
+    set window {}
+    foreach pair $pairs {
+        set t [lindex $pair 0]
+        if {$t > $t_end} {
+            break
+        }
+        if {$t >= $t_step} {
+            lappend window $pair
+        }
+    }
+    if {[llength $window] < 10} {
+        error "settling: only [llength $window] samples in the window\
+            $t_step to $t_end s, at least 10 needed"
+    }
+
+    # Last excursion outside the band
+    set final [lindex $window end 1]
+    set outside -1
+    for {set i [expr {[llength $window] - 1}]} {$i >= 0} {incr i -1} {
+        if {abs([lindex $window $i 1] - $final) > $lsb} {
+            set outside $i
+            break
+        }
+    }
+    if {$outside < 0} {
+        return 0.0
+    }
+    if {$outside >= [llength $window] - 2} {
+        error "settling: output still outside the 1 LSB band at\
+            [lindex $window $outside 0] s, the window ending at $t_end s\
+            is too short to settle"
+    }
+
+    # Interpolate onto the band edge that was crossed
+    lassign [lindex $window $outside] t0 v0
+    lassign [lindex $window [expr {$outside + 1}]] t1 v1
+    set d0 [expr {$v0 - $final}]
+    set d1 [expr {$v1 - $final}]
+    set edge [expr {$d0 > 0 ? $lsb : -$lsb}]
+    set crossing [expr {$t0 + ($edge - $d0) / ($d1 - $d0) * ($t1 - $t0)}]
+    return [expr {($crossing - $t_step) * 1e9}]
+}
+
+# FUNCTION ERROR
+
+proc measure::interpolate {pairs t} {
+    set low 0
+    set high [expr {[llength $pairs] - 1}]
+    if {$t < [lindex $pairs $low 0] || $t > [lindex $pairs $high 0]} {
+        error "sample time $t s is outside the data\
+            ([lindex $pairs $low 0] to [lindex $pairs $high 0] s)"
+    }
+    if {$high == 0} {
+        return [lindex $pairs 0 1]
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $pairs $middle 0] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    lassign [lindex $pairs $low] t0 v0
+    lassign [lindex $pairs $high] t1 v1
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+proc measure::function_error {pairs samples} {
+    variable lsb
+    variable codes
+
+    if {[llength $samples] == 0} {
+        error "function_error: no samples"
+    }
+    set worst 0.0
+    foreach sample $samples {
+        lassign $sample t code
+        if {$code != round($code) || $code < 0 || $code >= $codes} {
+            error "function_error: code $code at $t s is not an integer\
+                from 0 to [expr {$codes - 1}]"
+        }
+        set v [interpolate $pairs $t]
+        set deviation [expr {abs($v - [ideal [expr {round($code)}]]) / $lsb}]
+        if {$deviation > $worst} {
+            set worst $deviation
+        }
+    }
+    return $worst
+}
+
+# SCRIPT SUPPORT
+
+proc measure::report {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# Run a script body, sending any error to stderr with exit status 1
+proc measure::main {body} {
+    if {[catch {uplevel 1 $body} message]} {
+        puts stderr "[file tail $::argv0]: $message"
+        exit 1
+    }
+    exit 0
+}

@@ -1,0 +1,121 @@
+set directory [file dirname [file normalize [info script]]]
+set lsb 1.5625e-3
+
+proc ideal {code} {
+    return [expr {0.1 + $code * $::lsb}]
+}
+
+# Full precision, so the 1e-6 LSB checks are not limited by the file
+proc write_pairs {name pairs} {
+    set channel [open [file join $::directory $name] w]
+    foreach pair $pairs {
+        puts $channel [format " %.15e  %.15e" {*}$pair]
+    }
+    close $channel
+}
+
+proc write_text {name text} {
+    set channel [open [file join $::directory $name] w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Ramp with per-code errors in LSB, given as a dict of code and error
+proc ramp {{errors {}} {offset 0.0}} {
+    set pairs {}
+    for {set k 0} {$k < 256} {incr k} {
+        set error 0.0
+        if {[dict exists $errors $k]} {
+            set error [dict get $errors $k]
+        }
+        lappend pairs [list $k [expr {[ideal $k] + $error * $::lsb + $offset}]]
+    }
+    return $pairs
+}
+
+# LINEARITY
+
+# Bow peaking at exactly 0.75 LSB at codes 127 and 128
+set bow [expr {0.75 * $lsb / (127 * 128)}]
+set pairs {}
+for {set k 0} {$k < 256} {incr k} {
+    lappend pairs [list $k [expr {[ideal $k] + $bow * $k * (255 - $k)}]]
+}
+write_pairs bow.txt $pairs
+
+write_pairs inl_bumps.txt [ramp {50 0.4 200 -0.7}]
+write_pairs inl_bumps_mirror.txt [ramp {50 0.7 200 -0.4}]
+
+# Step errors of +0.4, +0.3 and -0.7 LSB at codes 60, 120 and 180
+proc steps {sizes} {
+    set level 0.0
+    set errors {}
+    for {set k 0} {$k < 256} {incr k} {
+        if {[dict exists $sizes $k]} {
+            set level [expr {$level + [dict get $sizes $k]}]
+        }
+        dict set errors $k $level
+    }
+    return [ramp $errors]
+}
+write_pairs dnl_steps.txt [steps {60 0.4 120 0.3 180 -0.7}]
+write_pairs dnl_steps_mirror.txt [steps {60 -0.4 120 -0.3 180 0.7}]
+
+write_pairs offset_plus.txt [ramp {} 2e-3]
+write_pairs offset_minus.txt [ramp {} -2e-3]
+
+write_pairs short_ramp.txt [lrange [ramp] 0 254]
+
+set pairs [ramp]
+lset pairs 100 0 100.7
+write_pairs wrong_code.txt $pairs
+
+# SETTLING
+
+# Rising step at 100 ns with tau 10 ns, falling step at 400 ns with tau 15 ns
+set amplitude [expr {255 * $lsb}]
+set pairs {}
+for {set i 0} {$i <= 1400} {incr i} {
+    set t [expr {$i * 0.5e-9}]
+    if {$t < 100e-9} {
+        set v [ideal 0]
+    } elseif {$t < 400e-9} {
+        set v [expr {[ideal 255] - $amplitude * exp(-($t - 100e-9) / 10e-9)}]
+    } else {
+        set v [expr {[ideal 0] + $amplitude * exp(-($t - 400e-9) / 15e-9)}]
+    }
+    lappend pairs [list $t $v]
+}
+write_pairs step.txt $pairs
+
+# FUNCTION
+
+# Samples at 1, 2, 3 and 4 us fall midway between data points, where the
+# interpolated errors are +0.5, -1.25, +0.3 and 0 LSB
+set pairs {}
+set sequence {}
+foreach {time code before after} {
+    1e-6 0 0.5 0.5
+    2e-6 255 -2.5 0.0
+    3e-6 128 0.0 0.6
+    4e-6 37 0.0 0.0
+} {
+    lappend pairs [list [expr {$time - 50e-9}] [expr {[ideal $code] + $before * $lsb}]]
+    lappend pairs [list [expr {$time + 50e-9}] [expr {[ideal $code] + $after * $lsb}]]
+    lappend sequence [list $time $code]
+}
+write_pairs function.txt $pairs
+write_text sequence.txt [join [lmap sample $sequence {format "%g %d" {*}$sample}] \n]\n
+
+# MALFORMED INPUT
+
+write_text empty.txt ""
+write_text blank_only.txt "\n   \n\n"
+write_text garbled_word.txt " 0.0 0.1\n 1.0 0.2\n 0.1 abc\n"
+write_text garbled_three.txt " 0.0 0.1\n 1.0 0.2 0.3\n"
+write_text not_a_number.txt " 0.0 0.1\n 1.0 nan\n"
+write_text hex_number.txt " 0.0 0.1\n 0x10 0.2\n"
+write_text decreasing.txt " 0.0 0.1\n 2.0 0.2\n 1.0 0.3\n"
+write_text repeated.txt " 0.0 0.1\n 1.0 0.2\n 1.0 0.3\n"
+write_text blank_lines.txt "\n 0.00000000e+00  1.00012345e-01\n\n\
+    1.00000000e+00  1.01574500e-01\r\n\n"
