@@ -1,3 +1,6 @@
+* stage1: PMOS-input folded-cascode first stage of the buffer.
+* VIN is the ladder's output, VFB the buffer's output fed back; V1 drives
+* stage 2, the feedforward device and Cm1.
 .subckt stage1 VIN VFB V1 VBP VBN VDD VSS
 
 * TAIL
@@ -8,13 +11,20 @@ XMT TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=32 nf=8 ad=4.64 as=5.8 pd=34.
 XM1 A1 VIN TAIL VDD sky130_fd_pr__pfet_01v8_lvt l=0.5 w=40 nf=8 ad=5.8 as=6.96 pd=43.16 ps=52.2 $ gm1 near 0.47 mS at 40 uA
 XM2 A2 VFB TAIL VDD sky130_fd_pr__pfet_01v8_lvt l=0.5 w=40 nf=8 ad=5.8 as=6.96 pd=43.16 ps=52.2 $ matched to XM1
 
-* MIRROR LOAD
-* Wide-swing cascode mirror. The pair's drains sit near 0.23 V at A1 and A2
-* instead of at Vgs3, which would leave the pair in triode at code 0 at ff_hot.
-XM3 A2 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 5 uA/um, unit of stage 2 and the feedforward device
-XM4 A1 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matched to XM3
-XM3C D2 VBN A2 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same as XM3, A2 at VBN minus one Vgs
+* FOLDED CASCODE
+* The pair's drains fold into the sources of the cascodes at A1 and A2,
+* about 0.25 V above ground, not at a mirror's Vgs. At code 0, fast and hot
+* at 1.62 V, a simple mirror left the pair 130 mV into triode.
+XM7A D2 VBP VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 40 uA, two bias units, equal to one side of the pair
+XM7B V1 VBP VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ matched to XM7A, rising slew of V1 is 40 uA
+XM3C D2 VBN A2 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 40 uA at 5 uA/um, source near VBN minus 0.65 V
 XM4C V1 VBN A1 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matched to XM3C
+
+* MIRROR
+* Diode through the cascode (low-voltage cascode mirror): each device sinks
+* 80 uA, the pair's 40 uA plus the fold's 40 uA.
+XM3 A2 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 80 uA at 5 uA/um, Vdsat under A2
+XM4 A1 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ matched to XM3
 
 * WIRE LOAD
 CTAIL TAIL VSS 10f $ estimated wire load

@@ -1,0 +1,62 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut, with its cause and
+the fix that went in. Figures name the run that showed them.
+
+FVF follower lost gain to body effect
+-------------------------------------
+
+With the FVF input transistor's body at VSS, the low-frequency gain from V2 to
+X was -1.4 dB and X sat at 0.16 V, at the shunt's Vdsat (loop bench, tt). The
+source of the follower sits at X, so its threshold rose with X. The follower
+now sits in its own p-well over deep n-well with the body tied to X.
+
+FVF gain still short with a narrow shunt
+----------------------------------------
+
+With the body fixed, the shunt at W = 20 um still left the X/V2 gain at
+-1.39 dB, because the shunt's Vdsat took most of the window under X. The
+shunt was widened to W = 40 um and the gain rose to -0.12 dB (loop bench, tt).
+
+Loop bench could not break the loop inside the buffer
+-----------------------------------------------------
+
+The first buffer tied its feedback input to VOUT inside the subcircuit, so a
+Tian probe at VOUT could not open the loop. The buffer now has its own VFB
+port, and ``rouse_ladder`` ties VFB to VOUT at the top level.
+
+Linearity sweep fell back to gmin stepping
+------------------------------------------
+
+Every bit flip in the one DC sweep of 256 codes moved the ladder by up to half
+of full scale, and Newton ran out of iterations at most points, so each point
+went through gmin stepping (94 s a run). Raising the iteration limit of the
+sweep (itl2 = 400) brought the run to 22 s with the simple mirror load.
+
+Function bench edges with zero width
+------------------------------------
+
+The generator of the code bus printed its breakpoints with four significant
+digits, so edges late in the sequence rounded onto the previous breakpoint and
+ngspice stopped on a zero-time step. The generator now prints six digits.
+
+Input pair in triode at code 0, fast and hot, low supply
+--------------------------------------------------------
+
+With a simple NMOS mirror load, the pair's drains sat at the mirror's Vgs. At
+code 0, ff_hot and 1.62 V the pair was 130 mV into triode and the output sat
+1 LSB low (headroom bench). The body effect from wells at VDD shrinks with the
+supply, so the 1.98 V fast corners hid it. Stage 1 is now a folded cascode:
+the pair's drains fold into the cascodes' sources, which sit near 0.2 V, and
+the pair keeps 230 mV at that crossing.
+
+Reference pulse on code steps
+-----------------------------
+
+The bit drivers were made break-before-make so that the two switches of a bit
+never conduct together. A transient with the gate voltages of both MSB
+switches showed no overlap on either edge. The remaining pulse of 15 mA and
+2.5 pC per step (refpulse bench, tt) is the switches' gate charge and the
+ladder's own charge moving, not shoot-through, so it is stated in the port
+table instead of removed.
