@@ -1,5 +1,6 @@
 # Writes function_bus.inc (the code bus) and function_sequence.txt (sample times
-# and codes for meas/function.tcl) from the code sequence below.
+# and codes for meas/function.tcl) from the code sequence below, beside this
+# script or into the folder given as its argument.
 
 set codes {0 255 128 127 1 254 64 191 37 200 85 170 2 253}
 set hold 400e-9
@@ -7,6 +8,9 @@ set edge 200e-12
 set margin 10e-9
 
 set directory [file dirname [info script]]
+if {$argc > 0} {
+    set directory [lindex $argv 0]
+}
 
 set bus [open [file join $directory function_bus.inc] w]
 puts $bus "* CODE BUS"

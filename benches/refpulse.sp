@@ -26,7 +26,7 @@ CLOAD vlad 0 50f $ buffer input pair
 
 .control
 set num_threads=1
-save i(vrefhs) i(vrefls) v(vlad)
+save i(vrefhs) i(vrefls) v(vlad) v(xladder.gh7) v(xladder.gl7) v(xladder.gh0) v(xladder.gl0)
 tran 5p 205n
 
 * Each step is measured from its code edge to the end of its 40 ns window.
@@ -92,6 +92,17 @@ if delay_fall_ns > ladder_delay
   let ladder_delay = delay_fall_ns
 end
 
+* Gate overlap of the two switches of a bit
+* The lower of the two gate voltages must stay below the switch threshold
+* over every edge, so that VREFH and VREFL are never joined.
+let overlap7 = (v(xladder.gh7) + v(xladder.gl7) - abs(v(xladder.gh7) - v(xladder.gl7))) / 2
+let overlap0 = (v(xladder.gh0) + v(xladder.gl0) - abs(v(xladder.gh0) - v(xladder.gl0))) / 2
+let overlap = vecmax(overlap7)
+if vecmax(overlap0) > overlap
+  let overlap = vecmax(overlap0)
+end
+let gate_overlap_mv = overlap * 1e3
+
 if fail > 0
   echo "refpulse: a measurement failed"
   quit 1
@@ -103,6 +114,7 @@ echo "ref_charge_pc = $&ref_charge_pc"
 echo "ladder_delay_rise_ns = $&delay_rise_ns"
 echo "ladder_delay_fall_ns = $&delay_fall_ns"
 echo "ladder_delay_ns = $&ladder_delay"
+echo "gate_overlap_mv = $&gate_overlap_mv"
 quit 0
 .endc
 

@@ -34,6 +34,33 @@ of full scale, and Newton ran out of iterations at most points, so each point
 went through gmin stepping (94 s a run). Raising the iteration limit of the
 sweep (itl2 = 400) brought the run to 22 s with the simple mirror load.
 
+Break-before-make drivers made the DC sweep hysteretic
+------------------------------------------------------
+
+The first break-before-make driver released each switch through a NOR gate
+fed back from the other switch's gate. Around the two NOR gates that loop has
+two inversions, so it is a latch that the bit input forces. A DC sweep cannot
+follow a latch through its flip, and every bit change in the linearity sweep
+needed true gmin stepping (7.5 min a run at tt, signoff sim, linearity). The
+driver is now open loop: a chain of four long-channel inverters delays the
+bit, and each switch gate is the AND of the bit and its delayed copy. A
+switch still turns off at once and turns on only after the chain. The ladder
+alone then sweeps all 256 codes in 6.5 s with no stepping.
+
+Closed-loop buffer needs gmin stepping at every sweep point
+-----------------------------------------------------------
+
+With the open-loop drivers the linearity run still takes about 4.5 min at
+tt, because each sweep point of the closed-loop buffer fails plain Newton and
+is solved by dynamic gmin stepping. The buffer alone with a fixed input shows
+the same at every point of a flat sweep, and the same buffer with its
+feedback input held at a fixed voltage converges at once. More iterations,
+looser or tighter tolerances, KLU, pivoting options and a 1 GOhm shunt on
+each of V1, V2, X, Y, VOUT, VBP and VBN were tried one at a time, and none
+removed the stepping. The cause is
+not found yet. The result is unaffected, because every point ends on a
+converged operating point, but the sweep costs most of the CI time.
+
 Function bench edges with zero width
 ------------------------------------
 
@@ -55,8 +82,9 @@ Reference pulse on code steps
 -----------------------------
 
 The bit drivers were made break-before-make so that the two switches of a bit
-never conduct together. A transient with the gate voltages of both MSB
-switches showed no overlap on either edge. The remaining pulse of 15 mA and
-2.5 pC per step (refpulse bench, tt) is the switches' gate charge and the
-ladder's own charge moving, not shoot-through, so it is stated in the port
-table instead of removed.
+never conduct together. The refpulse bench prints the highest voltage that
+both gates of a bit reach at once, 21 mV for the MSB and LSB at tt, far below
+the switch threshold. The remaining pulse of 16.8 mA and 2.5 pC per step
+(refpulse bench, tt) is the switches' gate charge and the ladder's own charge
+moving, not shoot-through, so it is stated in the port table instead of
+removed.

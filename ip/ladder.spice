@@ -4,39 +4,39 @@
 XMNI BN B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPI BN B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* NON-OVERLAP NOR PAIR
-* SH = NOR(BN, DL) and SL = NOR(B, DH). Each side is released only after the
-* other switch gate has been seen low through its own delay chain.
+* DELAY CHAIN
+* The chain holds back the turn-on of each switch. It is open loop, so the
+* driver has one DC state per code and the linearity sweep converges directly.
+XMNC1 C1 BN VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, about 0.12 ns a stage at tt
+XMPC1 C1 BN VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNC2 C2 C1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPC2 C2 C1 VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNC3 BD C2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPC3 BD C2 VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNC4 BDN BD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPC4 BDN BD VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* NON-OVERLAP GATES
+* SH = NOR(BN, BDN) is B AND its delayed copy, SL = NOR(B, BD) the same for
+* the inverse. Each switch turns off at once and turns on only after the chain.
 XMNH1 SH BN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNH2 SH DL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNH2 SH BDN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPH1 PH BN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series stack, twice the inverter pfet
-XMPH2 SH DL PH VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPH2 SH BDN PH VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMNL1 SL B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNL2 SL DH VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNL2 SL BD VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPL1 PL B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series stack, twice the inverter pfet
-XMPL2 SL DH PL VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPL2 SL BD PL VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * GATE BUFFERS
 XMNH3 SHB SH VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fanout about 4 into the last stage
 XMPH3 SHB SH VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMNH4 GH SHB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.5 pF switch gate in about 0.3 ns at ss_hot
-XMPH4 GH SHB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=12 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMNH4 GH SHB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 0.5 pF switch gate in about 0.3 ns at ss_hot
+XMPH4 GH SHB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 XMNL3 SLB SL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fanout about 4 into the last stage
 XMPL3 SLB SL VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMNL4 GL SLB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same stage as GH
-XMPL4 GL SLB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=12 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-
-* FEEDBACK DELAY CHAINS
-* The first stage of each chain has a low threshold (wide nfet, narrow pfet),
-* so a switch gate counts as low only once it is well below the switch threshold.
-XMNH5 GHN GH VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ low threshold
-XMPH5 GHN GH VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNH6 DH GHN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, delay only
-XMPH6 DH GHN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNL5 GLN GL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ low threshold
-XMPL5 GLN GL VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNL6 DL GLN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, delay only
-XMPL6 DL GLN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNL4 GL SLB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ same stage as GH
+XMPL4 GL SLB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 
 * WIRE LOAD
 CGH GH VSS 10f $ estimated wire load

@@ -78,6 +78,31 @@ proc measure::ideal {code} {
 
 # LINEARITY
 
+# Step of the line through both end codes
+proc measure::endpoint_step {volts} {
+    set first [lindex $volts 0]
+    set last [lindex $volts end]
+    set step [expr {($last - $first) / ([llength $volts] - 1)}]
+    if {$step <= 0} {
+        error "linearity: output at the top code ($last V) is not above\
+            the bottom code ($first V)"
+    }
+    return $step
+}
+
+# Signed INL of each code after endpoint fit, in LSB
+proc measure::inl_profile {volts} {
+    set first [lindex $volts 0]
+    set step [endpoint_step $volts]
+    set profile {}
+    set k 0
+    foreach v $volts {
+        lappend profile [expr {($v - ($first + $k * $step)) / $step}]
+        incr k
+    }
+    return $profile
+}
+
 proc measure::linearity {pairs} {
     variable codes
     variable midscale
@@ -96,28 +121,20 @@ proc measure::linearity {pairs} {
         incr index
     }
 
-    set first [lindex $volts 0]
-    set last [lindex $volts end]
-    set step [expr {($last - $first) / ($codes - 1)}]
-    if {$step <= 0} {
-        error "linearity: output at the top code ($last V) is not above\
-            the bottom code ($first V)"
-    }
-
+    set step [endpoint_step $volts]
     set inl 0.0
-    set dnl 0.0
-    for {set k 0} {$k < $codes} {incr k} {
-        set v [lindex $volts $k]
-        set deviation [expr {abs(($v - ($first + $k * $step)) / $step)}]
-        if {$deviation > $inl} {
-            set inl $deviation
+    foreach deviation [inl_profile $volts] {
+        if {abs($deviation) > $inl} {
+            set inl [expr {abs($deviation)}]
         }
-        if {$k > 0} {
-            set below [lindex $volts [expr {$k - 1}]]
-            set deviation [expr {abs(($v - $below) / $step - 1.0)}]
-            if {$deviation > $dnl} {
-                set dnl $deviation
-            }
+    }
+    set dnl 0.0
+    for {set k 1} {$k < $codes} {incr k} {
+        set v [lindex $volts $k]
+        set below [lindex $volts [expr {$k - 1}]]
+        set deviation [expr {abs(($v - $below) / $step - 1.0)}]
+        if {$deviation > $dnl} {
+            set dnl $deviation
         }
     }
 

@@ -129,6 +129,16 @@ test linearity-1.3 {bow offset at code 128} -body {
     near [expr {0.75 * $lsb * 1e3}] [figure offset_mv [linearity_of bow.txt]] 1e-6
 } -result ok
 
+test linearity-1.4 {INL profile keeps the sign of each code} -body {
+    set volts {}
+    foreach pair [measure::read_pairs [case inl_bumps.txt]] {
+        lappend volts [lindex $pair 1]
+    }
+    set profile [measure::inl_profile $volts]
+    list [llength $profile] [near 0.4 [lindex $profile 50] 1e-6] \
+        [near -0.7 [lindex $profile 200] 1e-6] [near 0.0 [lindex $profile 0] 1e-9]
+} -result {256 ok ok ok}
+
 test linearity-2.1 {worst INL is the later negative bump} -body {
     near 0.7 [figure inl_lsb [linearity_of inl_bumps.txt]] 1e-6
 } -result ok

@@ -1,4 +1,7 @@
 set directory [file dirname [file normalize [info script]]]
+if {$argc > 0} {
+    set directory [lindex $argv 0]
+}
 set lsb 1.5625e-3
 
 proc ideal {code} {

@@ -1,0 +1,43 @@
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF ?= signoff
+TCLSH ?= tclsh
+
+.PHONY: main build test plots clean
+
+# MAIN JOB
+# Full-scale steps of the whole DAC at tt into 20 pF, with the waveform as a PNG
+main:
+	rm -rf build/main
+	$(SIGNOFF) sim signoff/rouse_ladder.toml settle --corner tt --out build/main
+	$(TCLSH) scripts/plot.tcl build/main/spec/settle/tt_cload_20p/settle.txt \
+		build/main/settle_tt.png "Time (ns)" "VOUT (V)" 1e9 1 0 2100
+	@echo "waveform: build/main/settle_tt.png"
+
+# GENERATED FILES
+# Each generator writes a fresh copy under build/, which must equal the committed one.
+build:
+	rm -rf build/generated
+	mkdir -p build/generated/benches build/generated/cases
+	$(TCLSH) benches/function_bus.tcl build/generated/benches
+	$(TCLSH) tests/cases/make_cases.tcl build/generated/cases
+	for file in build/generated/benches/*; do cmp $$file benches/$$(basename $$file) || exit 1; done
+	for file in build/generated/cases/*; do cmp $$file tests/cases/$$(basename $$file) || exit 1; done
+
+# TESTS AS CI RUNS THEM
+test: build
+	$(TCLSH) tests/all.tcl
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+# DATASHEET PLOTS
+plots:
+	rm -rf build/plots
+	$(SIGNOFF) sim signoff/rouse_ladder.toml settle --corner tt --out build/plots/settle
+	$(SIGNOFF) sim signoff/rouse_ladder.toml linearity --corner tt --samples 0 --out build/plots/linearity
+	$(TCLSH) scripts/plot.tcl build/plots/settle/spec/settle/tt_cload_20p/settle.txt \
+		doc/settle_tt.png "Time (ns)" "VOUT (V)" 1e9 1 0 2100
+	$(TCLSH) scripts/inl_curve.tcl build/plots/linearity/spec/linearity/tt/linearity.txt \
+		build/plots/inl_tt.txt
+	$(TCLSH) scripts/plot.tcl build/plots/inl_tt.txt doc/inl_tt.png "Code" "INL (LSB)" 1 1
+
+clean:
+	rm -rf build

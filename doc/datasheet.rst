@@ -1,0 +1,109 @@
+rouse-ladder datasheet
+======================
+
+rouse-ladder is an 8-bit voltage DAC for SKY130. An R-2R ladder of
+res_high_po between two references feeds a unity-gain buffer that drives
+10 to 30 pF. The buffer is a three-stage amplifier with reversed nested
+Miller compensation. A flipped voltage follower (FVF) sits in the inner
+compensation loop, and a feedforward device from the first stage makes the
+output push-pull. It sets decision thresholds and offset-cancellation levels
+in an optical-link receive path, where the code is rewritten every few
+hundred nanoseconds.
+
+Every figure below is from the schematic with estimated wire loads (the
+buffer is not drawn yet) and names the run that made it.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+   * - VSS
+     - supply
+     - ground
+   * - VREFH
+     - input
+     - 0.5 V reference. The driver must hold at most 5 Ohm at DC and supply
+       the ladder's static current of 0 to 50 uA, which steps with the code.
+       Each code step also draws a pulse of up to 17 mA and 2.5 pC from the
+       references (gate charge of the bit switches and the ladder's own
+       charge), so the references need local decoupling.
+   * - VREFL
+     - input
+     - 0.1 V reference, same driver requirement as VREFH
+   * - IBIAS
+     - input
+     - 10 uA sunk into the IP
+   * - B7..B0
+     - input
+     - static code bus, CMOS levels, B7 is the MSB
+   * - VOUT
+     - output
+     - VREFL + code x 1.5625 mV, 0.100 to 0.498 V, into 10 to 30 pF
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply VDD
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -20 to 85 C
+   * - Load on VOUT
+     - 10 to 30 pF
+   * - Reference source resistance
+     - at most 5 Ohm at DC
+   * - 1 LSB
+     - 1.5625 mV
+
+Changes from the published design
+---------------------------------
+
+The buffer follows proposed amplifier 1 of *Analysis and Design of CMOS
+Multistage Amplifiers* (Chapter 3, RNMC with a flipped voltage follower), a
+0.18 um design with Cm1 = 12.5 pF and Cm2 = 2.2 pF into 100 pF. These are
+the changes and their reasons.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Part
+     - Change
+     - Reason
+   * - Process and supply
+     - SKY130 1.8 V devices, 1.62 to 1.98 V
+     - the target process of the receive path
+   * - Load and compensation
+     - 10 to 30 pF, Cm1 = 3 pF and Cm2 = 0.5 pF of MIM
+     - smaller load; GBW = gm1/Cm1 near 25 MHz for the settling time
+   * - First stage
+     - LVT PMOS pair with its wells at VDD, folded into NMOS cascodes over
+       a low-voltage cascode mirror
+     - the tail keeps its headroom at code 255 on the slow, cold corner and
+       the pair keeps its own at code 0 on the fast corners at 1.62 V
+   * - Flipped voltage follower
+     - NMOS (LVT follower, regular shunt, PMOS source) instead of PMOS,
+       100 uA, 0.5 pF at its internal node Y
+     - its bias window no longer moves with VDD; the current and the
+       capacitor at Y damp its own loop and keep its output impedance low
+   * - Output stage
+     - 400 uA output branch from a 1:4 PMOS mirror, feedforward NMOS of
+       L = 0.5 um
+     - the first non-dominant pole stays above 4 x UGF at 30 pF on the slow,
+       hot corner, and the feedforward device keeps its gm at code 0
+   * - Use
+     - unity-gain buffer of an R-2R ladder
+     - the DAC's output stage

@@ -1,0 +1,209 @@
+Design review
+=============
+
+The plan was reviewed before any design work by readers who had no part in
+it and worked from the specification and the plan alone, by hand
+calculation. Each finding below names its failing case, the fix that went
+into the plan or the circuit, and the bench, row or run that covers it. Rows
+are those of ``signoff/rouse_ladder.toml``. A row is checked at every corner
+unless it says otherwise.
+
+First plan
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Regular-VT input pair at code 255, ss_cold: the tail leaves
+       saturation over the upper codes.
+     - serious
+     - pfet_01v8_lvt pair with its wells at VDD.
+     - Rows ``headroom_tail`` (codes 0 and 255), ``inl`` and ``settle_up``.
+   * - R2
+     - PMOS FVF whose window is tied to VDD: the input transistor enters
+       triode at the fast corners and the loop re-crosses 0 dB.
+     - serious
+     - NMOS FVF (LVT follower, regular shunt, PMOS source), window set by
+       NMOS Vgs alone.
+     - Rows ``phase_margin`` (worst over every crossing), ``fvf_peaking``,
+       ``fvf_gain`` (X over V2 above -0.5 dB) and the FVF headroom rows.
+   * - R3
+     - FVF loop underdamped by Cm2 on X at 20 uA: 7 to 11 dB of peaking.
+     - serious
+     - FVF at 100 uA, gm9 above 1.5 mS, 0.5 pF at Y.
+     - Row ``fvf_peaking`` at codes 0, 128 and 255.
+   * - R4
+     - Phase budget at ss_hot, 30 pF, left about 33 degrees.
+     - serious
+     - Budget designed to 62 degrees with wp2 at 4 x UGF and the
+       feedforward zero at 12 x UGF.
+     - Row ``phase_margin`` (10 to 30 pF) and ``ugf``.
+   * - R5
+     - Inductive FVF output impedance pulls wp2 down to about 1.2 x GBW at
+       ss_hot, 30 pF.
+     - serious
+     - gm9 above 1.5 mS and Cm2 = 0.5 pF.
+     - Rows ``phase_margin`` and ``ugf`` at ss_hot.
+   * - R6
+     - 50 Ohm references give about 1.1 LSB of INL.
+     - serious
+     - Benches drive the references through 2 Ohm, and the datasheet asks
+       for at most 5 Ohm.
+     - Row ``inl`` at the fast corners, and the stretch row
+       ``inl_50_ohm_references`` at ff_hot, a listed case that is expected
+       to miss.
+   * - R7
+     - Loop measured only at mid-scale, while the feedforward device nears
+       triode at code 0.
+     - minor
+     - Phase margin and FVF rows also at codes 0 and 255.
+     - Rows ``phase_margin_ends`` and ``fvf_peaking``.
+   * - R8
+     - A failed operating point silently becomes a transient one, and the
+       FVF peak taken over the whole sweep reports the sweep's end.
+     - minor
+     - ``open_loop`` fails its run unless VOUT is within 1 mV of 0.3 V, and
+       the FVF peak is taken up to ten times the UGF.
+     - ``open_loop`` and ``loop`` benches at every corner.
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Both switches of a bit conduct for a gate delay on each code edge,
+       so tens of milliamps flow between the references.
+     - serious
+     - Break-before-make drivers. The pulse that remains is gate charge and
+       is stated in the datasheet's port table.
+     - Rows ``switch_gate_overlap``, ``ref_peak_current`` and
+       ``ref_charge`` (refpulse bench).
+   * - S2
+     - Input pair at code 0 on the fast corners at 1.62 V, where body effect
+       helps least.
+     - serious
+     - Folded-cascode first stage. The pair's drains sit at the fold nodes
+       near 0.25 V instead of at a mirror's Vgs.
+     - Rows ``headroom_pair_low_supply``, ``settle_down_low_supply`` and
+       ``inl_low_supply`` on the fast corners at 1.62 V.
+
+Review of the folded-cascode first stage
+----------------------------------------
+
+The folded cascode changed the first stage, so a fresh reader reviewed the
+new plan against the specification. The reader's own sizing was not always
+ours, so each finding was checked against our rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The pole at V2 (near gm2 Cm2 / (C2 Cm1)) is missing from the phase
+       budget and costs about 10 degrees at ss_hot.
+     - serious
+     - None in the circuit yet. The margin is measured, not budgeted.
+     - Row ``phase_margin`` at ss_hot with 25 and 30 pF.
+   * - C2
+     - VBN does not track the mirror, so the fold nodes can sit too low for
+       the mirror or too high for the cascode.
+     - serious
+     - None needed with our sizes.
+     - Rows ``headroom_mirror`` and ``headroom_cascode`` at codes 0 and 255.
+   * - C3
+     - The feedforward device in triode at code 0 lowers gmff and gmL.
+     - serious
+     - Accepted by the plan at code 0.
+     - Rows ``phase_margin_ends`` and ``settle_down``.
+   * - C4
+     - V1 rising (VOUT falling) is slewed by the 40 uA fold source alone,
+       about half the other direction.
+     - serious
+     - The behavioural model must take its slew in each direction from a
+       large-signal bench, not from the tail current alone.
+     - Row ``settle_down``; the rule stands in the model's pending entry.
+   * - C5
+     - The untrimmed offset at mean plus 3 sigma is likely above 10 mV.
+     - minor
+     - None. The offset row is a stretch row.
+     - Stretch row ``offset`` over 50 mismatch samples.
+
+Review of the second plan
+-------------------------
+
+The second plan (folded-cascode first stage and open-loop break-before-make
+drivers) went to another fresh reader, who worked single blocks in ngspice
+with sizes of the reader's own where the plan left them open. No serious
+fault was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The falling full-scale step slews at the fold current over Cm1,
+       about 12 V/us at ss_hot, not the 20 V/us of the settling budget.
+     - minor
+     - None in the circuit, because the 150 ns row holds. The behavioural
+       model takes its slew in each direction from a large-signal bench.
+     - Rows ``settle_down`` and ``settle_down_fast`` (stretch); the model's
+       pending entry.
+   * - D2
+     - Untrimmed offset at mean plus 3 sigma near 22 mV, mostly from the
+       fold mirror and the pair.
+     - minor
+     - None yet. A larger pair and a longer fold mirror would trade
+       against speed and headroom.
+     - Stretch row ``offset``.
+   * - D3
+     - The mismatch DNL run is the longest part of CI.
+     - minor
+     - None. Rebuilding the transfer from nine operating points would
+       assume superposition, which the switches and the buffer do not
+       give exactly, so the full sweep stays.
+     - The wall time of CI, reported with each run.
+   * - D4
+     - The reference driver must also sink charge on code steps, and the
+       pulse is largest at ff_hot. A 5 Ohm reference costs about 0.11 LSB
+       of INL, twice its line in the INL budget.
+     - minor
+     - The datasheet states the pulse at its worst corner, in both
+       directions. The INL at 2 Ohm leaves room for the extra 0.07 LSB.
+     - Rows ``ref_peak_current`` and ``ref_charge`` at every corner;
+       row ``inl``.
+   * - D5
+     - A short feedforward device loses gm at code 0 at ff_cold.
+     - minor
+     - Already handled: the feedforward device has L = 0.5 um.
+     - Row ``phase_margin_ends``.
+   * - D6
+     - The low-voltage cascode mirror biases itself from D2, but no
+       start-up row was planned.
+     - minor
+     - A start-up bench ramps the supply from 0 V with every node at 0 V.
+     - Row ``startup``.
