@@ -36,9 +36,9 @@ CLOAD vout 0 {cload}
 set num_threads=1
 save v(vout)
 
-* Bit flips upset Newton between points. More iterations per point avoid a gmin
-* stepping run at nearly every code, which takes four times as long.
-option itl2=400
+* Plain Newton fails at nearly every code, so gmin stepping solves each point.
+* Few iterations per point make it give up early, three times faster than 400.
+option itl2=20
 dc vcode 0 255 1
 wrdata linearity.txt v(vout)
 quit 0

@@ -58,8 +58,15 @@ feedback input held at a fixed voltage converges at once. More iterations,
 looser or tighter tolerances, KLU, pivoting options and a 1 GOhm shunt on
 each of V1, V2, X, Y, VOUT, VBP and VBN were tried one at a time, and none
 removed the stepping. The cause is
-not found yet. The result is unaffected, because every point ends on a
-converged operating point, but the sweep costs most of the CI time.
+not found yet. The stepping goes away when ngspice runs without HSPICE
+compatibility, but then the kit's junction areas are read without the 1 um
+scale and every junction leaks, so that is no fix.
+
+Because each point ends in gmin stepping anyway, the sweep now gives up on
+plain Newton after 20 iterations instead of 400. At tt this cut the run from
+4.0 min to 1.3 min, and the 256 output voltages of the two runs agree within
+0.1 nV (signoff sim, linearity, tt, and the same deck with itl2 = 20). A limit of
+8 iterations was no faster, and 50 was slower.
 
 Function bench edges with zero width
 ------------------------------------
