@@ -92,6 +92,23 @@ The bit drivers were made break-before-make so that the two switches of a bit
 never conduct together. The refpulse bench prints the highest voltage that
 both gates of a bit reach at once, 21 mV for the MSB and LSB at tt, far below
 the switch threshold. The remaining pulse of 16.8 mA and 2.5 pC per step
-(refpulse bench, tt) is the switches' gate charge and the ladder's own charge
+(refpulse bench, tt, before the slower gate edges below) is the switches' gate charge and the ladder's own charge
 moving, not shoot-through, so it is stated in the port table instead of
 removed.
+
+Gate kick into the references at ff_cold
+----------------------------------------
+
+The first sign-off run of all corners missed our own reference-pulse row at
+ff_cold: 20.7 mA into VREFH on the step from code 255 to 0, against at most
+20 mA (signoff run at commit 06f7df7). The
+peak was not shoot-through, since both gates stayed below 30 mV together, but
+the fast falling edges of the switch gates, which couple their gate charge
+straight into VREFH. We halved the last stage of each gate driver, so
+the edges are about twice as slow, and lengthened the delay chain's devices
+from 0.5 to 0.8 um to keep the turn-on behind the slower turn-off edge. With
+the half-size stage alone the overlap rose to 127 mV at ff_cold. With both
+changes the peak is 13.7 mA at ff_cold and 12.0 mA at tt, the charge is
+unchanged at 2.6 pC, the overlap stays under 30 mV and the ladder settles
+0.6 ns later (refpulse bench at tt, ff_cold, ff_hot and ss_hot, from
+copies of the sign-off run folders).

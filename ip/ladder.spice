@@ -7,14 +7,14 @@ XMPI BN B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 nf=1 ad=0.4872 as=0.4872
 * DELAY CHAIN
 * The chain holds back the turn-on of each switch. It is open loop, so the
 * driver has one DC state per code and the linearity sweep converges directly.
-XMNC1 C1 BN VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, about 0.12 ns a stage at tt
-XMPC1 C1 BN VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNC2 C2 C1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPC2 C2 C1 VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNC3 BD C2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPC3 BD C2 VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNC4 BDN BD VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPC4 BDN BD VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNC1 C1 BN VSS VSS sky130_fd_pr__nfet_01v8 l=0.8 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, outlasts the slow turn-off edge at ff_cold
+XMPC1 C1 BN VDD VDD sky130_fd_pr__pfet_01v8 l=0.8 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNC2 C2 C1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.8 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPC2 C2 C1 VDD VDD sky130_fd_pr__pfet_01v8 l=0.8 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNC3 BD C2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.8 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPC3 BD C2 VDD VDD sky130_fd_pr__pfet_01v8 l=0.8 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNC4 BDN BD VSS VSS sky130_fd_pr__nfet_01v8 l=0.8 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPC4 BDN BD VDD VDD sky130_fd_pr__pfet_01v8 l=0.8 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * NON-OVERLAP GATES
 * SH = NOR(BN, BDN) is B AND its delayed copy, SL = NOR(B, BD) the same for
@@ -29,14 +29,14 @@ XMPL1 PL B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.
 XMPL2 SL BD PL VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * GATE BUFFERS
-XMNH3 SHB SH VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fanout about 4 into the last stage
+XMNH3 SHB SH VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fanout about 2 into the last stage
 XMPH3 SHB SH VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMNH4 GH SHB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 0.5 pF switch gate in about 0.3 ns at ss_hot
-XMPH4 GH SHB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
-XMNL3 SLB SL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fanout about 4 into the last stage
+XMNH4 GH SHB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ slow gate edges, kick into the references under 14 mA
+XMPH4 GH SHB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XMNL3 SLB SL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fanout about 2 into the last stage
 XMPL3 SLB SL VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMNL4 GL SLB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ same stage as GH
-XMPL4 GL SLB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+XMNL4 GL SLB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same stage as GH
+XMPL4 GL SLB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 
 * WIRE LOAD
 CGH GH VSS 10f $ estimated wire load
