@@ -112,3 +112,24 @@ changes the peak is 13.7 mA at ff_cold and 12.0 mA at tt, the charge is
 unchanged at 2.6 pC, the overlap stays under 30 mV and the ladder settles
 0.6 ns later (refpulse bench at tt, ff_cold, ff_hot and ss_hot, from
 copies of the sign-off run folders).
+
+Untrimmed offset of the first stage
+-----------------------------------
+
+The first run of all corners gave an offset of -20.9 mV at mean minus 3 sigma
+over 50 mismatch samples at tt (signoff run at commit 06f7df7), twice the
+specification's stretch limit of 10 mV. A short deck with the buffer alone at
+0.3 V, 28 seeds at tt, found the output offset at 5.6 mV sigma, while the
+ladder gave under 0.1 mV. Making one device pair nearly ideal at a time
+(16 times its area) split the variance into about 65 % from the fold mirror
+(XM3, XM4), 23 % from the fold sources (XM7A, XM7B) and 20 % from the input
+pair, since each adds its own Vt spread times its gm over gm1.
+
+Area costs phase, because the mirror's gate and the pair's drains load the
+fold nodes. With all three pairs enlarged by four to nine times, sigma fell to
+2.4 mV but the phase margin fell from 73.5 to 61.8 degrees at ff_cold and
+30 pF. We kept the large mirror (l = 1.5 um, W/L unchanged so its Vdsat stays
+under the fold node) and the long fold sources, and grew the pair only
+2.25 times (l = 0.75 um). That gave 2.8 mV sigma over 49 seeds and 64.3
+degrees at ff_cold, 30 pF and code 0 (loop bench, from a copy of the
+sign-off run folder).

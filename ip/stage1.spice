@@ -8,23 +8,23 @@ XMT TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=32 nf=8 ad=4.64 as=5.8 pd=34.
 
 * INPUT PAIR
 * The wells sit at VDD. Body effect then raises Vsg at low input codes.
-XM1 A1 VIN TAIL VDD sky130_fd_pr__pfet_01v8_lvt l=0.5 w=40 nf=8 ad=5.8 as=6.96 pd=43.16 ps=52.2 $ gm1 near 0.47 mS at 40 uA
-XM2 A2 VFB TAIL VDD sky130_fd_pr__pfet_01v8_lvt l=0.5 w=40 nf=8 ad=5.8 as=6.96 pd=43.16 ps=52.2 $ matched to XM1
+XM1 A1 VIN TAIL VDD sky130_fd_pr__pfet_01v8_lvt l=0.75 w=60 nf=8 ad=8.7 as=10.88 pd=62.32 ps=77.9 $ gm1 near 0.47 mS at 40 uA, 45 um2 for offset
+XM2 A2 VFB TAIL VDD sky130_fd_pr__pfet_01v8_lvt l=0.75 w=60 nf=8 ad=8.7 as=10.88 pd=62.32 ps=77.9 $ matched to XM1
 
 * FOLDED CASCODE
 * The pair's drains fold into the sources of the cascodes at A1 and A2,
 * about 0.25 V above ground, not at a mirror's Vgs. At code 0, fast and hot
 * at 1.62 V, a simple mirror left the pair 130 mV into triode.
-XM7A D2 VBP VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 40 uA, two bias units, equal to one side of the pair
-XM7B V1 VBP VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ matched to XM7A, rising slew of V1 is 40 uA
+XM7A D2 VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 40 uA, two bias units at double length for offset
+XM7B V1 VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ matched to XM7A, rising slew of V1 is 40 uA
 XM3C D2 VBN A2 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 40 uA at 5 uA/um, source near VBN minus 0.65 V
 XM4C V1 VBN A1 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matched to XM3C
 
 * MIRROR
 * Diode through the cascode (low-voltage cascode mirror): each device sinks
 * 80 uA, the pair's 40 uA plus the fold's 40 uA.
-XM3 A2 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 80 uA at 5 uA/um, Vdsat under A2
-XM4 A1 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ matched to XM3
+XM3 A2 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt l=1.5 w=48 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ 80 uA, W/L of 32 keeps Vdsat under A2, 72 um2 for offset
+XM4 A1 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt l=1.5 w=48 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ matched to XM3
 
 * WIRE LOAD
 CTAIL TAIL VSS 10f $ estimated wire load
