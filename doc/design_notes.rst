@@ -130,6 +130,8 @@ fold nodes. With all three pairs enlarged by four to nine times, sigma fell to
 2.4 mV but the phase margin fell from 73.5 to 61.8 degrees at ff_cold and
 30 pF. We kept the large mirror (l = 1.5 um, W/L unchanged so its Vdsat stays
 under the fold node) and the long fold sources, and grew the pair only
-2.25 times (l = 0.75 um). That gave 2.8 mV sigma over 49 seeds and 64.3
+2.25 times (l = 0.75 um). The fold sources at l = 2 um ran at 30 uA instead
+of 40 uA from the l = 1 um bias, so their width was raised from 32 to 43 um
+to bring back 40 uA and the falling slew. That gave 2.8 mV sigma over 49 seeds and 64.3
 degrees at ff_cold, 30 pF and code 0 (loop bench, from a copy of the
 sign-off run folder).

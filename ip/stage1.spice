@@ -15,8 +15,8 @@ XM2 A2 VFB TAIL VDD sky130_fd_pr__pfet_01v8_lvt l=0.75 w=60 nf=8 ad=8.7 as=10.88
 * The pair's drains fold into the sources of the cascodes at A1 and A2,
 * about 0.25 V above ground, not at a mirror's Vgs. At code 0, fast and hot
 * at 1.62 V, a simple mirror left the pair 130 mV into triode.
-XM7A D2 VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 40 uA, two bias units at double length for offset
-XM7B V1 VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ matched to XM7A, rising slew of V1 is 40 uA
+XM7A D2 VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=43 nf=4 ad=6.235 as=9.35 pd=44.16 ps=66.24 $ 40 uA, double length for offset, W set to match two l=1 bias units
+XM7B V1 VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=43 nf=4 ad=6.235 as=9.35 pd=44.16 ps=66.24 $ matched to XM7A, rising slew of V1 is 40 uA
 XM3C D2 VBN A2 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 40 uA at 5 uA/um, source near VBN minus 0.65 V
 XM4C V1 VBN A1 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matched to XM3C
 
