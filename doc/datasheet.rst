@@ -33,9 +33,11 @@ Ports
      - input
      - 0.5 V reference. The driver must hold at most 5 Ohm at DC and supply
        the ladder's static current of 0 to 50 uA, which steps with the code.
-       Each code step also draws a pulse of up to 17 mA and 2.5 pC from the
+       Each code step also draws a pulse of up to 13.7 mA and 2.63 pC
+       (worst corner of the run under Electrical characteristics) from the
        references (gate charge of the bit switches and the ladder's own
-       charge), so the references need local decoupling.
+       charge), which the driver must source and sink, so the references
+       need local decoupling.
    * - VREFL
      - input
      - 0.1 V reference, same driver requirement as VREFH
@@ -67,6 +69,90 @@ Operating conditions
      - at most 5 Ohm at DC
    * - 1 LSB
      - 1.5625 mV
+
+Electrical characteristics
+--------------------------
+
+The figures come from one run of ``signoff run signoff/rouse_ladder.toml``
+at commit f10fb76 on the schematic with estimated wire loads. Typical is tt
+at 1.8 V and 27 C. Worst is over tt, ss_hot, ss_cold, ff_cold and ff_hot,
+and mismatch figures are over 50 fixed-seed samples at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 26 12 12 16
+
+   * - Parameter
+     - Conditions
+     - Typical
+     - Worst
+     - Limit
+   * - Resolution
+     -
+     - 8 bit
+     -
+     -
+   * - INL after endpoint fit
+     - all 256 codes
+     - 0.052 LSB
+     - 0.062 LSB
+     - 1 LSB
+   * - DNL
+     - mean plus 3 sigma of mismatch
+     - 0.025 LSB
+     - 0.191 LSB
+     - 0.9 LSB
+   * - Offset at code 128
+     - mean plus and minus 3 sigma of mismatch
+     - 0.08 mV
+     - -8.3 mV
+     - 10 mV (goal)
+   * - Settling to 1 LSB, code 0 to 255
+     - 20 pF
+     - 38.6 ns
+     - 48.4 ns
+     - 150 ns
+   * - Settling to 1 LSB, code 255 to 0
+     - 20 pF
+     - 38.7 ns
+     - 47.4 ns
+     - 150 ns
+   * - Loop unity-gain frequency
+     - 20 pF, code 128
+     - 24.8 MHz
+     - 19.5 MHz
+     - 15 MHz
+   * - Phase margin
+     - 10 to 30 pF, codes 0, 128 and 255
+     - 68.2 deg
+     - 64.6 deg
+     - 55 deg
+   * - Open-loop DC gain
+     - output at 0.3 V
+     - 119 dB
+     - 116 dB
+     - 75 dB
+   * - Power
+     - 1.8 V, code 128
+     - 1.38 mW
+     -
+     - 2.1 mW
+
+The typical phase margin is the lowest over the loads and codes at tt, at
+30 pF. With 50 Ohm on each reference the INL reaches 1.27 LSB at ff_hot,
+which is why the port table asks for at most 5 Ohm.
+
+Typical performance
+-------------------
+
+.. figure:: settle_tt.png
+
+   Full-scale steps into 20 pF at tt, code 0 to 255 at 100 ns and back at
+   1.1 us (``make plots``).
+
+.. figure:: inl_tt.png
+
+   INL after endpoint fit at tt over all 256 codes (``make plots``).
 
 Changes from the published design
 ---------------------------------

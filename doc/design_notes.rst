@@ -135,3 +135,10 @@ of 40 uA from the l = 1 um bias, so their width was raised from 32 to 43 um
 to bring back 40 uA and the falling slew. That gave 2.8 mV sigma over 49 seeds and 64.3
 degrees at ff_cold, 30 pF and code 0 (loop bench, from a copy of the
 sign-off run folder).
+
+INL plot drawn at one column
+----------------------------
+
+The first INL plot put every code at the left edge. The plotting script read
+whole-number codes, so Tcl divided integers when it mapped them to pixels. The
+script now converts every value to a double as it reads it.

@@ -145,7 +145,7 @@ ours, so each finding was checked against our rows.
    * - C5
      - The untrimmed offset at mean plus 3 sigma is likely above 10 mV.
      - minor
-     - None. The offset row is a stretch row.
+     - Later fixed with D2.
      - Stretch row ``offset`` over 50 mismatch samples.
 
 Review of the second plan
@@ -177,8 +177,9 @@ fault was found.
      - Untrimmed offset at mean plus 3 sigma near 22 mV, mostly from the
        fold mirror and the pair.
      - minor
-     - None yet. A larger pair and a longer fold mirror would trade
-       against speed and headroom.
+     - Fold mirror, fold sources and pair enlarged, at a cost of about 9
+       degrees of phase margin. The stretch row now holds at -8.3 mV
+       (signoff run at commit f10fb76).
      - Stretch row ``offset``.
    * - D3
      - The mismatch DNL run is the longest part of CI.

@@ -25,7 +25,7 @@ while {[gets $channel line] >= 0} {
         puts stderr "plot.tcl: $data: not a number pair: $line"
         exit 1
     }
-    lappend points [expr {$x * $xscale}] [expr {$y * $yscale}]
+    lappend points [expr {double($x) * $xscale}] [expr {double($y) * $yscale}]
 }
 close $channel
 if {[llength $points] < 4} {
