@@ -62,14 +62,14 @@ The project's own rows, from the same run:
 
 The project needs ngspice 45, Tcl 8.6, GNU make, the SKY130 PDK under `$PDK_ROOT` and the `signoff` command, the tested sign-off tool that judges every row of the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-On a fresh machine with those tools, from the project's root:
+The PDK and `signoff` come with the machine. On a fresh machine that has them, from the project's root:
 
 ```
-make main    # full-scale steps of the whole DAC at tt into 20 pF, waveform in build/main/settle_tt.png
-make test    # generated files, the tcltest suite and signoff run on each configuration, as CI runs them
+sudo apt-get install -y make tcl ngspice imagemagick && make main   # full-scale steps of the whole DAC at tt into 20 pF, waveform in build/main/settle_tt.png
+.ci/run                                                             # installs what the tests use, then runs make test as CI does
 ```
 
-`.ci/run` installs the packages that it needs and then runs `make test`. `make plots` remakes the datasheet's plots.
+`make test` checks that the generated files match their generators, runs the tcltest suite and runs `signoff run` on each configuration in `signoff/`. `make main` and `make plots` (the datasheet's plots) draw with ImageMagick's `magick`.
 
 ## Layout of the project
 
