@@ -1,6 +1,3 @@
-* stage1: PMOS-input folded-cascode first stage of the buffer.
-* VIN is the ladder's output, VFB the buffer's output fed back; V1 drives
-* stage 2, the feedforward device and Cm1.
 .subckt stage1 VIN VFB V1 VBP VBN VDD VSS
 
 * TAIL
@@ -8,12 +5,12 @@ XMT TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=32 nf=8 ad=4.64 as=5.8 pd=34.
 
 * INPUT PAIR
 * The wells sit at VDD. Body effect then raises Vsg at low input codes.
-XM1 A1 VIN TAIL VDD sky130_fd_pr__pfet_01v8_lvt l=0.75 w=60 nf=8 ad=8.7 as=10.88 pd=62.32 ps=77.9 $ gm1 near 0.47 mS at 40 uA, 45 um2 for offset
+XM1 A1 VIN TAIL VDD sky130_fd_pr__pfet_01v8_lvt l=0.75 w=60 nf=8 ad=8.7 as=10.88 pd=62.32 ps=77.9 $ gm1 near 0.50 mS at 40 uA, 45 um2 for offset
 XM2 A2 VFB TAIL VDD sky130_fd_pr__pfet_01v8_lvt l=0.75 w=60 nf=8 ad=8.7 as=10.88 pd=62.32 ps=77.9 $ matched to XM1
 
 * FOLDED CASCODE
 * The pair's drains fold into the sources of the cascodes at A1 and A2,
-* about 0.25 V above ground, not at a mirror's Vgs. At code 0, fast and hot
+* about 0.22 V above ground, not at a mirror's Vgs. At code 0, fast and hot
 * at 1.62 V, a simple mirror left the pair 130 mV into triode.
 XM7A D2 VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=43 nf=4 ad=6.235 as=9.35 pd=44.16 ps=66.24 $ 40 uA, double length for offset, W set to match two l=1 bias units
 XM7B V1 VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=43 nf=4 ad=6.235 as=9.35 pd=44.16 ps=66.24 $ matched to XM7A, rising slew of V1 is 40 uA

@@ -1,5 +1,3 @@
-# Writes the INL of each code, after endpoint fit, from a linearity sweep.
-
 source [file join [file dirname [info script]] .. meas measure.tcl]
 
 measure::main {

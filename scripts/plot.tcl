@@ -1,5 +1,3 @@
-# Draws one curve from a two-column data file into a small PNG with ImageMagick.
-
 package require Tcl 8.6
 
 proc usage {} {
