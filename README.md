@@ -69,7 +69,7 @@ sudo apt-get install -y make tcl ngspice imagemagick && make main   # full-scale
 .ci/run                                                             # installs what the tests use, then runs make test as CI does
 ```
 
-On 8 cores a clean clone of commit 2920d03 passed `.ci/run` in 754 s, nearly all of it the sign-off run. `make test` checks that the generated files match their generators, runs the tcltest suite and runs `signoff run` on each configuration in `signoff/`. `make main` and `make plots` (the datasheet's plots) draw with ImageMagick's `magick`.
+On 8 cores a clean clone of commit 4c26e4a passed `.ci/run` in 766 s, nearly all of it the sign-off run. `make test` checks that the generated files match their generators, runs the tcltest suite and runs `signoff run` on each configuration in `signoff/`. `make main` and `make plots` (the datasheet's plots) draw with ImageMagick's `magick`.
 
 ## Layout of the project
 
