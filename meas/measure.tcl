@@ -10,7 +10,7 @@ namespace eval measure {
     # Decimal numbers only, so hex, nan and inf are refused
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
-    namespace export read_pairs linearity settling function_error ideal
+    namespace export read_pairs linearity settling carry function_error ideal
 }
 
 # READER
@@ -193,6 +193,88 @@ proc measure::settling {pairs t_step t_end} {
     set edge [expr {$d0 > 0 ? $lsb : -$lsb}]
     set crossing [expr {$t0 + ($edge - $d0) / ($d1 - $d0) * ($t1 - $t0)}]
     return [expr {($crossing - $t_step) * 1e9}]
+}
+
+# CARRY GLITCH
+
+# Area beyond zero of a line from d0 to d1 over dt, exact for a linear segment
+proc measure::positive_area {d0 d1 dt} {
+    if {$d0 <= 0 && $d1 <= 0} {
+        return 0.0
+    }
+    if {$d0 >= 0 && $d1 >= 0} {
+        return [expr {($d0 + $d1) / 2.0 * $dt}]
+    }
+    set high [expr {max($d0, $d1)}]
+    return [expr {$high * $high / (2.0 * abs($d1 - $d0)) * $dt}]
+}
+
+# Excursion of one step beyond the range between the output at the step and
+# at the window end. Returns the peak in LSB and the area in pV s.
+proc measure::step_glitch {pairs t_step t_end} {
+    variable lsb
+
+    if {!($t_end > $t_step)} {
+        error "carry: window end $t_end is not after the step at $t_step"
+    }
+    set before {}
+    set window {}
+    foreach pair $pairs {
+        set t [lindex $pair 0]
+        if {$t > $t_end} {
+            break
+        }
+        if {$t <= $t_step} {
+            set before $pair
+        }
+        if {$t >= $t_step} {
+            lappend window $pair
+        }
+    }
+    if {$before eq {}} {
+        error "carry: no sample at or before the step at $t_step s"
+    }
+    if {[llength $window] < 10} {
+        error "carry: only [llength $window] samples in the window\
+            $t_step to $t_end s, at least 10 needed"
+    }
+
+    set start [lindex $before 1]
+    set final [lindex $window end 1]
+    set low [expr {min($start, $final)}]
+    set high [expr {max($start, $final)}]
+    set peak 0.0
+    set area 0.0
+    set previous {}
+    foreach pair $window {
+        lassign $pair t v
+        set beyond [expr {max($v - $high, $low - $v, 0.0)}]
+        if {$beyond > $peak} {
+            set peak $beyond
+        }
+        if {$previous ne {}} {
+            lassign $previous t0 v0
+            set dt [expr {$t - $t0}]
+            set area [expr {$area + [positive_area [expr {$v0 - $high}] [expr {$v - $high}] $dt]\
+                + [positive_area [expr {$low - $v0}] [expr {$low - $v}] $dt]}]
+        }
+        set previous $pair
+    }
+    return [list [expr {$peak / $lsb}] [expr {$area * 1e12}]]
+}
+
+# Worst of the up and down steps, with the area of that step
+proc measure::carry {pairs t_up t_down t_end} {
+    if {!($t_up < $t_down && $t_down < $t_end)} {
+        error "carry: times must satisfy T_UP < T_DOWN < T_END"
+    }
+    set worst [step_glitch $pairs $t_up $t_down]
+    set down [step_glitch $pairs $t_down $t_end]
+    if {[lindex $down 0] > [lindex $worst 0]} {
+        set worst $down
+    }
+    lassign $worst glitch impulse
+    return [dict create glitch_lsb $glitch impulse_pvs $impulse]
 }
 
 # FUNCTION ERROR

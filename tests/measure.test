@@ -256,6 +256,74 @@ test settling-3.3 {window end before the step} -body {
     measure::settling $step 400e-9 100e-9
 } -returnCodes error -match glob -result {settling: window end*is not after the step*}
 
+# CARRY GLITCH
+
+proc carry_of {name} {
+    return [measure::carry [measure::read_pairs [case $name]] 100e-9 500e-9 900e-9]
+}
+
+test carry-1.1 {triangle of 10 LSB below code 127 on the falling step} -body {
+    set figures [carry_of carry_triangle.txt]
+    list [near 10 [figure glitch_lsb $figures] 1e-6] \
+        [near [expr {20 * $lsb * 1e3}] [figure impulse_pvs $figures] 1e-6]
+} -result {ok ok}
+
+test carry-1.2 {clean steps give zero} -body {
+    set figures [carry_of carry_clean.txt]
+    list [near 0 [figure glitch_lsb $figures] 1e-9] [near 0 [figure impulse_pvs $figures] 1e-9]
+} -result {ok ok}
+
+test carry-1.3 {worst is the rising step, above code 128} -body {
+    set figures [carry_of carry_above_first.txt]
+    list [near 6 [figure glitch_lsb $figures] 1e-6] \
+        [near [expr {12 * $lsb * 1e3}] [figure impulse_pvs $figures] 1e-6]
+} -result {ok ok}
+
+test carry-1.4 {worst is the falling step, below code 127} -body {
+    set figures [carry_of carry_below_second.txt]
+    list [near 6 [figure glitch_lsb $figures] 1e-6] \
+        [near [expr {12 * $lsb * 1e3}] [figure impulse_pvs $figures] 1e-6]
+} -result {ok ok}
+
+test carry-1.5 {excursion inside the step is not counted} -body {
+    # Output moves between the codes in two stages and never leaves their range
+    set low [expr {0.3 - $lsb}]
+    set pairs [pwl [list [list 0 $low] [list 10e-9 $low] [list 12e-9 [expr {0.3 - 0.5 * $lsb}]] \
+        {20e-9 0.3} {50e-9 0.3} [list 60e-9 $low] [list 100e-9 $low]] 0.5e-9]
+    figure glitch_lsb [measure::carry $pairs 10e-9 50e-9 100e-9]
+} -result 0.0
+
+test carry-1.6 {glitch that crosses the range edge between samples} -body {
+    # Range 0.3 V to 2 LSB above; from 1 LSB inside to 3 LSB below and back
+    # to the top, so 0.75 ns and 0.6 ns of the two segments lie below
+    set top [expr {0.3 + 2 * $lsb}]
+    set pairs [pwl [list {0 0.3} {10e-9 0.3} [list 20e-9 [expr {0.3 + $lsb}]] \
+        [list 21e-9 [expr {0.3 - 3 * $lsb}]] [list 22e-9 $top] [list 100e-9 $top]] 1e-9]
+    set figures [measure::carry $pairs 10e-9 50e-9 100e-9]
+    list [near 3 [figure glitch_lsb $figures] 1e-6] \
+        [near [expr {1.5 * (0.75 + 0.6) * $lsb * 1e3}] [figure impulse_pvs $figures] 1e-9]
+} -result {ok ok}
+
+test carry-2.1 {missing file} -body {
+    carry_of no_such_file.txt
+} -returnCodes error -match glob -result {*no_such_file.txt: cannot read file:*}
+
+test carry-2.2 {garbled file} -body {
+    carry_of garbled_word.txt
+} -returnCodes error -match glob -result {*garbled_word.txt: line 3: not a finite number: abc}
+
+test carry-2.3 {window with too few samples} -body {
+    measure::carry [measure::read_pairs [case carry_clean.txt]] 100e-9 101e-9 900e-9
+} -returnCodes error -match glob -result {carry: only * samples in the window*}
+
+test carry-2.4 {times out of order} -body {
+    measure::carry [measure::read_pairs [case carry_clean.txt]] 500e-9 100e-9 900e-9
+} -returnCodes error -match glob -result {carry: times must satisfy*}
+
+test carry-2.5 {step before the first sample} -body {
+    measure::carry {{1e-9 0.3} {2e-9 0.3}} 0 5e-9 10e-9
+} -returnCodes error -match glob -result {carry: no sample at or before the step*}
+
 # FUNCTION ERROR
 
 test function-1.1 {worst interpolated error over the sequence} -body {
@@ -315,6 +383,22 @@ test script-1.5 {function script} -body {
 test script-1.6 {function script names the sequence file on a bad sample} -body {
     lassign [run function.tcl [case step.txt] [case sequence.txt]] status output
     list $status [string match {*sequence.txt: sample time * is outside the data*} $output]
+} -result {1 1}
+
+test script-1.8 {carry script prints exactly its two figures} -body {
+    lassign [run carry.tcl [case carry_triangle.txt] 100e-9 500e-9 900e-9] status output
+    regexp {^glitch_lsb = (\S+)\nimpulse_pvs = (\S+)$} $output -> glitch impulse
+    list $status [near 10 $glitch 1e-4] [near 31.25 $impulse 1e-3]
+} -result {0 ok ok}
+
+test script-1.9 {carry script fails on a missing file} -body {
+    lassign [run carry.tcl missing.txt 100e-9 500e-9 900e-9] status output
+    list $status [string match {*missing.txt: cannot read file*} $output]
+} -result {1 1}
+
+test script-1.10 {carry script refuses a time that is not a number} -body {
+    lassign [run carry.tcl [case carry_clean.txt] 100e-9 abc 900e-9] status output
+    list $status [string match {*time is not a number: abc*} $output]
 } -result {1 1}
 
 test script-1.7 {wrong argument count} -body {

@@ -91,6 +91,35 @@ for {set i 0} {$i <= 1400} {incr i} {
 }
 write_pairs step.txt $pairs
 
+# CARRY
+
+# Code 127 until 100 ns, 128 until 500 ns, 127 until 900 ns, sampled every
+# 0.5 ns. Each glitch is a triangle with its corners on the sample grid, so
+# its area is exact: a peak of P LSB over a 4 ns base gives 2 P LSB ns.
+proc carry {up down} {
+    set pairs {}
+    for {set i 0} {$i <= 1800} {incr i} {
+        set t [expr {$i * 0.5e-9}]
+        if {$t <= 100e-9 || $t > 500e-9} {
+            set v [ideal 127]
+        } else {
+            set v [ideal 128]
+        }
+        foreach {start peak} [list 110e-9 $up 510e-9 $down] {
+            set offset [expr {abs($t - ($start + 2e-9))}]
+            if {$offset < 2e-9} {
+                set v [expr {$v + $peak * $::lsb * (1 - $offset / 2e-9)}]
+            }
+        }
+        lappend pairs [list $t $v]
+    }
+    return $pairs
+}
+write_pairs carry_clean.txt [carry 0 0]
+write_pairs carry_triangle.txt [carry 0 -10]
+write_pairs carry_above_first.txt [carry 6 -3]
+write_pairs carry_below_second.txt [carry 3 -6]
+
 # FUNCTION
 
 # Samples at 1, 2, 3 and 4 us fall midway between data points, where the
