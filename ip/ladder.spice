@@ -1,42 +1,45 @@
 .subckt ladder_drive B GH GL VDD VSS
 
-* INPUT INVERTER
+* INPUT INVERTERS
 XMNI BN B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPI BN B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMNB BB BN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPB BB BN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * DELAY CHAIN
-* The chain holds back the turn-on of each switch. It is open loop, so the
-* driver has one DC state per code and the linearity sweep converges directly.
-XMNC1 C1 BN VSS VSS sky130_fd_pr__nfet_01v8 l=0.8 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, outlasts the slow turn-off edge at ff_cold
-XMPC1 C1 BN VDD VDD sky130_fd_pr__pfet_01v8 l=0.8 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNC2 C2 C1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.8 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPC2 C2 C1 VDD VDD sky130_fd_pr__pfet_01v8 l=0.8 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNC3 BD C2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.8 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPC3 BD C2 VDD VDD sky130_fd_pr__pfet_01v8 l=0.8 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNC4 BDN BD VSS VSS sky130_fd_pr__nfet_01v8 l=0.8 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPC4 BDN BD VDD VDD sky130_fd_pr__pfet_01v8 l=0.8 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* C3 releases GH and C4 releases GL. Taking the two from one chain puts GH
+* one stage ahead of GL, which makes up for the higher gate voltage that the
+* VREFH switch needs before it conducts.
+XMNC1 C1 BB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPC1 C1 BB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNC2 C2 C1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPC2 C2 C1 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNC3 C3 C2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long pull-down holds GH until GL is below 130 mV at ff_cold
+XMPC3 C3 C2 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNC4 C4 C3 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPC4 C4 C3 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * NON-OVERLAP GATES
-* SH = NOR(BN, BDN) is B AND its delayed copy, SL = NOR(B, BD) the same for
-* the inverse. Each switch turns off at once and turns on only after the chain.
+* SH = NOR(BN, C3) and SL = NOR(BB, C4). Each switch opens on the first
+* input and closes only after the chain.
 XMNH1 SH BN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNH2 SH BDN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNH2 SH C3 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPH1 PH BN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series stack, twice the inverter pfet
-XMPH2 SH BDN PH VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMNL1 SL B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNL2 SL BD VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPL1 PL B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series stack, twice the inverter pfet
-XMPL2 SL BD PL VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPH2 SH C3 PH VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNL1 SL BB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNL2 SL C4 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPL1 PL BB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series stack, twice the inverter pfet
+XMPL2 SL C4 PL VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * GATE BUFFERS
-XMNH3 SHB SH VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fanout about 2 into the last stage
+XMNH3 SHB SH VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPH3 SHB SH VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMNH4 GH SHB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ slow gate edges, kick into the references under 14 mA
-XMPH4 GH SHB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XMNL3 SLB SL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fanout about 2 into the last stage
+XMNH4 GH SHB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice the GL stage for twice the switch, so both gates share one edge rate
+XMPH4 GH SHB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMNL3 SLB SL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPL3 SLB SL VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMNL4 GL SLB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same stage as GH
-XMPL4 GL SLB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XMNL4 GL SLB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPL4 GL SLB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * WIRE LOAD
 CGH GH VSS 10f $ estimated wire load
@@ -58,56 +61,69 @@ XD1 B1 GH1 GL1 VDD VSS ladder_drive
 XD0 B0 GH0 GL0 VDD VSS ladder_drive
 
 * SWITCHES
-* Every leg carries about the same current in a voltage-mode ladder, so bits 7
-* to 3 keep the full MSB size. Halving per bit from the MSB would leave an
-* error of about 0.04 LSB per bit that does not follow the bit weight.
-XSH7 SW7 GH7 VREFH VSS sky130_fd_pr__nfet_01v8 l=0.15 w=280 nf=56 ad=81.2 as=81.2 pd=560.58 ps=560.58 $ 7.1 Ohm at ss_cold
-XSL7 SW7 GL7 VREFL VSS sky130_fd_pr__nfet_01v8 l=0.15 w=140 nf=28 ad=40.6 as=40.6 pd=280.58 ps=280.58 $ 6.3 Ohm at ss_cold
-XSH6 SW6 GH6 VREFH VSS sky130_fd_pr__nfet_01v8 l=0.15 w=280 nf=56 ad=81.2 as=81.2 pd=560.58 ps=560.58 $ same as bit 7
-XSL6 SW6 GL6 VREFL VSS sky130_fd_pr__nfet_01v8 l=0.15 w=140 nf=28 ad=40.6 as=40.6 pd=280.58 ps=280.58
-XSH5 SW5 GH5 VREFH VSS sky130_fd_pr__nfet_01v8 l=0.15 w=280 nf=56 ad=81.2 as=81.2 pd=560.58 ps=560.58 $ same as bit 7
-XSL5 SW5 GL5 VREFL VSS sky130_fd_pr__nfet_01v8 l=0.15 w=140 nf=28 ad=40.6 as=40.6 pd=280.58 ps=280.58
-XSH4 SW4 GH4 VREFH VSS sky130_fd_pr__nfet_01v8 l=0.15 w=280 nf=56 ad=81.2 as=81.2 pd=560.58 ps=560.58 $ same as bit 7
-XSL4 SW4 GL4 VREFL VSS sky130_fd_pr__nfet_01v8 l=0.15 w=140 nf=28 ad=40.6 as=40.6 pd=280.58 ps=280.58
-XSH3 SW3 GH3 VREFH VSS sky130_fd_pr__nfet_01v8 l=0.15 w=280 nf=56 ad=81.2 as=81.2 pd=560.58 ps=560.58 $ same as bit 7
-XSL3 SW3 GL3 VREFL VSS sky130_fd_pr__nfet_01v8 l=0.15 w=140 nf=28 ad=40.6 as=40.6 pd=280.58 ps=280.58
-XSH2 SW2 GH2 VREFH VSS sky130_fd_pr__nfet_01v8 l=0.15 w=140 nf=28 ad=40.6 as=40.6 pd=280.58 ps=280.58 $ half size, error under 0.002 LSB
-XSL2 SW2 GL2 VREFL VSS sky130_fd_pr__nfet_01v8 l=0.15 w=70 nf=14 ad=20.3 as=20.3 pd=140.58 ps=140.58
-XSH1 SW1 GH1 VREFH VSS sky130_fd_pr__nfet_01v8 l=0.15 w=70 nf=14 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ quarter size, error under 0.003 LSB
+* Every bit has the same switches and driver, so every switch node moves at
+* the same time. The VREFH switch is twice as wide for the same resistance
+* at its lower gate drive.
+XSH7 SW7 GH7 VREFH VSS sky130_fd_pr__nfet_01v8 l=0.15 w=70 nf=14 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ SWH
+XSL7 SW7 GL7 VREFL VSS sky130_fd_pr__nfet_01v8 l=0.15 w=35 nf=7 ad=10.15 as=10.15 pd=70.58 ps=70.58 $ SWL
+XSH6 SW6 GH6 VREFH VSS sky130_fd_pr__nfet_01v8 l=0.15 w=70 nf=14 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ same as bit 7
+XSL6 SW6 GL6 VREFL VSS sky130_fd_pr__nfet_01v8 l=0.15 w=35 nf=7 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XSH5 SW5 GH5 VREFH VSS sky130_fd_pr__nfet_01v8 l=0.15 w=70 nf=14 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ same as bit 7
+XSL5 SW5 GL5 VREFL VSS sky130_fd_pr__nfet_01v8 l=0.15 w=35 nf=7 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XSH4 SW4 GH4 VREFH VSS sky130_fd_pr__nfet_01v8 l=0.15 w=70 nf=14 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ same as bit 7
+XSL4 SW4 GL4 VREFL VSS sky130_fd_pr__nfet_01v8 l=0.15 w=35 nf=7 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XSH3 SW3 GH3 VREFH VSS sky130_fd_pr__nfet_01v8 l=0.15 w=70 nf=14 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ same as bit 7
+XSL3 SW3 GL3 VREFL VSS sky130_fd_pr__nfet_01v8 l=0.15 w=35 nf=7 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XSH2 SW2 GH2 VREFH VSS sky130_fd_pr__nfet_01v8 l=0.15 w=70 nf=14 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ same as bit 7
+XSL2 SW2 GL2 VREFL VSS sky130_fd_pr__nfet_01v8 l=0.15 w=35 nf=7 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XSH1 SW1 GH1 VREFH VSS sky130_fd_pr__nfet_01v8 l=0.15 w=70 nf=14 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ same as bit 7
 XSL1 SW1 GL1 VREFL VSS sky130_fd_pr__nfet_01v8 l=0.15 w=35 nf=7 ad=10.15 as=10.15 pd=70.58 ps=70.58
-XSH0 SW0 GH0 VREFH VSS sky130_fd_pr__nfet_01v8 l=0.15 w=35 nf=7 ad=10.15 as=10.15 pd=70.58 ps=70.58 $ eighth size, error under 0.003 LSB
-XSL0 SW0 GL0 VREFL VSS sky130_fd_pr__nfet_01v8 l=0.15 w=17.5 nf=7 ad=5.075 as=5.075 pd=35.58 ps=35.58
+XSH0 SW0 GH0 VREFH VSS sky130_fd_pr__nfet_01v8 l=0.15 w=70 nf=14 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ same as bit 7
+XSL0 SW0 GL0 VREFL VSS sky130_fd_pr__nfet_01v8 l=0.15 w=35 nf=7 ad=10.15 as=10.15 pd=70.58 ps=70.58
 
 * BIT LEGS
-XRL7A SW7 M7 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
-XRL7B M7 VLAD VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
-XRL6A SW6 M6 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
-XRL6B M6 N6 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
-XRL5A SW5 M5 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
-XRL5B M5 N5 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
-XRL4A SW4 M4 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
-XRL4B M4 N4 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
-XRL3A SW3 M3 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
-XRL3B M3 N3 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
-XRL2A SW2 M2 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
-XRL2B M2 N2 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
-XRL1A SW1 M1 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
-XRL1B M1 N1 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
-XRL0A SW0 M0 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
-XRL0B M0 N0 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
+XRL7A SW7 M7 VSS sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1
+XRL7B M7 VLAD VSS sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1
+XRL6A SW6 M6 VSS sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1
+XRL6B M6 N6 VSS sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1
+XRL5A SW5 M5 VSS sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1
+XRL5B M5 N5 VSS sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1
+XRL4A SW4 M4 VSS sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1
+XRL4B M4 N4 VSS sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1
+XRL3A SW3 M3 VSS sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1
+XRL3B M3 N3 VSS sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1
+XRL2A SW2 M2 VSS sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1
+XRL2B M2 N2 VSS sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1
+XRL1A SW1 M1 VSS sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1
+XRL1B M1 N1 VSS sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1
+XRL0A SW0 M0 VSS sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1
+XRL0B M0 N0 VSS sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1
 
 * SERIES CHAIN
-XRS6 N6 VLAD VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
-XRS5 N5 N6 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
-XRS4 N4 N5 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
-XRS3 N3 N4 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
-XRS2 N2 N3 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
-XRS1 N1 N2 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
-XRS0 N0 N1 VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
+XRS6 N6 VLAD VSS sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1
+XRS5 N5 N6 VSS sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1
+XRS4 N4 N5 VSS sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1
+XRS3 N3 N4 VSS sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1
+XRS2 N2 N3 VSS sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1
+XRS1 N1 N2 VSS sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1
+XRS0 N0 N1 VSS sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1
 
 * TERMINATION
-XRTA N0 MT VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
-XRTB MT VREFL VSS sky130_fd_pr__res_high_po_5p73 l=141 mult=1
+XRTA N0 MT VSS sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1
+XRTB MT VREFL VSS sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1
+
+* MSB DELAY
+XCM7 M7 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ CM7
+
+* SWITCH NODE CAPACITORS
+XCSW7 SW7 VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ CSW
+XCSW6 SW6 VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCSW5 SW5 VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCSW4 SW4 VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCSW3 SW3 VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCSW2 SW2 VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCSW1 SW1 VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCSW0 SW0 VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * WIRE LOAD
 CSW7 SW7 VSS 5f $ estimated wire load
