@@ -142,3 +142,17 @@ INL plot drawn at one column
 The first INL plot put every code at the left edge. The plotting script read
 whole-number codes, so Tcl divided integers when it mapped them to pixels. The
 script now converts every value to a double as it reads it.
+
+Falling full-scale step into 30 pF leaves the linear range
+----------------------------------------------------------
+
+On the step from code 255 to 0 into 30 pF at tt, VOUT falls to 54 mV, 29 LSB
+below its final value, and settles in 66 ns (signoff sim, settle, tt, at
+commit 4e41312 with the 10 and 30 pF rows added). The inner nodes of the same
+run show the cause. The pair can push 80 uA into a fold node that sinks only
+40 uA, so the fold cascode cuts off and A1 rises from 0.23 to 1.04 V. V2 then
+falls to 0.13 V, which takes the FVF follower out of its window (X reaches
+0 V), and the inner Miller loop stays open until V2 recovers. The falling
+slew is the fold current over Cm1. The settling rows still hold with a wide
+margin, so the circuit is unchanged. The settling rows now also run at 10 and
+30 pF at every corner, and a stretch row prints the overshoot.

@@ -10,7 +10,7 @@ namespace eval measure {
     # Decimal numbers only, so hex, nan and inf are refused
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
-    namespace export read_pairs linearity settling function_error ideal
+    namespace export read_pairs linearity settling overshoot function_error ideal
 }
 
 # READER
@@ -144,11 +144,8 @@ proc measure::linearity {pairs} {
 
 # SETTLING
 
-# A window that has not settled raises an error rather than returning the
-# window length, because a clipped number could still pass a loose limit.
-proc measure::settling {pairs t_step t_end} {
-    variable lsb
-
+# Samples from the step to the window end
+proc measure::window {pairs t_step t_end} {
     if {!($t_end > $t_step)} {
         error "settling: window end $t_end is not after the step at $t_step"
     }
@@ -166,6 +163,15 @@ proc measure::settling {pairs t_step t_end} {
         error "settling: only [llength $window] samples in the window\
             $t_step to $t_end s, at least 10 needed"
     }
+    return $window
+}
+
+# A window that has not settled raises an error rather than returning the
+# window length, because a clipped number could still pass a loose limit.
+proc measure::settling {pairs t_step t_end} {
+    variable lsb
+
+    set window [window $pairs $t_step $t_end]
 
     # Last excursion outside the band
     set final [lindex $window end 1]
@@ -193,6 +199,24 @@ proc measure::settling {pairs t_step t_end} {
     set edge [expr {$d0 > 0 ? $lsb : -$lsb}]
     set crossing [expr {$t0 + ($edge - $d0) / ($d1 - $d0) * ($t1 - $t0)}]
     return [expr {($crossing - $t_step) * 1e9}]
+}
+
+# Largest excursion past the final value, away from the start, in LSB
+proc measure::overshoot {pairs t_step t_end} {
+    variable lsb
+
+    set window [window $pairs $t_step $t_end]
+    set start [lindex $window 0 1]
+    set final [lindex $window end 1]
+    set direction [expr {$final >= $start ? 1.0 : -1.0}]
+    set worst 0.0
+    foreach pair $window {
+        set excursion [expr {$direction * ([lindex $pair 1] - $final) / $lsb}]
+        if {$excursion > $worst} {
+            set worst $excursion
+        }
+    }
+    return $worst
 }
 
 # FUNCTION ERROR

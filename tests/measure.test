@@ -256,6 +256,31 @@ test settling-3.3 {window end before the step} -body {
     measure::settling $step 400e-9 100e-9
 } -returnCodes error -match glob -result {settling: window end*is not after the step*}
 
+# OVERSHOOT
+
+set ringing [measure::read_pairs [case ringing.txt]]
+
+test overshoot-1.1 {rising step 3 LSB above its final value} -body {
+    near 3.0 [measure::overshoot $ringing 100e-9 400e-9] 1e-6
+} -result ok
+
+test overshoot-1.2 {falling step 5 LSB below its final value} -body {
+    near 5.0 [measure::overshoot $ringing 400e-9 700e-9] 1e-6
+} -result ok
+
+test overshoot-1.3 {exponential steps do not overshoot} -body {
+    list [measure::overshoot $step 100e-9 400e-9] [measure::overshoot $step 400e-9 700e-9]
+} -result {0.0 0.0}
+
+test overshoot-1.4 {a dip back towards the start is not overshoot} -body {
+    set pairs [pwl {{0 0.1} {10e-9 0.1} {20e-9 0.4} {30e-9 0.39} {40e-9 0.4} {100e-9 0.4}} 1e-9]
+    measure::overshoot $pairs 10e-9 100e-9
+} -result 0.0
+
+test overshoot-2.1 {window end before the step} -body {
+    measure::overshoot $ringing 400e-9 100e-9
+} -returnCodes error -match glob -result {settling: window end*is not after the step*}
+
 # FUNCTION ERROR
 
 test function-1.1 {worst interpolated error over the sequence} -body {
@@ -299,13 +324,31 @@ test script-1.2 {linearity script prints exactly its figures} -body {
 
 test script-1.3 {settle script prints rising and falling times} -body {
     lassign [run settle.tcl [case step.txt] 100e-9 400e-9 700e-9] status output
-    regexp {^up_ns = (\S+)\ndown_ns = (\S+)$} $output -> up down
-    list $status [near [expr {10 * log(255)}] $up 0.1] [near [expr {15 * log(255)}] $down 0.1]
-} -result {0 ok ok}
+    regexp {^up_ns = (\S+)\ndown_ns = (\S+)\n} $output -> up down
+    list $status [near [expr {10 * log(255)}] $up 0.1] [near [expr {15 * log(255)}] $down 0.1] \
+        [regexp {overshoot_lsb = 0$} $output]
+} -result {0 ok ok 1}
 
 test script-1.4 {settle script fails on a window that never settles} -body {
     lassign [run settle.tcl [case step.txt] 100e-9 400e-9 420e-9] status output
     list $status [string match {*too short to settle*} $output]
+} -result {1 1}
+
+test script-1.8 {settle script gives the worse overshoot, rising worse} -body {
+    lassign [run settle.tcl [case ringing_mirror.txt] 100e-9 400e-9 700e-9] status output
+    regexp {overshoot_up_lsb = (\S+)\novershoot_down_lsb = (\S+)\novershoot_lsb = (\S+)$} $output -> up down worst
+    list $status [near 5.0 $up 1e-4] [near 3.0 $down 1e-4] [near 5.0 $worst 1e-4]
+} -result {0 ok ok ok}
+
+test script-1.9 {settle script gives the worse overshoot, falling worse} -body {
+    lassign [run settle.tcl [case ringing.txt] 100e-9 400e-9 700e-9] status output
+    regexp {overshoot_up_lsb = (\S+)\novershoot_down_lsb = (\S+)\novershoot_lsb = (\S+)$} $output -> up down worst
+    list $status [near 3.0 $up 1e-4] [near 5.0 $down 1e-4] [near 5.0 $worst 1e-4]
+} -result {0 ok ok ok}
+
+test script-1.10 {settle script fails on a garbled file} -body {
+    lassign [run settle.tcl [case garbled_word.txt] 0 0.5 1.0] status output
+    list $status [string match {*garbled_word.txt: line 3: not a finite number: abc*} $output]
 } -result {1 1}
 
 test script-1.5 {function script} -body {

@@ -91,6 +91,31 @@ for {set i 0} {$i <= 1400} {incr i} {
 }
 write_pairs step.txt $pairs
 
+# Ringing steps: the rising step at 100 ns overshoots by the first figure
+# and the falling step at 400 ns undershoots by the second, in LSB
+proc ringing {above below} {
+    set top [expr {[ideal 255] + $above * $::lsb}]
+    set bottom [expr {[ideal 0] - $below * $::lsb}]
+    set points [list [list 0 [ideal 0]] [list 100e-9 [ideal 0]] [list 120e-9 $top] \
+        [list 150e-9 [ideal 255]] [list 400e-9 [ideal 255]] [list 420e-9 $bottom] \
+        [list 450e-9 [ideal 0]] [list 700e-9 [ideal 0]]]
+    set pairs {}
+    for {set i 0} {$i <= 1400} {incr i} {
+        set t [expr {$i * 0.5e-9}]
+        for {set k 0} {$k < [llength $points] - 1} {incr k} {
+            lassign [lindex $points $k] t0 v0
+            lassign [lindex $points [expr {$k + 1}]] t1 v1
+            if {$t >= $t0 && $t <= $t1} {
+                break
+            }
+        }
+        lappend pairs [list $t [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]]
+    }
+    return $pairs
+}
+write_pairs ringing.txt [ringing 3.0 5.0]
+write_pairs ringing_mirror.txt [ringing 5.0 3.0]
+
 # FUNCTION
 
 # Samples at 1, 2, 3 and 4 us fall midway between data points, where the
