@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 TCLSH ?= tclsh
 
-.PHONY: main build test plots clean
+.PHONY: main build test plots crossings clean
 
 # MAIN JOB
 # Full-scale steps of the whole DAC at tt into 20 pF, with the waveform as a PNG
@@ -38,6 +38,12 @@ plots:
 	$(TCLSH) scripts/inl_curve.tcl build/plots/linearity/spec/linearity/tt/linearity.txt \
 		build/plots/inl_tt.txt
 	$(TCLSH) scripts/plot.tcl build/plots/inl_tt.txt doc/inl_tt.png "Code" "INL (LSB)" 1 1
+
+# CROSSING CORNERS
+# Kept out of signoff/ so that CI does not run it. Two cores leave the
+# machine to the other runs.
+crossings:
+	$(SIGNOFF) run crossings/crossings.toml -j 2 --out build/crossings
 
 clean:
 	rm -rf build
