@@ -69,7 +69,7 @@ sudo apt-get install -y make tcl ngspice imagemagick && make main   # full-scale
 .ci/run                                                             # installs what the tests use, then runs make test as CI does
 ```
 
-On 8 cores a clean clone of commit 4c26e4a passed `.ci/run` in 766 s, nearly all of it the sign-off run. `make test` checks that the generated files match their generators, runs the tcltest suite and runs `signoff run` on each configuration in `signoff/`. `make main` and `make plots` (the datasheet's plots) draw with ImageMagick's `magick`.
+On 8 cores a clean clone of commit 4c26e4a passed `.ci/run` in 766 s, nearly all of it the sign-off run. `make test` checks that the generated files match their generators, runs the tcltest suite and runs `signoff run` on each configuration in `signoff/`. `make main` and `make plots` (the datasheet's plots) draw with ImageMagick's `magick`. `make crossings` runs the shortest bench of each block at the crossing corners that the supply, temperature and passive ranges allow, outside CI, with its output under `build/crossings` (results in `doc/crossings.rst`).
 
 ## Layout of the project
 
@@ -81,4 +81,5 @@ On 8 cores a clean clone of commit 4c26e4a passed `.ci/run` in 766 s, nearly all
 | `tests/` | tcltest cases of the measurements; their inputs are in `tests/cases/`, written by `make_cases.tcl` |
 | `scripts/` | plotting of waveforms and INL for the documents (ImageMagick) |
 | `signoff/` | sign-off configuration, the specification's locked limits and the pending list |
+| `crossings/` | configuration of the crossing corners, kept out of `signoff/` so that CI does not run it |
 | `doc/` | datasheet, design review table and design notes |
