@@ -13,9 +13,7 @@ XM10 X Y VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=8 ad=5.8 as=6.96 pd=42.9 
 
 * LOOP COMPENSATION
 * gm9 Cy must exceed 2 gm10 Cx, and X carries Cm2 in series with V1.
+* Top plate on Y, metal3 bottom plate on VSS.
 XCY Y VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.5 pF
-
-* WIRE LOAD
-CXW X VSS 20f $ estimated p-well to deep n-well junction
 
 .ends fvf

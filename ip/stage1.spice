@@ -23,10 +23,4 @@ XM4C V1 VBN A1 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=8 nf=2 ad=1.16 as=2.32 pd
 XM3 A2 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt l=1.5 w=48 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ 80 uA, W/L of 32 keeps Vdsat under A2, 72 um2 for offset
 XM4 A1 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt l=1.5 w=48 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ matched to XM3
 
-* WIRE LOAD
-CTAIL TAIL VSS 10f $ estimated wire load
-CD2 D2 VSS 5f $ estimated wire load
-CA1 A1 VSS 5f $ estimated wire load
-CA2 A2 VSS 5f $ estimated wire load
-
 .ends stage1

@@ -14,7 +14,4 @@ XM13D VOUT D11 VDD VDD sky130_fd_pr__pfet_01v8 l=0.25 w=12 nf=4 ad=1.74 as=2.61 
 * Ten times the stage-2 input device at the same V1, so it idles at 400 uA and matches the pull-up.
 XMFF VOUT V1 VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=80 nf=20 ad=11.6 as=13.92 pd=85.8 ps=102.96 $ gmff above 4.5 mS
 
-* WIRE LOAD
-CD11 D11 VSS 10f $ estimated wire load
-
 .ends stage3
