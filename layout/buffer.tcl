@@ -131,12 +131,16 @@ proc via {kind x y} {
     sky130::${kind}_draw
 }
 
-# Vias from metal1 (or metal2) up to the stub layer of a row
+# Vias from metal1 (or metal2) up to the stub layer of a row. A metal3
+# landing between two vias is widened to the metal3 minimum area.
 proc stack {x y from to} {
     set levels {m1 m2 m3 m4}
     set vias {via1 via2 via3}
     for {set i [lsearch $levels $from]} {$i < [lsearch $levels $to]} {incr i} {
         via [lindex $vias $i] $x $y
+    }
+    if {$from ne "m3" && $to eq "m4"} {
+        rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     }
 }
 
@@ -284,7 +288,7 @@ proc ring {left right bottom top diffusion contact substrate} {
     box [um [expr {($left + $right) / 2.0}]] [um [expr {($bottom + $top) / 2.0}]] \
         [um [expr {($left + $right) / 2.0}]] [um [expr {($bottom + $top) / 2.0}]]
     set rules [dict merge $sky130::ruleset [dict create plus_diff_type $diffusion \
-        plus_contact_type $contact sub_type $substrate viagb 100 viagt 100 viagl 100 viagr 100]]
+        plus_contact_type $contact sub_type $substrate viagb 100 viagt 100 viagl 0 viagr 0]]
     sky130::guard_ring [expr {$right - $left}] [expr {$top - $bottom}] $rules
 }
 
@@ -342,7 +346,8 @@ rect m1 [lindex $loweredges 0] -1.5 [lindex $loweredges end-2] 0.115
 # CAPACITORS
 # Each plate sits beside the rows with its bottom plate on the quieter net.
 # The top plate leaves through a metal4 tab on its left, the bottom plate
-# through the metal3 strip that the generator draws on its right.
+# through the metal3 strip that the generator draws on its right. Other
+# metal3 keeps 1.34 um from a bottom plate (capm.11).
 proc track {key} {
     return [expr {$::channel + [lsearch $::tracks $key] * $::trackpitch}]
 }
@@ -354,12 +359,12 @@ foreach capacitor $capacitors {
     set bottomy [track m4:$bottomnet]
     set y [expr {($topy + $bottomy) / 2.0 - $w / 2.0 - 0.2}]
     device cap_mim_m3_1 [list w $w l $w] $x $y
-    rect m4 [expr {$x - 1.6}] [expr {$topy - 0.3}] [expr {$x + 1.0}] [expr {$topy + 0.3}]
-    stack [expr {$x - 1.2}] $topy m2 m4
-    stub $topnet [expr {$x - 1.2}] $topy m2
+    rect m4 [expr {$x - 2.4}] [expr {$topy - 0.3}] [expr {$x + 1.0}] [expr {$topy + 0.3}]
+    stack [expr {$x - 2.0}] $topy m2 m4
+    stub $topnet [expr {$x - 2.0}] $topy m2
     stack [expr {$x + $w + 1.13}] $bottomy m2 m3
     stub $bottomnet [expr {$x + $w + 1.13}] $bottomy m2
-    set x [expr {$x + $w + 5.5}]
+    set x [expr {$x + $w + 6.5}]
 }
 
 # TRACKS AND STUBS

@@ -7,16 +7,15 @@ gds, png = sys.argv[1], sys.argv[2]
 width = int(sys.argv[3]) if len(sys.argv) > 3 else 1600
 
 view = lay.LayoutView()
-view.load_layout(gds, True)
-properties = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-view.load_layer_props(properties)
-view.max_hier()
-view.zoom_fit()
-
-# Background and shapes only, no grid
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
-box = view.box()
-height = int(width * box.height() / box.width())
-view.save_image(png, width, height)
+view.load_layout(gds, True)
+view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+view.max_hier()
+
+# Frame the top cell with a small border, at the layout's own aspect ratio
+bounds = view.cellview(0).layout().top_cell().dbbox()
+border = 0.02 * bounds.width()
+bounds = bounds.enlarged(border, border)
+height = int(width * bounds.height() / bounds.width())
+view.save_image_with_options(png, width, height, 0, 0, 0, bounds, False)
