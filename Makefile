@@ -1,8 +1,10 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 TCLSH ?= tclsh
+PYTHON_EXE ?= python3
+MAGIC ?= magic
 
-.PHONY: main build test plots clean
+.PHONY: main build layout layout-plot test plots clean
 
 # MAIN JOB
 # Full-scale steps of the whole DAC at tt into 20 pF, with the waveform as a PNG
@@ -23,8 +25,21 @@ build:
 	for file in build/generated/benches/*; do cmp $$file benches/$$(basename $$file) || exit 1; done
 	for file in build/generated/cases/*; do cmp $$file tests/cases/$$(basename $$file) || exit 1; done
 
+# LAYOUT
+# Magic writes the buffer's GDS; a run that stops early leaves none, so the
+# target fails.
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/buffer.gds
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/buffer.tcl > build/layout/magic.log 2>&1
+	test -s build/layout/buffer.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/buffer.gds doc/buffer_layout.png 1600
+
 # TESTS AS CI RUNS THEM
-test: build
+test: build layout
 	$(TCLSH) tests/all.tcl
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
