@@ -142,3 +142,59 @@ INL plot drawn at one column
 The first INL plot put every code at the left edge. The plotting script read
 whole-number codes, so Tcl divided integers when it mapped them to pixels. The
 script now converts every value to a double as it reads it.
+
+Dummy gates left floating
+-------------------------
+
+The first extraction of the drawn buffer held ten nfet_01v8_lvt devices where
+the schematic has eight, and more pfets than the schematic too (signoff
+extract, signoff/buffer.toml). The metal1 bar on a dummy's gate contacts ran
+only between the outer gates and missed the diffusion columns, so the gates
+floated and LVS kept the dummies as devices. The bar now spans the columns,
+which tie gate, drain and source to the ring, and LVS drops them as shorted
+dummies.
+
+Alternating gate contacts below 0.26 um
+---------------------------------------
+
+In the same extraction half of the gates of the stage-3 PMOS mirror floated.
+Below a gate length of 0.26 um the kit's generator puts the gate contacts of a
+multi-finger device on alternate ends, and our bar only met the channel side.
+XM12 and XM13A to XM13D are now drawn as single-finger units of the same width
+and length (20 units, the four of XM12 in the middle), which LVS merges back
+into the schematic's devices.
+
+Stubs of the two rows shorted in the channel
+--------------------------------------------
+
+With one track per net, LVS found D2 and A2 as one net. A metal3 stub from the
+upper row passed over the via stack where a metal4 stub from the lower row
+landed on its own track. The channel now has a lower half for the metal4 stubs
+and an upper half for the metal3 stubs, so no stub crosses a track where
+another net's via stack sits. A net with stubs in both rows has a track in each
+half, and the two are joined once, left of the rows.
+
+DRC of the first clean LVS
+--------------------------
+
+The first DRC run (signoff run --only drc) failed four kinds of rule, each
+found by both decks:
+
+- Vias on all four sides of a guard ring left mcon closer than 0.19 um and
+  metal1 slivers at the corners (ct.2, m1.1). The rings now have vias on the
+  long sides only.
+- A metal3 landing between via2 and via3 was below the 0.24 um2 minimum area
+  (m3.6). The landing is now 0.5 um square.
+- The via stack that feeds a MIM top plate sat 1.0 um from the bottom plate,
+  which needs 1.34 um to unrelated metal3 in Magic's rules (capm.11) and
+  1.2 um in KLayout's (capm.2b_a). The stack now sits 2.0 um out on a longer
+  metal4 tab.
+
+Extracted MIM capacitance counted twice
+---------------------------------------
+
+Magic's extraction of a lone 27.2 um MIM plate gives the cap_mim_m3_1 device
+and also 65 fF of metal3 to metal4 capacitance between the same plates, about
+4 % of the 1.5 pF device. Every run on the extracted buffer therefore sees Cm1,
+Cm2 and Cy about 4 % larger than drawn. We kept the plates as drawn, since the
+error slows the loop slightly and does not flatter any figure.

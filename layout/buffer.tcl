@@ -100,10 +100,11 @@ set lower {
 # The lower row's metal4 stubs land on the lower half and the upper row's
 # metal3 stubs on the upper half. A metal3 stub then never passes the via
 # stack of another net, and each net that has both halves joins them once,
-# left of the rows.
+# left of the rows. The fold nodes A1 and A2 are kept apart by supply and
+# bias tracks.
 set tracks {
-    m4:VSS m4:IBIAS m4:X m4:VDD m4:VBN m4:VBP m4:A2 m4:A1 m4:D2 m4:V1 m4:V2 m4:Y m4:D11 m4:VOUT
-    m3:VOUT m3:D11 m3:Y m3:V2 m3:V1 m3:D2 m3:A1 m3:A2 m3:VBN m3:VBP m3:VDD m3:VFB m3:VIN m3:TAIL
+    m4:VSS m4:IBIAS m4:X m4:Y m4:V2 m4:V1 m4:D11 m4:VOUT m4:D2 m4:VBP m4:A2 m4:VDD m4:A1 m4:VBN
+    m3:VOUT m3:D11 m3:Y m3:V2 m3:V1 m3:D2 m3:VBN m3:A1 m3:VDD m3:A2 m3:VBP m3:VFB m3:VIN m3:TAIL
 }
 set trackpitch 0.8
 
@@ -226,13 +227,14 @@ proc unit {row spec left rail} {
         return [expr {$left + $slot}]
     }
 
-    # Drain and source bars on metal2
-    set rows [expr {$source eq $rail ? {0} : {0.45 -0.45}}]
-    foreach name {drain source} shift $rows {
+    # Drain and source bars on metal2, near the channel end of the columns to
+    # keep the stubs short
+    set near [expr {$w < 2 ? $middle : ($toward > 0 ? $top - 0.4 : $bottom + 0.4)}]
+    foreach name {drain source} shift {0 0.9} {
         if {[lsearch $terminals $name] < 0} {
             continue
         }
-        set y [expr {$middle + $toward * $shift}]
+        set y [expr {$near - $toward * $shift}]
         set xstub [lindex $xs [lsearch $terminals $name]]
         set span [list $xstub]
         foreach column $columns {
