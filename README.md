@@ -76,9 +76,10 @@ On 8 cores a clean clone of commit 4c26e4a passed `.ci/run` in 766 s, nearly all
 | folder | contents |
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit a block: `ladder`, `bias`, `stage1`, `stage2`, `fvf`, `stage3`, joined by `buffer` and `rouse_ladder` |
+| `layout/` | the Magic script that draws the buffer core (`make layout`, into `build/layout/`) |
 | `benches/` | ngspice testbenches, one per bench of `signoff/rouse_ladder.toml` |
 | `meas/` | INL, DNL, offset, settling and function-error measurements in Tcl |
 | `tests/` | tcltest cases of the measurements; their inputs are in `tests/cases/`, written by `make_cases.tcl` |
-| `scripts/` | plotting of waveforms and INL for the documents (ImageMagick) |
+| `scripts/` | plotting of waveforms and INL for the documents (ImageMagick), and the layout picture (KLayout's Python module) |
 | `signoff/` | sign-off configuration, the specification's locked limits and the pending list |
-| `doc/` | datasheet, design review table and design notes |
+| `doc/` | datasheet, design review table, design notes and the buffer's layout |
