@@ -171,7 +171,7 @@ proc unit {row spec left rail} {
     lassign $nets drain gate source
     set toward [dict get $::row $row toward]
     set layer [dict get $::row $row stub]
-    set padstop [expr {($toward > 0) != $dummy}]
+    set topcontacts [expr {($toward > 0) != $dummy}]
 
     set pitch [expr {$l + 0.29}]
     set width [expr {$nf * $pitch + 0.29 + ($pmos ? 0.36 : 0)}]
@@ -184,8 +184,10 @@ proc unit {row spec left rail} {
     set slot [expr {max($width, 0.9 * [llength $terminals]) + 0.8}]
     set x [expr {$left + ($slot - $width) / 2.0}]
     set bottom [dict get $::row $row diffusion]
-    set offset [expr {$pmos ? ($padstop ? 0.31 : 0.5) : ($padstop ? 0.13 : 0.44)}]
-    set parameters [list w $w l $l nf $nf m 1 guard 0 topc $padstop botc [expr {!$padstop}]]
+    # Diffusion edge above the cell's lower edge, as the generator draws it.
+    # The width check below stops the script if the generator changes.
+    set offset [expr {$pmos ? ($topcontacts ? 0.31 : 0.5) : ($topcontacts ? 0.13 : 0.44)}]
+    set parameters [list w $w l $l nf $nf m 1 guard 0 topc $topcontacts botc [expr {!$topcontacts}]]
     set bounds [device $type $parameters $x [expr {$bottom - $offset}]]
     set drawn [expr {([lindex $bounds 2] - [lindex $bounds 0]) * 0.005}]
     if {abs($drawn - $width) > 0.01} {
@@ -193,34 +195,34 @@ proc unit {row spec left rail} {
     }
 
     # Geometry of the drawn device
-    set diffleft [expr {$x + ($pmos ? 0.18 : 0)}]
+    set diffusionleft [expr {$x + ($pmos ? 0.18 : 0)}]
     set top [expr {$bottom + $w}]
     set middle [expr {$bottom + $w / 2.0}]
     set contact [expr {$pmos ? 0.32 : 0.275}]
-    set pad [expr {$padstop ? $top + $contact : $bottom - $contact}]
+    set pad [expr {$topcontacts ? $top + $contact : $bottom - $contact}]
     set outer [dict get $::row $row outer]
     set edge [expr {$toward > 0 ? $bottom : $top}]
     set columns {}
+    set kinds {}
     for {set j 0} {$j <= $nf} {incr j} {
-        lappend columns [expr {$diffleft + 0.145 + $j * $pitch}]
+        lappend columns [expr {$diffusionleft + 0.145 + $j * $pitch}]
+        lappend kinds [expr {$j % 2 ? "source" : "drain"}]
     }
     set center [expr {$left + $slot / 2.0}]
     set first [lindex $columns 0]
     set last [lindex $columns end]
 
     # Columns on the rail run straight out to the ring
-    foreach column $columns {
-        set j [lsearch $columns $column]
-        set net [expr {$j % 2 ? $source : $drain}]
-        if {$net eq $rail} {
+    foreach column $columns kind $kinds {
+        if {[set $kind] eq $rail} {
             rect m1 [expr {$column - 0.115}] $edge [expr {$column + 0.115}] $outer
         }
     }
-    set xs {}
+    set positions {}
     foreach name $terminals {
-        lappend xs [expr {$center + 0.9 * ([llength $xs] - ([llength $terminals] - 1) / 2.0)}]
+        lappend positions [expr {$center + 0.9 * ([llength $positions] - ([llength $terminals] - 1) / 2.0)}]
     }
-    set gatex [expr {[lsearch $terminals gate] >= 0 ? [lindex $xs 0] : $center}]
+    set gatex [expr {[lsearch $terminals gate] >= 0 ? [lindex $positions 0] : $center}]
     rect m1 [expr {min($first - 0.115, $gatex - 0.18)}] [expr {$pad - 0.115}] \
         [expr {max($last + 0.115, $gatex + 0.18)}] [expr {$pad + 0.115}]
     if {$dummy} {
@@ -235,19 +237,18 @@ proc unit {row spec left rail} {
             continue
         }
         set y [expr {$near - $toward * $shift}]
-        set xstub [lindex $xs [lsearch $terminals $name]]
-        set span [list $xstub]
-        foreach column $columns {
-            set j [lsearch $columns $column]
-            if {($j % 2 == 0) == ($name eq "drain")} {
+        set position [lindex $positions [lsearch $terminals $name]]
+        set span [list $position]
+        foreach column $columns kind $kinds {
+            if {$kind eq $name} {
                 via via1 $column $y
                 lappend span $column
             }
         }
         rect m2 [expr {[::tcl::mathfunc::min {*}$span] - 0.18}] [expr {$y - 0.18}] \
             [expr {[::tcl::mathfunc::max {*}$span] + 0.18}] [expr {$y + 0.18}]
-        stack $xstub $y m2 $layer
-        stub [set $name] $xstub $y $layer
+        stack $position $y m2 $layer
+        stub [set $name] $position $y $layer
     }
 
     # Gate
@@ -261,7 +262,7 @@ proc unit {row spec left rail} {
 }
 
 # ROWS
-# Every row keeps its diffusion edges aligned; the rings share the row's
+# The units of a row share one diffusion edge, and its rings share one
 # height.
 proc tallest {groups} {
     set most 0
@@ -320,6 +321,7 @@ proc draw_row {name groups} {
             ring $left $x $bottom $top psd psc pwell
             box [um [expr {$left - 1.6}]] [um [expr {$bottom - 1.6}]] [um [expr {$x + 1.6}]] [um [expr {$top + 1.6}]]
             sky130::deep_nwell_draw
+            # The deep n-well's tap ring is local interconnect only
             set tap [expr {$top + 1.63}]
             via mcon [expr {$left - 0.6}] $tap
             rect m1 [expr {$left - 0.8}] [expr {$tap - 0.2}] [expr {$left + 0.2}] [expr {$tap + 0.2}]
@@ -339,7 +341,8 @@ proc draw_row {name groups} {
 set upperedges [draw_row upper $upper]
 set loweredges [draw_row lower $lower]
 
-# Rails along the outer ring sides, and one n-well over the whole upper row
+# Rails along the outer ring sides, and one n-well over the whole upper row.
+# The lower rail stops short of the follower's deep n-well.
 rect m1 [lindex $upperedges 0] [expr {$upperouter - 0.115}] [lindex $upperedges end] [expr {$upperouter + 1.5}]
 rect nwell [expr {[lindex $upperedges 0] - 0.5}] [expr {$upperinner - 0.5}] \
     [expr {[lindex $upperedges end] + 0.5}] [expr {$upperouter + 0.5}]
