@@ -10,7 +10,7 @@ the devices and draws its own straight wires.
 .. figure:: buffer_layout.png
 
    The drawn buffer, 305 x 58 um. Made by ``make layout-plot`` from
-   ``layout/buffer.tcl`` at commit 34eba1a.
+   ``layout/buffer.tcl`` at commit e4105ea.
 
 Floorplan
 ---------
@@ -109,7 +109,7 @@ exists only on the schematic.
 Results
 -------
 
-``signoff run signoff/buffer.toml`` at commit 34eba1a passed every check:
+``signoff run signoff/buffer.toml`` at commit e4105ea passed every check:
 
 .. list-table::
    :header-rows: 1
@@ -129,10 +129,11 @@ Results
    * - Planted fault (track join via left out)
      - caught by LVS
 
-The loop and settle benches at tt give these figures on the extraction, with
-the buffer listed in ``signoff/rouse_ladder.toml``, against the schematic of
-commit 4e41312 with its estimated wire loads (``signoff sim ... --corner
-tt``, 20 pF, code 128 for the loop):
+The loop and settle benches at tt give these figures on the extraction at
+commit e4105ea, with the buffer listed in ``signoff/rouse_ladder.toml``,
+against the schematic of commit 4e41312 with its estimated wire loads
+(``signoff sim signoff/rouse_ladder.toml loop --corner tt`` and the same for
+settle, 20 pF, code 128 for the loop):
 
 .. list-table::
    :header-rows: 1
