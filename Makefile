@@ -3,6 +3,8 @@ SIGNOFF ?= signoff
 TCLSH ?= tclsh
 PYTHON_EXE ?= python3
 MAGIC ?= magic
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 
 .PHONY: main build layout layout-plot test plots clean
 
