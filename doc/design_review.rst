@@ -208,3 +208,45 @@ fault was found.
      - minor
      - A start-up bench ramps the supply from 0 V with every node at 0 V.
      - Row ``startup``.
+
+Review of the first landing
+---------------------------
+
+The landed design was run and read against its rows (schematic with
+estimated wire loads). The runs were a clean-clone CI run, the settle bench
+at ss_hot with 30 pF and at ff_cold with 10 pF, the loop bench at ss_hot
+with 30 pF, the whole DAC stepped across the mid-scale carry at ss_hot,
+ss_cold and ff_cold with 10 and 30 pF, and a falling full-scale step at
+ss_hot, 30 pF, with the inner nodes saved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Code 128 to 127 into 10 or 30 pF: VOUT falls 36 to 45 LSB below its
+       final value and needs 20 to 38 ns to return within 1 LSB. Every
+       switch of a changing bit floats through the dead time, the MSB
+       reaches VREFL about 0.6 ns before the other bits reach VREFH, and
+       the 280 um switches slow the ladder nodes.
+     - serious
+     - Redesigned ladder. Every bit has the same switches and driver, sized
+       for INL rather than for the lowest resistance. A MIM capacitor on
+       each switch node holds it through the dead time, the dead time is
+       one short inverter chain, and an RC on the MSB leg delays its edge
+       to arrive with the lower bits.
+     - Carry bench and the row ``carry_glitch`` (at most 2 LSB at 10 and
+       30 pF, every corner).
+   * - G2
+     - Code 255 to 0 into 30 pF at ss_hot: VOUT undershoots 22 LSB and
+       settles at 70 ns. The fold cascode cuts off and V2 falls far enough
+       to take the FVF's follower out of its window.
+     - moderate
+     - None, because the settling rows hold.
+     - Rows ``settle_up_loads`` and ``settle_down_loads`` (10 and 30 pF,
+       every corner) and the stretch row ``overshoot``.

@@ -38,7 +38,7 @@ XMNH4 GH SHB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=
 XMPH4 GH SHB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMNL3 SLB SL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPL3 SLB SL VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMNL4 GL SLB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMNL4 GL SLB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMPL4 GL SLB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * WIRE LOAD
@@ -64,8 +64,8 @@ XD0 B0 GH0 GL0 VDD VSS ladder_drive
 * Every bit has the same switches and driver, so every switch node moves at
 * the same time. The VREFH switch is twice as wide for the same resistance
 * at its lower gate drive.
-XSH7 SW7 GH7 VREFH VSS sky130_fd_pr__nfet_01v8 l=0.15 w=70 nf=14 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ SWH
-XSL7 SW7 GL7 VREFL VSS sky130_fd_pr__nfet_01v8 l=0.15 w=35 nf=7 ad=10.15 as=10.15 pd=70.58 ps=70.58 $ SWL
+XSH7 SW7 GH7 VREFH VSS sky130_fd_pr__nfet_01v8 l=0.15 w=70 nf=14 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ 28 Ohm at ss_cold, 0.35 % of a 2R leg
+XSL7 SW7 GL7 VREFL VSS sky130_fd_pr__nfet_01v8 l=0.15 w=35 nf=7 ad=10.15 as=10.15 pd=70.58 ps=70.58 $ 25 Ohm at ss_cold
 XSH6 SW6 GH6 VREFH VSS sky130_fd_pr__nfet_01v8 l=0.15 w=70 nf=14 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ same as bit 7
 XSL6 SW6 GL6 VREFL VSS sky130_fd_pr__nfet_01v8 l=0.15 w=35 nf=7 ad=10.15 as=10.15 pd=70.58 ps=70.58
 XSH5 SW5 GH5 VREFH VSS sky130_fd_pr__nfet_01v8 l=0.15 w=70 nf=14 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ same as bit 7
@@ -82,7 +82,7 @@ XSH0 SW0 GH0 VREFH VSS sky130_fd_pr__nfet_01v8 l=0.15 w=70 nf=14 ad=20.3 as=20.3
 XSL0 SW0 GL0 VREFL VSS sky130_fd_pr__nfet_01v8 l=0.15 w=35 nf=7 ad=10.15 as=10.15 pd=70.58 ps=70.58
 
 * BIT LEGS
-XRL7A SW7 M7 VSS sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1
+XRL7A SW7 M7 VSS sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1 $ about 4 kOhm and 0.10 % sigma, short so the ladder nodes recover fast
 XRL7B M7 VLAD VSS sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1
 XRL6A SW6 M6 VSS sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1
 XRL6B M6 N6 VSS sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1
@@ -113,10 +113,10 @@ XRTA N0 MT VSS sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1
 XRTB MT VREFL VSS sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1
 
 * MSB DELAY
-XCM7 M7 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ CM7
+XCM7 M7 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ delays the MSB edge by the chain delay of bits 6 to 0
 
 * SWITCH NODE CAPACITORS
-XCSW7 SW7 VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ CSW
+XCSW7 SW7 VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ takes the switches' charge through the dead time
 XCSW6 SW6 VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XCSW5 SW5 VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XCSW4 SW4 VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
