@@ -212,3 +212,64 @@ and also 65 fF of metal3 to metal4 capacitance between the same plates, about
 4 % of the 1.5 pF device. Every run on the extracted buffer therefore sees Cm1,
 Cm2 and Cy about 4 % larger than drawn. We kept the plates as drawn, since the
 error slows the loop slightly and does not flatter any figure.
+
+Carry glitch from floating switch nodes
+---------------------------------------
+
+On the step from code 128 to 127 the first ladder dropped VOUT 36 to 45 LSB
+below its final value at every corner tried. Every switch of a changing bit
+floated through the dead time and took the switches' charge, the MSB reached
+VREFL about 0.6 ns before bits 6 to 0 reached VREFH, and the 280 um switches
+slowed the recovery of the switch nodes. The ladder was redesigned in one
+step (commit 24a0481):
+
+- every bit has the same switches (70 um to VREFH, 35 um to VREFL) and the
+  same driver, so every switch node moves at the same time;
+- a 12 x 12 um MIM capacitor on each switch node takes the switches' charge
+  through the dead time;
+- the dead time is one chain of minimum-length inverters, and GH is released
+  one stage before GL;
+- a 10 x 10 um MIM capacitor at the middle of the MSB leg delays the MSB's
+  edge by about the delay of the lower bits through the series chain;
+- the units are half as long (70.5 um), so the ladder nodes recover twice as
+  fast.
+
+That took the glitch to 1.70 LSB at its worst corner (ff_cold, 10 pF), but
+the reference peak rose to 21.0 mA at ff_cold, over our row of 20 mA
+(signoff sim, refpulse and carry, at commit 24a0481 with the schematic
+buffer).
+
+Half-size gate pull-up let the carry glitch grow
+------------------------------------------------
+
+Halving the pull-up of each switch gate's last stage brought the reference
+peak down to 14.1 mA at ff_cold, but the slower turn-on edge raised the carry
+glitch to 2.29 LSB at ff_hot with 10 pF (signoff sim, refpulse and carry, at
+commit 13b571f with the schematic buffer). The longer channel on the third
+stage of the delay chain was then shortened to 0.35 um, which releases GH
+earlier. The glitch fell to 1.75 LSB at ff_hot with 10 pF.
+
+Early GH release overlapped the gates at ff_hot
+-----------------------------------------------
+
+With GH released earlier, both gates of a bit sat at 206.5 mV together on the
+MSB at ff_hot, over our row of 200 mV (signoff run at commit b939bb1, on the
+extracted buffer). The last stage of GL had a 1.5 um pull-down, so GL was
+still falling when GH rose. The pull-down is now 3 um, as in the GH stage,
+while the pull-up stays at half size. The overlap is 12.2 mV at ff_hot, the
+glitch 1.79 LSB at ff_cold with 10 pF, and the reference peak 13.96 mA at
+ff_cold (signoff sim, refpulse and carry, at commit 03a098e).
+
+Falling-step undershoot grows on the extracted buffer
+-----------------------------------------------------
+
+The extracted buffer undershoots more than its schematic on the falling
+full-scale step: 7.4 LSB at tt into 20 pF and 36.1 LSB at ff_cold into 30 pF,
+where the schematic gave about 1.5 LSB at tt (signoff run at commit b939bb1).
+The fold nodes carry about 60 fF of wiring each (xstage1_a1 62.7 fF,
+xstage1_a2 60.0 fF in the same run's extraction), from the long drain columns
+of the pair and the fold mirror and their tracks in the channel. In a trial
+copy of the extracted netlist at commit a650bb2, removing those capacitors cut
+the undershoot at tt, 20 pF from 12.5 to 4 LSB (trial run, not committed). The settling rows keep a wide margin
+(76.97 ns at worst against 150 ns), so the layout is unchanged for now and
+the stretch row ``overshoot`` prints the figure.

@@ -250,3 +250,61 @@ ss_hot, 30 pF, with the inner nodes saved.
      - None, because the settling rows hold.
      - Rows ``settle_up_loads`` and ``settle_down_loads`` (10 and 30 pF,
        every corner) and the stretch row ``overshoot``.
+
+Review of the redesigned ladder
+-------------------------------
+
+The redesigned ladder and bit drivers went to a fresh reader, who had the
+specification and the new plan only. The reader solved the ladder as a nodal
+model (1000 mismatch trials) and simulated the ladder and drivers in ngspice
+at the five corners and the crossings, with the buffer stood in by a
+first-order stage of 8 ns. The real buffer, layout parasitics, supply bounce
+and the power row were not part of that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The plan did not say what drives the half-size inverter BB. Driven
+       from the pin, SH is low in both states and VLAD stays at 0.1 V at
+       every code.
+     - serious
+     - A fault of the plan's text only. The netlist drives BB from BN,
+       and the plan now says so.
+     - Rows ``settle_up``, ``inl`` and ``function``.
+   * - L2
+     - Both gates of a bit at 202 to 209 mV together at ff_hot, because the
+       1.5 um pull-down of the GL stage was still falling when GH rose.
+     - moderate
+     - GL pull-down widened to 3 um, found in our own run at the same
+       time. Overlap 12.2 mV at ff_hot.
+     - Row ``switch_gate_overlap``.
+   * - L3
+     - Equal switch resistance on every leg is not neutral, since the
+       series resistors would need r/2 to match. The switches alone give
+       0.13 to 0.18 LSB of INL, over the 0.1 LSB in the INL budget, and a
+       fixed DNL of up to -0.32 LSB at the carry.
+     - minor
+     - Budget moved to 0.2 LSB for the switches and 0.1 LSB for the
+       references. The rows hold.
+     - Rows ``inl``, ``inl_low_supply`` and ``dnl``.
+   * - L4
+     - The carry glitch is worst at crossings outside the five corners
+       (1.21 LSB with slow transistors and low passives at 1.62 V, 85 C,
+       against 0.88 LSB at the listed corners, with the stand-in buffer).
+     - minor
+     - Carry and break-before-make rows added to the crossings run.
+     - The crossings run.
+   * - L5
+     - A faster closed loop than 8 ns passes more of the glitch. At 4 ns
+       the worst crossing gives 2.09 LSB.
+     - minor
+     - None in the circuit. The carry row runs on the real buffer at 10
+       and 30 pF, where the 10 pF case is the faster loop.
+     - Row ``carry_glitch`` at 10 pF.
