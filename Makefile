@@ -59,8 +59,9 @@ plots:
 # CROSSING CORNERS
 # Kept out of signoff/ so that CI does not run it. Two cores leave the
 # machine to the other runs.
-crossings:
+crossings: layout
 	$(SIGNOFF) run crossings/crossings.toml -j 2 --out build/crossings
+	$(SIGNOFF) run crossings/headroom.toml -j 2 --out build/crossings_headroom
 
 clean:
 	rm -rf build
