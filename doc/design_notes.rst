@@ -273,3 +273,26 @@ copy of the extracted netlist at commit a650bb2, removing those capacitors cut
 the undershoot at tt, 20 pF from 12.5 to 4 LSB (trial run, not committed). The settling rows keep a wide margin
 (76.97 ns at worst against 150 ns), so the layout is unchanged for now and
 the stretch row ``overshoot`` prints the figure.
+
+Carry glitch over 2 LSB at the fast, hot, low-supply crossing
+-------------------------------------------------------------
+
+The crossings run gave 2.05 LSB of carry glitch at ff_hot_low_supply with
+10 pF, over our row of 2 LSB, while the five corners stayed at or under
+1.79 LSB (make crossings at commit fa9f386). The worst step is 127 to 128,
+where VLAD dips 7 LSB for about 1 ns before the MSB's edge arrives. The dip
+is very sensitive to the MSB delay. With the MSB leg's capacitor at 6, 8,
+10 and 12 um on a side the glitch was 5.21, 3.18, 1.96 and 4.65 LSB in the
+same case (trial copies of that run's folder, not committed), so no single
+size holds over every corner with margin.
+
+A 1 pF MIM capacitor on VLAD now makes a 4 ns pole with the ladder's output
+resistance. It spreads what is left of the glitch over more time than the
+closed-loop buffer follows, so the peak falls while its area stays about the
+same. The glitch is now at most 0.98 LSB over the five corners (ff_hot,
+10 pF) and 1.21 LSB at the crossings (ff_hot_low_supply, 30 pF). The
+reference charge rose from 2.15 to 2.59 pC (ss_hot) and 2.65 pC at
+ss_cold_high_supply (signoff sim, refpulse and carry, on both
+configurations at the commit of this note). A settling trial at ff_cold
+with 30 pF gave 31.5 instead of 30.1 ns up and 75.2 ns down, unchanged. The
+case stays as our row ``carry_glitch_low_supply``, on ff_hot at 1.62 V.

@@ -115,6 +115,9 @@ XRTB MT VREFL VSS sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1
 * MSB DELAY
 XCM7 M7 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ delays the MSB edge by the chain delay of bits 6 to 0
 
+* OUTPUT FILTER
+XCVLAD VLAD VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, a 4 ns pole with the ladder's one unit, spreads the carry glitch
+
 * SWITCH NODE CAPACITORS
 XCSW7 SW7 VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ takes the switches' charge through the dead time
 XCSW6 SW6 VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
