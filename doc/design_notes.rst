@@ -293,6 +293,7 @@ same. The glitch is now at most 0.98 LSB over the five corners (ff_hot,
 10 pF) and 1.21 LSB at the crossings (ff_hot_low_supply, 30 pF). The
 reference charge rose from 2.15 to 2.59 pC (ss_hot) and 2.65 pC at
 ss_cold_high_supply (signoff sim, refpulse and carry, on both
-configurations at the commit of this note). A settling trial at ff_cold
-with 30 pF gave 31.5 instead of 30.1 ns up and 75.2 ns down, unchanged. The
+configurations at commit c5b770e). A settling trial at ff_cold with 30 pF
+gave 31.5 instead of 30.1 ns up and 75.2 ns down, unchanged (trial copy of
+the sign-off run folder at commit b939bb1, not committed). The
 case stays as our row ``carry_glitch_low_supply``, on ff_hot at 1.62 V.
