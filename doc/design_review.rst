@@ -238,10 +238,11 @@ ss_hot, 30 pF, with the inner nodes saved.
      - Redesigned ladder. Every bit has the same switches and driver, sized
        for INL rather than for the lowest resistance. A MIM capacitor on
        each switch node holds it through the dead time, the dead time is
-       one short inverter chain, and an RC on the MSB leg delays its edge
-       to arrive with the lower bits.
-     - Carry bench and the row ``carry_glitch`` (at most 2 LSB at 10 and
-       30 pF, every corner).
+       one short inverter chain, an RC on the MSB leg delays its edge to
+       arrive with the lower bits, and a 1 pF filter on VLAD spreads what
+       is left.
+     - Carry bench and the rows ``carry_glitch`` (at most 2 LSB at 10 and
+       30 pF, every corner) and ``carry_glitch_low_supply``.
    * - G2
      - Code 255 to 0 into 30 pF at ss_hot: VOUT undershoots 22 LSB and
        settles at 70 ns. The fold cascode cuts off and V2 falls far enough
@@ -299,8 +300,11 @@ and the power row were not part of that work.
        (1.21 LSB with slow transistors and low passives at 1.62 V, 85 C,
        against 0.88 LSB at the listed corners, with the stand-in buffer).
      - minor
-     - Carry and break-before-make rows added to the crossings run.
-     - The crossings run.
+     - Carry and break-before-make rows added to the crossings run, which
+       then gave 2.05 LSB at ff_hot_low_supply with 10 pF on the real
+       buffer. A 1 pF filter on VLAD took it to 1.21 LSB.
+     - The crossings run and the row ``carry_glitch_low_supply`` (ff_hot
+       at 1.62 V).
    * - L5
      - A faster closed loop than 8 ns passes more of the glitch. At 4 ns
        the worst crossing gives 2.09 LSB.
