@@ -29,6 +29,14 @@ RB2 b2_source b2 1k
 RB1 b1_source b1 1k
 RB0 b0_source b0 1k
 
+* SWEEP CONTINUATION
+* In HSPICE compatibility this ngspice solves each point of an analog-only DC
+* sweep from scratch, and the closed-loop buffer then needs gmin stepping at
+* every code. The idle bridge makes the circuit event-driven, so each code
+* starts from the previous one.
+AWARM [0] [warm] warm_bridge
+.model warm_bridge adc_bridge
+
 XDAC vdd 0 refh refl ibias b7 b6 b5 b4 b3 b2 b1 b0 vout rouse_ladder
 CLOAD vout 0 {cload}
 
@@ -36,9 +44,14 @@ CLOAD vout 0 {cload}
 set num_threads=1
 save v(vout)
 
-* Plain Newton fails at nearly every code, so gmin stepping solves each point.
-* Few iterations per point make it give up early, three times faster than 400.
+* A code that fails Newton from its neighbour falls back to gmin stepping.
+* Few iterations per point make that fallback start early.
 option itl2=20
+
+* Reltol is tight because Newton from the neighbouring code closes slowly on
+* the bit-0 switch node. At the default, codes with bit 0 set stopped 5 uV
+* short there and 20 nV short at VOUT at ff_hot.
+option reltol=1e-6
 dc vcode 0 255 1
 wrdata linearity.txt v(vout)
 quit 0
