@@ -47,26 +47,41 @@ bit, and each switch gate is the AND of the bit and its delayed copy. A
 switch still turns off at once and turns on only after the chain. The ladder
 alone then sweeps all 256 codes in 6.5 s with no stepping.
 
-Closed-loop buffer needs gmin stepping at every sweep point
------------------------------------------------------------
+Closed-loop buffer needed gmin stepping at every sweep point
+------------------------------------------------------------
 
-With the open-loop drivers the linearity run still takes about 4.5 min at
-tt, because each sweep point of the closed-loop buffer fails plain Newton and
-is solved by dynamic gmin stepping. The buffer alone with a fixed input shows
-the same at every point of a flat sweep, and the same buffer with its
-feedback input held at a fixed voltage converges at once. More iterations,
-looser or tighter tolerances, KLU, pivoting options and a 1 GOhm shunt on
-each of V1, V2, X, Y, VOUT, VBP and VBN were tried one at a time, and none
-removed the stepping. The cause is
-not found yet. The stepping goes away when ngspice runs without HSPICE
-compatibility, but then the kit's junction areas are read without the 1 um
-scale and every junction leaks, so that is no fix.
+In HSPICE compatibility, the ngspice 45 on this machine solves every point of
+a DC sweep from a cold start, as for an operating point, unless the circuit
+holds an event-driven device. A diode and resistor swept flat over 101 points
+took 505 iterations in HSPICE compatibility and 205 without it, and 205 again
+in HSPICE compatibility with an idle adc_bridge added. The closed-loop buffer
+does not converge from a cold start without gmin stepping, so every code of
+the linearity sweep went through it. This also accounts for the earlier
+findings. A flat sweep failed at every point, a held feedback input made the
+cold start easy, and the stepping went away without HSPICE compatibility.
 
-Because each point ends in gmin stepping anyway, the sweep now gives up on
-plain Newton after 20 iterations instead of 400. At tt this cut the run from
-4.0 min to 1.3 min, and the 256 output voltages of the two runs agree within
-0.1 nV (signoff sim, linearity, tt, and the same deck with itl2 = 20). A limit of
-8 iterations was no faster, and 50 was slower.
+The linearity bench now holds an idle adc_bridge on ground. The sweep is then
+event-driven, and each code starts from the solution of the code before.
+Code 0 still starts cold. A later code that fails Newton from its neighbour
+falls back to the cold start with gmin stepping, which happens at 9 of the 255
+codes at tt and at 4 at ff_hot. Bisection in scratch copies traced these to
+MOSFETs that conduct from source to drain. With ideal gate drives and
+switches in place of the ladder's, only codes 1 and 2 fell back. In the buffer alone, swept over its input, only the extracted
+bias and stage-3 blocks caused fallbacks, and so did the schematic bias block
+with one diode-connected device written with drain and source swapped. They
+are left as they are. A limit of 50 or 100 iterations per code removed none of
+them, so the limit stays at 20.
+
+Reltol is 1e-6 in the sweep. At the default, the codes with bit 0 set stopped
+5 uV short on the bit-0 switch node and up to 23 nV short at VOUT at ff_hot,
+which moved the printed INL and DNL in the fifth digit.
+
+A run at tt now takes 13 s instead of 130 s, and at ff_hot 6.6 s instead of
+81 s. The 256 output voltages agree with the old bench within 0.06 nV at tt
+and at ff_hot, and INL, DNL and offset print the same digits (signoff sim,
+linearity, tt and ff_hot, at commit fa9f386 and at commit 49e6972). The
+supply and reference rows agree within 0.07 nV, and two mismatch samples at
+tt within 0.1 nV.
 
 Function bench edges with zero width
 ------------------------------------
