@@ -68,28 +68,34 @@ temp=-20,85`` and the same for ``refpulse`` at ff_hot_high_passives.
 Configuration and command
 -------------------------
 
-The crossings are in ``crossings/crossings.toml``, a configuration of kind
-models beside ``signoff/`` so that CI, which runs every configuration in
-``signoff/``, does not run it. It uses the same benches, library and
-measurement scripts as ``signoff/rouse_ladder.toml``. It cannot include the
-locked limits, because included files add up and their five corners and
-every row would run here too, so each row is repeated with the same figure,
-limit and points. signoff accepts this. ``signoff validate`` finds the keys
-valid, and the lock check passes with the note "this configuration includes
-no locked \*.limits.toml, so its limits are its own".
+The crossings are in ``crossings/crossings.toml`` and
+``crossings/headroom.toml``, configurations of kind models beside
+``signoff/`` so that CI, which runs every configuration in ``signoff/``, does
+not run them. They use the same benches, library and measurement scripts as
+``signoff/rouse_ladder.toml`` and ``signoff/headroom.toml``. The first lists
+the drawn buffer with its layout, so its rows run on the extracted buffer and
+the schematic ladder. The headroom bench reads each device's Vdsat by its
+schematic name, so the headroom rows run on the schematic, as they do in CI.
+Neither can include the locked limits, because included files add up and
+their five corners and every row would run here too, so each row is
+repeated with the same figure, limit and points. ``signoff validate`` finds
+the keys valid, and the lock check passes with the note "this configuration
+includes no locked \*.limits.toml, so its limits are its own".
 
 The run is started from the project's root::
 
     make crossings
 
-which runs ``signoff run crossings/crossings.toml -j 2 --out
-build/crossings`` and writes nothing outside ``build/``. It takes about
-5 minutes on two cores.
+which builds the layout and then runs ``signoff run crossings/crossings.toml
+-j 2 --out build/crossings`` and ``signoff run crossings/headroom.toml -j 2
+--out build/crossings_headroom``. It writes nothing outside ``build/`` and
+takes about 13 minutes on two cores.
 
 The rows are the specification's ``ugf``, ``phase_margin`` (10 to 30 pF),
 ``phase_margin_ends``, ``fvf_peaking``, ``dc_gain``, ``settle_up``,
 ``settle_down`` and ``inl``, the stretch rows ``settle_up_fast`` and
-``settle_down_fast``, and the project's ``fvf_gain``, headroom rows,
+``settle_down_fast``, and the project's ``fvf_gain``, settling at 10 and
+30 pF with its stretch overshoot row, ``carry_glitch``, headroom rows,
 ``startup`` and reference-pulse rows. These are left out:
 
 - ``dnl`` and ``offset``, which need mismatch samples,
@@ -98,16 +104,26 @@ The rows are the specification's ``ugf``, ``phase_margin`` (10 to 30 pF),
 - ``inl_50_ohm_references``, a listed case outside the port table,
 - the project's rows at 1.62 V on the fast corners
   (``headroom_pair_low_supply``, ``settle_down_low_supply``,
-  ``inl_low_supply``), because ff_hot_low_supply runs every row there.
+  ``inl_low_supply``, ``carry_glitch_low_supply``), because
+  ff_hot_low_supply runs every row there.
 
 Results
 -------
 
-All figures come from one run of ``make crossings`` at commit 0875b18, on
-the schematic with estimated wire loads. The run ended ``SIGNOFF PASS``,
-with all 20 rows met at every crossing and both stretch rows met. Each entry
-is the worst figure of that row at that corner, over the row's loads and
-codes (``build/crossings/spec/values.csv``).
+The first run on the redesigned ladder (``make crossings`` at commit
+fa9f386) missed ``carry_glitch`` at ff_hot_low_supply with 10 pF, at
+2.05 LSB against 2 LSB, while every other row was met. The ladder then got
+a 1 pF filter on VLAD (the design notes give the cause and the fix), and the
+case is kept as the project's row ``carry_glitch_low_supply``.
+
+The figures below come from the run after that fix, ``make crossings`` at
+commit 791e5cb, on the extracted buffer and the schematic ladder (headroom
+rows on the schematic). Both configurations ended ``SIGNOFF PASS``. Every
+row is met at every crossing and both settling stretch rows are met. The
+stretch row ``overshoot`` misses at 30 pF, as it does at the five corners.
+Each entry is the worst figure of that row at that corner, over the row's
+loads and codes (``values.csv`` under ``build/crossings/spec`` and
+``build/crossings_headroom/spec``).
 
 .. list-table::
    :header-rows: 1
@@ -121,34 +137,34 @@ codes (``build/crossings/spec/values.csv``).
      - ff_hot_high_passives
    * - ugf
      - at least 15 MHz
-     - 25.8
-     - 24.0
      - 25.0
-     - 19.9
+     - 23.1
+     - 24.0
+     - 19.3
    * - phase_margin
      - at least 55 deg
-     - 70.0
-     - 66.4
-     - 65.9
-     - 70.6
+     - 69.4
+     - 66.0
+     - 65.1
+     - 70.7
    * - phase_margin_ends
      - at least 55 deg
-     - 69.6
-     - 66.6
-     - 66.1
-     - 70.5
+     - 68.8
+     - 65.9
+     - 64.9
+     - 70.4
    * - fvf_peaking
      - at most 3 dB
-     - 2.09
-     - 1.91
-     - 1.97
-     - 1.77
+     - 2.20
+     - 2.05
+     - 2.17
+     - 2.02
    * - fvf_gain
      - at least -0.5 dB
      - -0.112
-     - -0.128
+     - -0.129
      - -0.121
-     - -0.127
+     - -0.128
    * - dc_gain
      - at least 75 dB
      - 122.9
@@ -157,27 +173,51 @@ codes (``build/crossings/spec/values.csv``).
      - 116.1
    * - settle_up
      - at most 150 ns
-     - 39.3
-     - 38.2
-     - 37.2
-     - 46.3
+     - 45.9
+     - 39.7
+     - 38.4
+     - 52.6
    * - settle_down
      - at most 150 ns
-     - 38.1
-     - 39.1
-     - 43.9
-     - 46.3
+     - 52.1
+     - 43.5
+     - 50.4
+     - 50.2
+   * - settle_up_loads
+     - at most 150 ns
+     - 46.9
+     - 41.4
+     - 40.1
+     - 54.1
+   * - settle_down_loads
+     - at most 150 ns
+     - 64.7
+     - 68.6
+     - 73.4
+     - 64.0
+   * - overshoot
+     - at most 4 LSB (stretch)
+     - 27.6
+     - 35.3
+     - 38.8
+     - 18.1
    * - inl
      - at most 1 LSB
-     - 0.046
-     - 0.060
-     - 0.060
-     - 0.046
+     - 0.150
+     - 0.243
+     - 0.245
+     - 0.174
+   * - carry_glitch
+     - at most 2 LSB
+     - 0.07
+     - 1.21
+     - 1.11
+     - 0.16
    * - headroom_tail
      - at least 50 mV
      - 407
      - 348
-     - 199
+     - 200
      - 649
    * - headroom_pair
      - at least 50 mV
@@ -217,94 +257,43 @@ codes (``build/crossings/spec/values.csv``).
      - 348
    * - startup
      - at most 2 LSB
-     - 0.045
-     - 0.061
-     - 0.059
-     - 0.066
+     - 0.002
+     - 0.090
+     - 0.118
+     - 0.015
    * - ref_peak_current
      - at most 20 mA
-     - 13.9
-     - 9.2
-     - 9.6
-     - 13.1
+     - 15.2
+     - 9.1
+     - 8.8
+     - 14.5
    * - ref_charge
      - at most 3 pC
-     - 2.92
-     - 2.21
-     - 2.31
-     - 2.91
+     - 2.65
+     - 2.04
+     - 2.10
+     - 2.62
    * - switch_gate_overlap
      - at most 200 mV
-     - 23
-     - 21
-     - 22
-     - 29
+     - 9
+     - 9
+     - 9
+     - 12
 
-No row missed, so no block needed a change and no case was listed. The
-stretch rows ``settle_up_fast`` and ``settle_down_fast`` repeat the settling
-figures against 100 ns.
+The stretch rows ``settle_up_fast`` and ``settle_down_fast`` repeat the
+settling figures against 100 ns.
 
-We compared each figure with the worst over the five corners and the
-project's rows at 1.62 V on the fast corners, as the README gives them (run
-at f10fb76, whose circuits differ from these only in comments). Only the
-reference charge is worse by more than a few percent.
-
-Reference charge at 1.98 V with high passives
----------------------------------------------
-
-The reference charge reaches 2.92 pC at ss_cold_high_supply and 2.91 pC at
-ff_hot_high_passives, 3 % under the 3 pC limit, against 2.63 pC at the worst
-of the five corners. Both are drawn from VREFL on the step from code 255
-to 0. The five corners never pair 1.98 V with high passives, and both raise
-the charge. The locked corners were run for comparison with ``signoff sim
-signoff/rouse_ladder.toml refpulse --corner ss_cold,ff_hot`` at 0875b18.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 10 10 10 12 30
-
-   * - Corner
-     - Devices
-     - VDD
-     - Temp.
-     - R and C
-     - Reference charge
-   * - ss_cold
-     - ss
-     - 1.62 V
-     - -20 C
-     - high
-     - 2.51 pC
-   * - ss_cold_high_supply
-     - ss
-     - 1.98 V
-     - -20 C
-     - high
-     - 2.92 pC
-   * - ff_hot
-     - ff
-     - 1.98 V
-     - 85 C
-     - low
-     - 2.63 pC
-   * - ff_hot_high_passives
-     - ff
-     - 1.98 V
-     - 85 C
-     - high
-     - 2.91 pC
-
-The charge rises 16 % from 1.62 to 1.98 V, a 22 % wider gate swing, so
-most of it scales with the swing of the switch gates. The high passives add
-about 11 % at 1.98 V. The row is met, so the landed ladder needs no change.
-A change to the switches or their drivers must be checked at these two
-crossings, since they now set the worst case of this row.
+The carry glitch is largest on fast devices at 1.62 V and on slow devices
+with low passives, both hot (1.21 and 1.11 LSB). At 1.98 V it stays under
+0.2 LSB. The reference charge is largest at 1.98 V with high passives
+(2.65 pC at ss_cold_high_supply and 2.62 pC at ff_hot_high_passives), about
+2 % over the worst of the five corners.
 
 Rerunning after a change
 ------------------------
 
-The ladder rows (``inl``, ``settle_up``, ``settle_down``, ``startup`` and
-the reference-pulse rows) depend on the switches and drivers of the
-ladder. After a change to the ladder, ``make crossings`` is run again and
-the table above is replaced from the new ``build/crossings/spec/values.csv``,
-with the new commit named in the first sentence of the results.
+The ladder rows (``inl``, the settling rows, ``carry_glitch``, ``startup``
+and the reference-pulse rows) depend on the switches and drivers of the
+ladder. After a change to the ladder or the buffer, ``make crossings`` is
+run again and the table above is replaced from the new ``values.csv``
+files, with the new commit named in the results.
