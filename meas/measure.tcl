@@ -356,6 +356,23 @@ proc measure::report {name value} {
 }
 
 # Run a script body, sending any error to stderr with exit status 1
+# Command line of a step measurement: FILE T_UP T_DOWN T_END
+proc measure::step_arguments {script arguments} {
+    if {[llength $arguments] != 4} {
+        error "usage: $script FILE T_UP T_DOWN T_END"
+    }
+    lassign $arguments path t_up t_down t_end
+    foreach value [list $t_up $t_down $t_end] {
+        if {![string is double -strict $value]} {
+            error "time is not a number: $value"
+        }
+    }
+    if {!($t_up < $t_down && $t_down < $t_end)} {
+        error "times must satisfy T_UP < T_DOWN < T_END"
+    }
+    return $arguments
+}
+
 proc measure::main {body} {
     if {[catch {uplevel 1 $body} message]} {
         puts stderr "[file tail $::argv0]: $message"

@@ -1,18 +1,7 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 measure::main {
-    if {$argc != 4} {
-        error "usage: settle.tcl FILE T_UP T_DOWN T_END"
-    }
-    lassign $argv path t_up t_down t_end
-    foreach value [list $t_up $t_down $t_end] {
-        if {![string is double -strict $value]} {
-            error "time is not a number: $value"
-        }
-    }
-    if {!($t_up < $t_down && $t_down < $t_end)} {
-        error "times must satisfy T_UP < T_DOWN < T_END"
-    }
+    lassign [measure::step_arguments settle.tcl $argv] path t_up t_down t_end
 
     set pairs [measure::read_pairs $path 20]
     set up [measure::settling $pairs $t_up $t_down]
