@@ -312,3 +312,23 @@ configurations at commit c5b770e). A settling trial at ff_cold with 30 pF
 gave 31.5 instead of 30.1 ns up and 75.2 ns down, unchanged (trial copy of
 the sign-off run folder at commit b939bb1, not committed). The
 case stays as our row ``carry_glitch_low_supply``, on ff_hot at 1.62 V.
+
+Bit-6 carry glitch near the limit
+---------------------------------
+
+With the MSB's delay capacitor alone, the carry of bit 6 (code 63 to 64 and
+back) gave 1.67 to 1.91 LSB into 10 pF over the five corners, worst at
+ss_cold, and 1.69 LSB from 191 to 192 at tt, while bit 5 gave 0.48 LSB at
+tt (trial copies of the carry run folders at commit c5b770e with the code
+bus changed, not committed). The MSB's capacitor lines up bit 7 with the
+bits below it, but bit 6 then reaches VLAD ahead of bits 5 to 0.
+
+Bit 6 now has its own capacitor at the middle of its leg (8 x 8 um) and the
+MSB's grew from 10 to 12 um on a side, so each of the two top bits is held
+back by about the delay of the bits below it. The carry bench now takes the
+carrying bit as a parameter, and our row ``carry_glitch_bits`` runs bits 6
+and 5 at 10 and 30 pF at every corner. Over the five corners the mid-scale
+carry is now at most 0.69 LSB, bits 6 and 5 at most 0.84 LSB, and ff_hot at
+1.62 V 0.93 LSB. The crossings give at most 0.93 LSB. The reference charge
+rose to 2.68 pC at ss_hot and 2.75 pC at ss_cold_high_supply (signoff sim,
+carry and refpulse, on both configurations at commit 8dbf2a9).

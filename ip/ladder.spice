@@ -112,8 +112,11 @@ XRS0 N0 N1 VSS sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1
 XRTA N0 MT VSS sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1
 XRTB MT VREFL VSS sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1
 
-* MSB DELAY
-XCM7 M7 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ delays the MSB edge by the chain delay of bits 6 to 0
+* MIDPOINT DELAYS
+* Each holds back its bit's edge at VLAD by about the delay of the bits below
+* it through the series chain, so a major carry arrives at once.
+XCM7 M7 VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCM6 M6 VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * OUTPUT FILTER
 XCVLAD VLAD VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, a 4 ns pole with the ladder's one unit, spreads the carry glitch
