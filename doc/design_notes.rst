@@ -331,4 +331,4 @@ and 5 at 10 and 30 pF at every corner. Over the five corners the mid-scale
 carry is now at most 0.69 LSB, bits 6 and 5 at most 0.84 LSB, and ff_hot at
 1.62 V 0.93 LSB. The crossings give at most 0.93 LSB. The reference charge
 rose to 2.68 pC at ss_hot and 2.75 pC at ss_cold_high_supply (signoff sim,
-carry and refpulse, on both configurations at commit 8dbf2a9).
+carry and refpulse, on both configurations at commit 9c7751e).

@@ -312,3 +312,64 @@ and the power row were not part of that work.
      - None in the circuit. The carry row runs on the real buffer at 10
        and 30 pF, where the 10 pF case is the faster loop.
      - Row ``carry_glitch`` at 10 pF.
+
+Review of the ladder with its output filter
+-------------------------------------------
+
+The 1 pF filter on VLAD and the fixes of the review above changed the
+ladder again, so another fresh reader reviewed the second plan against the
+specification. The reader simulated the ladder and all eight drivers at the
+five corners and six crossings with the buffer stood in by a second-order
+model (no slew limit), and solved the ladder's INL and DNL as a nodal model
+with 400 mismatch trials. The buffer itself, layout parasitics and supply
+bounce were not part of that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The carry of bit 6 (63 to 64 and 191 to 192) into 10 pF reaches
+       2.3 LSB with the stand-in, because the MSB's delay capacitor lines up
+       bit 7 only. Our own trial on the real buffer gave 1.67 to 1.91 LSB.
+     - moderate
+     - Bit 6 has its own midpoint capacitor (8 x 8 um) and the MSB's grew
+       to 12 x 12 um. Bits 6 and 5 now give at most 0.84 LSB.
+     - Row ``carry_glitch_bits`` (bits 6 and 5, 10 and 30 pF, every
+       corner) and its copy in the crossings run.
+   * - M2
+     - The plan listed only two crossings for the glitch, without slow
+       devices against low passives or fast devices against high ones.
+     - minor
+     - None needed in the circuit. The crossings run holds both
+       (ss_hot_low_passives and ff_hot_high_passives).
+     - The crossings run.
+   * - M3
+     - The VLAD pole (4.8 ns at tt, 6.4 ns at ss_hot) is missing from a
+       model with ideal ladder weights, which then settles about 21 % faster
+       than the transistors into 10 pF.
+     - minor
+     - The model will take a ladder pole from a ladder bench at each
+       corner.
+     - The model's entry in the pending list, then the model's agreement
+       rows.
+   * - M4
+     - A raw integral of the reference current over a long window counts
+       the ladder's static current as charge.
+     - minor
+     - None needed. Our row takes the net charge in the 40 ns after each
+       step, beyond the settled current.
+     - Row ``ref_charge``.
+   * - M5
+     - The 2 Ohm references alone give 0.106 LSB of INL at ff_cold, over
+       their 0.1 LSB line in the budget.
+     - minor
+     - None needed. The budget is held for switches and references
+       together (0.3 LSB), and they give at most 0.25 LSB.
+     - Rows ``inl`` and ``inl_low_supply``.
+
