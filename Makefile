@@ -10,7 +10,7 @@ export PDK_ROOT
 
 # MAIN JOB
 # Full-scale steps of the whole DAC at tt into 20 pF, with the waveform as a PNG
-main:
+main: layout
 	rm -rf build/main
 	$(SIGNOFF) sim signoff/rouse_ladder.toml settle --corner tt --out build/main
 	$(TCLSH) scripts/plot.tcl build/main/spec/settle/tt_cload_20p/settle.txt \
@@ -46,7 +46,7 @@ test: build layout
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # DATASHEET PLOTS
-plots:
+plots: layout
 	rm -rf build/plots
 	$(SIGNOFF) sim signoff/rouse_ladder.toml settle --corner tt --out build/plots/settle
 	$(SIGNOFF) sim signoff/rouse_ladder.toml linearity --corner tt --samples 0 --out build/plots/linearity

@@ -89,13 +89,14 @@ The run is started from the project's root::
 which builds the layout and then runs ``signoff run crossings/crossings.toml
 -j 2 --out build/crossings`` and ``signoff run crossings/headroom.toml -j 2
 --out build/crossings_headroom``. It writes nothing outside ``build/`` and
-takes about 13 minutes on two cores.
+took 9 minutes on two cores at 88bb4f0.
 
 The rows are the specification's ``ugf``, ``phase_margin`` (10 to 30 pF),
 ``phase_margin_ends``, ``fvf_peaking``, ``dc_gain``, ``settle_up``,
 ``settle_down`` and ``inl``, the stretch rows ``settle_up_fast`` and
 ``settle_down_fast``, and the project's ``fvf_gain``, settling at 10 and
-30 pF with its stretch overshoot row, ``carry_glitch``, headroom rows,
+30 pF with its stretch overshoot row, ``carry_glitch``,
+``carry_glitch_bits``, headroom rows,
 ``startup`` and reference-pulse rows. These are left out:
 
 - ``dnl`` and ``offset``, which need mismatch samples,
@@ -116,13 +117,16 @@ fa9f386) missed ``carry_glitch`` at ff_hot_low_supply with 10 pF, at
 a 1 pF filter on VLAD (the design notes give the cause and the fix), and the
 case is kept as the project's row ``carry_glitch_low_supply``.
 
-The figures below come from the run after that fix, ``make crossings`` at
-commit 791e5cb, on the extracted buffer and the schematic ladder (headroom
-rows on the schematic). Both configurations ended ``SIGNOFF PASS``. Every
-row is met at every crossing and both settling stretch rows are met. The
-stretch row ``overshoot`` misses at 30 pF, as it does at the five corners.
-Each entry is the worst figure of that row at that corner, over the row's
-loads and codes (``values.csv`` under ``build/crossings/spec`` and
+After that fix, a trial on the real buffer found the carry of bit 6 near
+the limit, and bit 6 got its own delay capacitor (the design notes give it).
+Bits 6 and 5 now have the project's row ``carry_glitch_bits``, repeated
+here. The figures below come from ``make crossings`` at commit 88bb4f0, on
+the extracted buffer and the schematic ladder (headroom rows on the
+schematic). Both configurations ended ``SIGNOFF PASS``. Every row is met at
+every crossing and both settling stretch rows are met. The stretch row
+``overshoot`` misses at 30 pF, as it does at the five corners. Each entry is
+the worst figure of that row at that corner, over the row's loads, codes and
+carries (``values.csv`` under ``build/crossings/spec`` and
 ``build/crossings_headroom/spec``).
 
 .. list-table::
@@ -146,7 +150,7 @@ loads and codes (``values.csv`` under ``build/crossings/spec`` and
      - 69.4
      - 66.0
      - 65.1
-     - 70.7
+     - 70.8
    * - phase_margin_ends
      - at least 55 deg
      - 68.8
@@ -173,34 +177,34 @@ loads and codes (``values.csv`` under ``build/crossings/spec`` and
      - 116.1
    * - settle_up
      - at most 150 ns
-     - 45.9
-     - 39.7
-     - 38.4
-     - 52.6
+     - 46.9
+     - 40.0
+     - 38.7
+     - 53.5
    * - settle_down
      - at most 150 ns
-     - 52.1
-     - 43.5
-     - 50.4
-     - 50.2
+     - 52.0
+     - 48.1
+     - 50.6
+     - 50.8
    * - settle_up_loads
      - at most 150 ns
-     - 46.9
-     - 41.4
-     - 40.1
-     - 54.1
+     - 47.9
+     - 41.7
+     - 40.4
+     - 55.0
    * - settle_down_loads
      - at most 150 ns
-     - 64.7
-     - 68.6
-     - 73.4
-     - 64.0
+     - 64.9
+     - 68.7
+     - 73.5
+     - 64.1
    * - overshoot
      - at most 4 LSB (stretch)
-     - 27.6
+     - 27.5
      - 35.3
      - 38.8
-     - 18.1
+     - 17.8
    * - inl
      - at most 1 LSB
      - 0.150
@@ -209,10 +213,16 @@ loads and codes (``values.csv`` under ``build/crossings/spec`` and
      - 0.174
    * - carry_glitch
      - at most 2 LSB
-     - 0.07
-     - 1.21
-     - 1.11
-     - 0.16
+     - 0.22
+     - 0.93
+     - 0.78
+     - 0.27
+   * - carry_glitch_bits
+     - at most 2 LSB
+     - 0.81
+     - 0.75
+     - 0.84
+     - 0.66
    * - headroom_tail
      - at least 50 mV
      - 407
@@ -264,15 +274,15 @@ loads and codes (``values.csv`` under ``build/crossings/spec`` and
    * - ref_peak_current
      - at most 20 mA
      - 15.2
-     - 9.1
+     - 9.2
      - 8.8
      - 14.5
    * - ref_charge
      - at most 3 pC
-     - 2.65
-     - 2.04
-     - 2.10
-     - 2.62
+     - 2.75
+     - 2.12
+     - 2.18
+     - 2.71
    * - switch_gate_overlap
      - at most 200 mV
      - 9
@@ -283,11 +293,12 @@ loads and codes (``values.csv`` under ``build/crossings/spec`` and
 The stretch rows ``settle_up_fast`` and ``settle_down_fast`` repeat the
 settling figures against 100 ns.
 
-The carry glitch is largest on fast devices at 1.62 V and on slow devices
-with low passives, both hot (1.21 and 1.11 LSB). At 1.98 V it stays under
-0.2 LSB. The reference charge is largest at 1.98 V with high passives
-(2.65 pC at ss_cold_high_supply and 2.62 pC at ff_hot_high_passives), about
-2 % over the worst of the five corners.
+The mid-scale carry glitch is largest on fast devices at 1.62 V (0.93 LSB)
+and on slow devices with low passives (0.78 LSB), both hot. At 1.98 V it
+stays under 0.3 LSB. The reference charge is largest at 1.98 V with high
+passives (2.75 pC at ss_cold_high_supply and 2.71 pC at
+ff_hot_high_passives), about 2 % over the worst of the five corners
+(2.68 pC at ss_hot in the CI configuration's run at the same commit).
 
 Rerunning after a change
 ------------------------
