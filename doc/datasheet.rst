@@ -10,8 +10,9 @@ output push-pull. It sets decision thresholds and offset-cancellation levels
 in an optical-link receive path, where the code is rewritten every few
 hundred nanoseconds.
 
-Every figure below is from the schematic with estimated wire loads (the
-buffer is not drawn yet) and names the run that made it.
+Every figure below names the run that made it. The buffer core is drawn
+and extracted, and the ladder with its bit drivers is schematic with
+estimated wire loads.
 
 Ports
 -----
@@ -32,8 +33,10 @@ Ports
    * - VREFH
      - input
      - 0.5 V reference. The driver must hold at most 5 Ohm at DC and supply
-       the ladder's static current of 0 to 50 uA, which steps with the code.
-       Each code step also draws a pulse of up to 13.7 mA and 2.63 pC
+       the ladder's static current of 0 to 117 uA (code 171 at ff_cold, a
+       DC sweep of the ladder alone at commit 03a098e), which steps with
+       the code. Each code step also draws a pulse of up to 14.0 mA and
+       2.68 pC
        (worst corner of the run under Electrical characteristics) from the
        references (gate charge of the bit switches and the ladder's own
        charge), which the driver must source and sink, so the references
@@ -74,7 +77,7 @@ Electrical characteristics
 --------------------------
 
 The figures come from one run of ``signoff run signoff/rouse_ladder.toml``
-at commit f10fb76 on the schematic with estimated wire loads. Typical is tt
+at commit 88bb4f0 on the extracted buffer and the schematic ladder. Typical is tt
 at 1.8 V and 27 C. Worst is over tt, ss_hot, ss_cold, ff_cold and ff_hot,
 and mismatch figures are over 50 fixed-seed samples at tt.
 
@@ -94,38 +97,38 @@ and mismatch figures are over 50 fixed-seed samples at tt.
      -
    * - INL after endpoint fit
      - all 256 codes
-     - 0.052 LSB
-     - 0.062 LSB
+     - 0.178 LSB
+     - 0.233 LSB
      - 1 LSB
    * - DNL
-     - mean plus 3 sigma of mismatch
-     - 0.025 LSB
-     - 0.191 LSB
+     - typical without mismatch, worst at mean plus 3 sigma
+     - 0.210 LSB
+     - 0.490 LSB
      - 0.9 LSB
    * - Offset at code 128
      - mean plus and minus 3 sigma of mismatch
-     - 0.08 mV
-     - -8.3 mV
+     - -0.03 mV
+     - 8.6 mV
      - 10 mV (goal)
    * - Settling to 1 LSB, code 0 to 255
      - 20 pF
-     - 38.6 ns
-     - 48.4 ns
+     - 42.6 ns
+     - 54.7 ns
      - 150 ns
    * - Settling to 1 LSB, code 255 to 0
      - 20 pF
-     - 38.7 ns
-     - 47.4 ns
+     - 50.5 ns
+     - 54.1 ns
      - 150 ns
    * - Loop unity-gain frequency
      - 20 pF, code 128
-     - 24.8 MHz
-     - 19.5 MHz
+     - 23.9 MHz
+     - 18.8 MHz
      - 15 MHz
    * - Phase margin
      - 10 to 30 pF, codes 0, 128 and 255
-     - 68.2 deg
-     - 64.6 deg
+     - 67.5 deg
+     - 63.7 deg
      - 55 deg
    * - Open-loop DC gain
      - output at 0.3 V
@@ -137,9 +140,19 @@ and mismatch figures are over 50 fixed-seed samples at tt.
      - 1.38 mW
      -
      - 2.1 mW
+   * - Carry glitch beyond the two codes
+     - 127 to 128 and back, 10 and 30 pF
+     - 0.42 LSB
+     - 0.69 LSB
+     - 2 LSB (ours)
+   * - Carry glitch beyond the two codes
+     - bits 6 and 5, 10 and 30 pF
+     - 0.76 LSB
+     - 0.84 LSB
+     - 2 LSB (ours)
 
 The typical phase margin is the lowest over the loads and codes at tt, at
-30 pF. With 50 Ohm on each reference the INL reaches 1.27 LSB at ff_hot,
+30 pF and code 0. With 50 Ohm on each reference the INL reaches 2.55 LSB at ff_hot,
 which is why the port table asks for at most 5 Ohm.
 
 Typical performance
@@ -148,11 +161,17 @@ Typical performance
 .. figure:: settle_tt.png
 
    Full-scale steps into 20 pF at tt, code 0 to 255 at 100 ns and back at
-   1.1 us (``make plots``).
+   1.1 us (``make plots`` at commit 88bb4f0).
 
 .. figure:: inl_tt.png
 
-   INL after endpoint fit at tt over all 256 codes (``make plots``).
+   INL after endpoint fit at tt over all 256 codes (``make plots`` at
+   commit 88bb4f0).
+
+The steps of the INL at codes 64, 128 and 192 come from the switches. Every
+leg carries the same on-resistance, but the series resistors would need
+half of it to keep the ladder's ratios, so each major carry steps by up to
+0.2 LSB.
 
 Changes from the published design
 ---------------------------------
