@@ -80,7 +80,7 @@ sudo apt-get install -y make tcl ngspice imagemagick && make main   # full-scale
 .ci/run                                                             # installs what the tests use, then runs make test as CI does
 ```
 
-On 8 cores a clean clone of commit CICOMMIT passed `.ci/run` in CITIME s, nearly all of it the sign-off runs. `make test` checks that the generated files match their generators, builds the layout, runs the tcltest suite and runs `signoff run` on each configuration in `signoff/`. `make main` and `make plots` (the datasheet's plots) draw with ImageMagick's `magick`. `make layout-plot` draws `doc/buffer_layout.png` with `$PYTHON_EXE`'s `klayout` module. `make crossings` runs the shortest bench of each block at the crossing corners that the supply, temperature and passive ranges allow, outside CI, with its output under `build/crossings` and `build/crossings_headroom` (results in `doc/crossings.rst`).
+On 8 cores a clean clone of commit 9b94ea0 passed `.ci/run` in 293 s with an empty HOME, nearly all of it the sign-off runs. `make test` checks that the generated files match their generators, builds the layout, runs the tcltest suite and runs `signoff run` on each configuration in `signoff/`. `make main` and `make plots` (the datasheet's plots) draw with ImageMagick's `magick`. `make layout-plot` draws `doc/buffer_layout.png` with `$PYTHON_EXE`'s `klayout` module. `make crossings` runs the shortest bench of each block at the crossing corners that the supply, temperature and passive ranges allow, outside CI, with its output under `build/crossings` and `build/crossings_headroom` (results in `doc/crossings.rst`).
 
 ## Layout of the project
 
