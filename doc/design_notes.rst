@@ -242,7 +242,7 @@ step (commit 24a0481):
   same driver, so every switch node moves at the same time;
 - a 12 x 12 um MIM capacitor on each switch node takes the switches' charge
   through the dead time;
-- the dead time is one chain of minimum-length inverters, and GH is released
+- the dead time is one chain of short inverters, and GH is released
   one stage before GL;
 - a 10 x 10 um MIM capacitor at the middle of the MSB leg delays the MSB's
   edge by about the delay of the lower bits through the series chain;
@@ -261,7 +261,7 @@ Halving the pull-up of each switch gate's last stage brought the reference
 peak down to 14.1 mA at ff_cold, but the slower turn-on edge raised the carry
 glitch to 2.29 LSB at ff_hot with 10 pF (signoff sim, refpulse and carry, at
 commit 13b571f with the schematic buffer). The longer channel on the third
-stage of the delay chain was then shortened to 0.35 um, which releases GH
+stage of the delay chain was then shortened from 0.5 to 0.35 um, which releases GH
 earlier. The glitch fell to 1.75 LSB at ff_hot with 10 pF.
 
 Early GH release overlapped the gates at ff_hot
