@@ -144,10 +144,10 @@ proc measure::linearity {pairs} {
 
 # SETTLING
 
-# Samples from the step to the window end
-proc measure::window {pairs t_step t_end} {
+# Samples from the step to the window end, errors named after the caller
+proc measure::window {pairs t_step t_end {caller settling}} {
     if {!($t_end > $t_step)} {
-        error "settling: window end $t_end is not after the step at $t_step"
+        error "$caller: window end $t_end is not after the step at $t_step"
     }
     set window {}
     foreach pair $pairs {
@@ -160,7 +160,7 @@ proc measure::window {pairs t_step t_end} {
         }
     }
     if {[llength $window] < 10} {
-        error "settling: only [llength $window] samples in the window\
+        error "$caller: only [llength $window] samples in the window\
             $t_step to $t_end s, at least 10 needed"
     }
     return $window
@@ -220,30 +220,17 @@ proc measure::positive_area {d0 d1 dt} {
 proc measure::step_glitch {pairs t_step t_end} {
     variable lsb
 
-    if {!($t_end > $t_step)} {
-        error "carry: window end $t_end is not after the step at $t_step"
-    }
     set before {}
-    set window {}
     foreach pair $pairs {
-        set t [lindex $pair 0]
-        if {$t > $t_end} {
+        if {[lindex $pair 0] > $t_step} {
             break
         }
-        if {$t <= $t_step} {
-            set before $pair
-        }
-        if {$t >= $t_step} {
-            lappend window $pair
-        }
+        set before $pair
     }
     if {$before eq {}} {
         error "carry: no sample at or before the step at $t_step s"
     }
-    if {[llength $window] < 10} {
-        error "carry: only [llength $window] samples in the window\
-            $t_step to $t_end s, at least 10 needed"
-    }
+    set window [window $pairs $t_step $t_end carry]
 
     set start [lindex $before 1]
     set final [lindex $window end 1]
@@ -355,7 +342,6 @@ proc measure::report {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-# Run a script body, sending any error to stderr with exit status 1
 # Command line of a step measurement: FILE T_UP T_DOWN T_END
 proc measure::step_arguments {script arguments} {
     if {[llength $arguments] != 4} {
@@ -373,6 +359,7 @@ proc measure::step_arguments {script arguments} {
     return $arguments
 }
 
+# Run a script body, sending any error to stderr with exit status 1
 proc measure::main {body} {
     if {[catch {uplevel 1 $body} message]} {
         puts stderr "[file tail $::argv0]: $message"
