@@ -30,12 +30,16 @@ build:
 # LAYOUT
 # Magic writes the buffer's GDS; a run that stops early leaves none, so the
 # target fails.
-layout:
+# The GDS is rebuilt only when the script changes, so a target run beside a
+# sign-off run does not pull the file from under it.
+layout: build/layout/buffer.gds
+
+build/layout/buffer.gds: layout/buffer.tcl
 	mkdir -p build/layout
-	rm -f build/layout/buffer.gds
+	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 		layout/buffer.tcl > build/layout/magic.log 2>&1
-	test -s build/layout/buffer.gds
+	test -s $@
 
 layout-plot: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/buffer.gds doc/buffer_layout.png 1600
