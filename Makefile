@@ -3,10 +3,11 @@ SIGNOFF ?= signoff
 TCLSH ?= tclsh
 PYTHON_EXE ?= python3
 MAGIC ?= magic
+OPENVAF ?= openvaf
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: main build layout layout-plot test plots crossings clean
+.PHONY: main build layout layout-plot model model-defaults long-record test plots crossings clean
 
 # MAIN JOB
 # Full-scale steps of the whole DAC at tt into 20 pF, with the waveform as a PNG
@@ -44,13 +45,35 @@ build/layout/buffer.gds: layout/buffer.tcl
 layout-plot: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/buffer.gds doc/buffer_layout.png 1600
 
+# BEHAVIOURAL MODEL
+# OpenVAF compiles for the host's own CPU unless told otherwise, so the
+# target is the generic x86-64 CPU.
+model: build/model/rouse_ladder.osdi
+
+build/model/rouse_ladder.osdi: model/rouse_ladder.va
+	mkdir -p build/model
+	rm -f $@
+	$(OPENVAF) --target_cpu generic -o $@ model/rouse_ladder.va
+	test -s $@
+
+# Typical parameters for users with no corner data, fitted at tt by the
+# model bench and written with their origin
+model-defaults: model layout
+	rm -rf build/model/fit_tt
+	$(SIGNOFF) sim signoff/rouse_ladder.toml model --corner tt --out build/model/fit_tt
+	$(TCLSH) model/defaults.tcl build/model/fit_tt/spec/model/tt model/rouse_ladder_tt.model
+
+# 10,000 codes through the model, a record too long for the transistors
+long-record: model
+	$(TCLSH) model/long_record.tcl model/rouse_ladder_tt.model build/model/long_record
+
 # TESTS AS CI RUNS THEM
-test: build layout
+test: build layout model
 	$(TCLSH) tests/all.tcl
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # DATASHEET PLOTS
-plots: layout
+plots: layout model
 	rm -rf build/plots
 	$(SIGNOFF) sim signoff/rouse_ladder.toml settle --corner tt --out build/plots/settle
 	$(SIGNOFF) sim signoff/rouse_ladder.toml linearity --corner tt --samples 0 --out build/plots/linearity

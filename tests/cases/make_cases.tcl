@@ -176,3 +176,7 @@ write_text decreasing.txt " 0.0 0.1\n 2.0 0.2\n 1.0 0.3\n"
 write_text repeated.txt " 0.0 0.1\n 1.0 0.2\n 1.0 0.3\n"
 write_text blank_lines.txt "\n 0.00000000e+00  1.00012345e-01\n\n\
     1.00000000e+00  1.01574500e-01\r\n\n"
+
+# MALFORMED LOOP DATA
+# The last line is cut short, as when a run stops while writing.
+write_text loop_cut_short.txt " 1.0e-01  1.1e+02  1.0e-01 -2.0e-01\n 1.1e-01  1.1e+02  1.1e-01 -2.2e-01\n 1.2e-01  1.1e+02\n"

@@ -1,0 +1,168 @@
+source [file join [file dirname [file normalize [info script]]] fit.tcl]
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set decks [file join $root model decks]
+set osdi [file join $root build model rouse_ladder.osdi]
+
+# Step times of the full-scale decks and of the slew deck
+set t_up 100e-9
+set t_down 1.1e-6
+set t_end 2.1e-6
+set slew_down_at 600e-9
+
+# The model's own slew runs are matched to the transistors' edges in a few
+# passes; the count is fixed.
+set slew_passes 3
+
+proc environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set; run this bench through signoff"
+    }
+    return $::env($name)
+}
+
+# Write a deck from its template and run it in the run folder
+proc simulate {template output substitutions} {
+    set channel [open [file join $::decks $template.sp] r]
+    set text [read $channel]
+    close $channel
+    set text [string map [list @ROOT@ $::root @OSDI@ $::osdi {*}$substitutions] $text]
+    if {[regexp {@[A-Z]+@} $text token]} {
+        error "$template: no value for $token"
+    }
+    set deck [file join $::dir $output.sp]
+    set channel [open $deck w]
+    puts -nonewline $channel $text
+    close $channel
+
+    set log [file join $::dir $output.log]
+    # ngspice writes its data files into the working directory
+    cd $::dir
+    if {[catch {exec ngspice -b $deck >$log 2>@1} message]} {
+        error "$output: ngspice failed ($message), see $log"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {[regexp -line {^.*(Error|error:|Simulation interrupted|Timestep too small).*$} $text line]} {
+        error "$output: $line, see $log"
+    }
+    return $text
+}
+
+# Values printed as "name = number"
+proc printed {text output names} {
+    set values {}
+    foreach name $names {
+        if {![regexp -line "^$name = (\\S+)\\s*$" $text - value]
+                || ![string is double -strict $value]} {
+            error "$output: no number printed for $name"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+proc write_card {path name parameters} {
+    set channel [open $path w]
+    puts -nonewline $channel [fit::card $name $parameters]
+    close $channel
+}
+
+proc model_steps {output parameters} {
+    set card [file join $::dir $output.model]
+    write_card $card rouse_ladder_fit $parameters
+    simulate step_model $output [list @VDD@ $::vdd @PARAMETERS@ $card @OUTPUT@ $output.txt]
+    return [measure::read_pairs [file join $::dir $output.txt] 20]
+}
+
+measure::main {
+    set dir [environment SIGNOFF_DIR]
+    set header [environment SIGNOFF_HEADER]
+    set netlist [environment SIGNOFF_NETLIST]
+    set vdd [environment SIGNOFF_VDD]
+    if {![file exists $osdi]} {
+        error "$osdi is missing; run make model"
+    }
+    set kit [list @HEADER@ $header @NETLIST@ $netlist]
+
+    # GAIN AND OFFSET
+    set text [simulate operating_point operating_point $kit]
+    set op [printed $text operating_point \
+        {vout_code_0 vout_code_255 refh_volts refl_volts ibias_volts supply_amps}]
+    set static [fit::static [dict get $op vout_code_0] [dict get $op vout_code_255] \
+        [dict get $op refh_volts] [dict get $op refl_volts]]
+
+    # POLES
+    simulate loop loop $kit
+    set loop [fit::loop [fit::read_rows [file join $dir loop.txt] 4 20]]
+
+    # SLEW
+    simulate slew slew $kit
+    set pairs [measure::read_pairs [file join $dir slew.txt] 20]
+    set slew_up [fit::edge_rate $pairs $t_up $slew_down_at]
+    set slew_down [expr {-[fit::edge_rate $pairs $slew_down_at $t_end]}]
+
+    # LADDER POLE
+    simulate ladder ladder $kit
+    set pairs [measure::read_pairs [file join $dir ladder.txt] 20]
+    set ladder_tau [expr {0.5 * ([fit::ladder_tau $pairs $t_up $t_down]
+        + [fit::ladder_tau $pairs $t_down $t_end])}]
+
+    set parameters [dict create \
+        gain_error [dict get $static gain_error] \
+        offset [dict get $static offset] \
+        ladder_tau $ladder_tau \
+        dc_gain [dict get $loop dc_gain] \
+        gbw [dict get $loop gbw] \
+        pair_frequency [dict get $loop pair_frequency] \
+        pair_q [dict get $loop pair_q] \
+        slew_up [expr {$slew_up * 1e-6}] \
+        slew_down [expr {$slew_down * 1e-6}] \
+        supply_current [dict get $op supply_amps] \
+        bias_resistance [expr {[dict get $op ibias_volts] / 10e-6}]]
+
+    # SLEW MATCH
+    # The tanh reaches its full rate only for a large error, so the model's
+    # 20 to 80 % edge is slower than its slew parameter. Each pass scales the
+    # parameter by the ratio of the transistors' edge to the model's, with the
+    # ladder pole made negligible as the slew deck's input step is.
+    set target_up [dict get $parameters slew_up]
+    set target_down [dict get $parameters slew_down]
+    for {set pass 1} {$pass <= $slew_passes} {incr pass} {
+        set trial [dict replace $parameters ladder_tau 1e-12]
+        set pairs [model_steps slew_model_$pass $trial]
+        set model_up [expr {1e-6 * [fit::edge_rate $pairs $t_up $t_down]}]
+        set model_down [expr {-1e-6 * [fit::edge_rate $pairs $t_down $t_end]}]
+        dict set parameters slew_up [expr {[dict get $parameters slew_up] * $target_up / $model_up}]
+        dict set parameters slew_down [expr {[dict get $parameters slew_down] * $target_down / $model_down}]
+    }
+    write_card [file join $dir rouse_ladder.model] rouse_ladder_fit $parameters
+
+    # SAME STEPS, MODEL AND TRANSISTORS
+    set model [model_steps model_step $parameters]
+    simulate step step $kit
+    set transistors [measure::read_pairs [file join $dir step.txt] 20]
+
+    set up_model [measure::settling $model $t_up $t_down]
+    set down_model [measure::settling $model $t_down $t_end]
+    set up_transistors [measure::settling $transistors $t_up $t_down]
+    set down_transistors [measure::settling $transistors $t_down $t_end]
+
+    dict for {key value} $parameters {
+        measure::report model_$key $value
+    }
+    measure::report ugf_mhz [expr {[dict get $loop ugf] / 1e6}]
+    measure::report pm_deg [dict get $loop phase_margin]
+    measure::report phase_fit_rms_deg [dict get $loop phase_rms]
+    measure::report slew_up_edge_v_per_us $target_up
+    measure::report slew_down_edge_v_per_us $target_down
+    measure::report slew_up_match_pct [expr {100 * ($model_up / $target_up - 1)}]
+    measure::report slew_down_match_pct [expr {100 * ($model_down / $target_down - 1)}]
+    measure::report up_ns_model $up_model
+    measure::report up_ns_transistors $up_transistors
+    measure::report down_ns_model $down_model
+    measure::report down_ns_transistors $down_transistors
+    measure::report up_error_pct [expr {100 * ($up_model / $up_transistors - 1)}]
+    measure::report down_error_pct [expr {100 * ($down_model / $down_transistors - 1)}]
+}
