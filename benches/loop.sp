@@ -34,6 +34,8 @@ let ti = ia / (1 - ia)
 let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 let tdb = db(t)
 let tph = 180 * cph(t) / pi
+set wr_singlescale
+wrdata loop.txt tdb tph
 let f = real(frequency)
 let n = length(f)
 
