@@ -50,15 +50,44 @@ test: build layout
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # DATASHEET PLOTS
+# Settling is drawn at tt and on the slowest corner of each edge (ss_hot
+# rising, ff_hot falling), carry at tt and on the fast, hot corner where its
+# glitch is largest. Two cores leave the machine to the other runs.
+SETTLE_RUNS := build/plots/settle/spec/settle
+CARRY_RUNS := build/plots/carry/spec/carry
+
 plots: layout
 	rm -rf build/plots
-	$(SIGNOFF) sim signoff/rouse_ladder.toml settle --corner tt --out build/plots/settle
-	$(SIGNOFF) sim signoff/rouse_ladder.toml linearity --corner tt --samples 0 --out build/plots/linearity
-	$(TCLSH) scripts/plot.tcl build/plots/settle/spec/settle/tt_cload_20p/settle.txt \
+	$(SIGNOFF) sim signoff/rouse_ladder.toml settle --corner tt,ss_hot,ff_hot --at cload=10p,20p,30p \
+		-j 2 --out build/plots/settle
+	$(SIGNOFF) sim signoff/rouse_ladder.toml loop --corner ss_hot --at cload=30p --at code=128 \
+		-j 2 --out build/plots/loop_ss_hot
+	$(SIGNOFF) sim signoff/rouse_ladder.toml loop --corner ff_cold --at cload=10p --at code=128 \
+		-j 2 --out build/plots/loop_ff_cold
+	$(SIGNOFF) sim signoff/rouse_ladder.toml linearity --corner tt --samples 0 -j 2 --out build/plots/linearity
+	$(SIGNOFF) sim signoff/rouse_ladder.toml carry --corner tt,ff_hot --at cload=30p --at carry=7 \
+		-j 2 --out build/plots/carry
+	$(SIGNOFF) sim typical/typical.toml psrr --corner tt -j 2 --out build/plots/psrr
+	$(TCLSH) scripts/plot.tcl $(SETTLE_RUNS)/tt_cload_20p/settle.txt \
 		doc/settle_tt.png "Time (ns)" "VOUT (V)" 1e9 1 0 2100
+	$(TCLSH) scripts/settle_edge.tcl doc/settle_rise.png 100e-9 1.1e-6 \
+		$(SETTLE_RUNS)/tt_cload_10p $(SETTLE_RUNS)/tt_cload_30p \
+		$(SETTLE_RUNS)/ss_hot_cload_10p $(SETTLE_RUNS)/ss_hot_cload_30p
+	$(TCLSH) scripts/settle_edge.tcl doc/settle_fall.png 1.1e-6 2.1e-6 \
+		$(SETTLE_RUNS)/tt_cload_10p $(SETTLE_RUNS)/tt_cload_30p \
+		$(SETTLE_RUNS)/ff_hot_cload_10p $(SETTLE_RUNS)/ff_hot_cload_30p
+	$(TCLSH) scripts/loop_plot.tcl doc/loop_gain.png \
+		build/plots/loop_ss_hot/spec/loop/ss_hot_cload_30p_code_128.0 \
+		build/plots/loop_ff_cold/spec/loop/ff_cold_cload_10p_code_128.0
 	$(TCLSH) scripts/inl_curve.tcl build/plots/linearity/spec/linearity/tt/linearity.txt \
 		build/plots/inl_tt.txt
 	$(TCLSH) scripts/plot.tcl build/plots/inl_tt.txt doc/inl_tt.png "Code" "INL (LSB)" 1 1
+	$(TCLSH) scripts/linearity_plot.tcl build/plots/linearity/spec/linearity/tt/linearity.txt \
+		doc/linearity_tt.png
+	$(TCLSH) scripts/carry_plot.tcl doc/carry.png 100e-9 500e-9 900e-9 \
+		$(CARRY_RUNS)/tt_carry_7.0_cload_30p $(CARRY_RUNS)/ff_hot_carry_7.0_cload_30p \
+		$(CARRY_RUNS)/ff_hot_carry_7.0_cload_30p_vdd_1.62
+	$(TCLSH) scripts/psrr_plot.tcl build/plots/psrr/spec/psrr/tt doc/psrr_tt.png
 
 # CROSSING CORNERS
 # Kept out of signoff/ so that CI does not run it. Two cores leave the
