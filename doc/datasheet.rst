@@ -173,42 +173,290 @@ leg carries the same on-resistance, but the series resistors would need
 half of it to keep the ladder's ratios, so each major carry steps by up to
 0.2 LSB.
 
+Design equations
+----------------
+
+The compensation follows the analysis of RNMC with a flipped voltage
+follower in *Analysis and Design of CMOS Multistage Amplifiers* (Chapter 3,
+Section 3.2.2), whose equation numbers are quoted below. The figures come
+from runs at commit 9883d01 at code 128:
+
+- the operating-point bench on the schematic,
+  ``signoff sim analysis/operating_point.toml operating_point --corner tt``
+  and the same with ``--corner ss_hot``. The extraction adds capacitance
+  only, so the operating point is that of the drawn buffer too.
+- the loop bench on the extracted buffer,
+  ``signoff sim signoff/rouse_ladder.toml loop --corner tt --at cload=20p,30p --at code=128``
+  and the same at ss_hot.
+
+Cm1 and Cm2 are the kit's MIM values at each corner (2.0 fF/um2 at tt and
+2.23 fF/um2 on the high-capacitance corner, with the kit's edge growth) plus
+the extracted wiring between the same nodes (149 fF for Cm1, 23 fF for
+Cm2). C2 is the capacitance at V2
+that the loop run itself shows. Its ratio V2/V1 at the crossing with 30 pF
+(25.0 at 110.7 degrees at ss_hot, 22.9 at 107.7 degrees at tt, printed by a
+copy of that run's deck, not committed) gives 0.143 pF, and the bench's
+device capacitances at V2 (74 fF) and the extracted wiring (58 fF) add to
+0.132 pF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Quantity
+     - tt
+     - ss_hot
+   * - gm1, input pair device XM1 (tail 77.7 / 76.4 uA)
+     - 0.503 mS
+     - 0.442 mS
+   * - gm2, second stage XM5 (39.1 / 38.5 uA)
+     - 0.516 mS
+     - 0.455 mS
+   * - Second-stage gain gm2 ro2
+     - 37.2 dB
+     - 36.6 dB
+   * - gm9 and gm10, FVF follower and shunt (98.0 / 96.6 uA)
+     - 1.77 and 1.50 mS
+     - 1.55 and 1.31 mS
+   * - FVF output resistance 1 / (gm9 gm10 ro9)
+     - 9.6 Ohm
+     - 11.6 Ohm
+   * - gm11, stage-3 common source (83.5 / 85.4 uA)
+     - 1.03 mS
+     - 0.93 mS
+   * - gm13, PMOS output devices XM13A to XM13D (358 / 357 uA)
+     - 2.84 mS
+     - 2.52 mS
+   * - gmff, feedforward output device (358 / 357 uA)
+     - 4.78 mS
+     - 4.23 mS
+   * - gm3 = gm11 gm13 / gm12, output transconductance from V2
+     - 4.35 mS
+     - 3.84 mS
+   * - Cm1, Cm2, C2
+     - 3.14, 0.525, 0.144 pF
+     - 3.51, 0.590, 0.143 pF
+   * - Loop unity-gain frequency, 20 and 30 pF
+     - 23.9 and 24.1 MHz
+     - 18.8 and 18.9 MHz
+   * - Phase margin, 20 and 30 pF
+     - 72.1 and 67.9 deg
+     - 74.0 and 70.4 deg
+
+Cm1
+~~~
+
+We budget 75 ns at ss_hot with 20 pF for the linear settling of a 0.4 V
+step to 1 LSB, which is ln 256 = 5.5 time constants plus ringing. That
+needs a loop unity-gain frequency of at least 18 MHz there. From tt to
+ss_hot gm1 falls by 12 % and the MIM capacitance rises by 12 %, so we design
+for GBW = gm1/Cm1 = 25 MHz at tt (Eq. 3.10). With gm1 = 0.503 mS that
+gives Cm1 = 3.2 pF. We draw 3 pF as two 1.5 pF plates of 27.2 um, because
+one plate is at most 30 um on a side.
+
+The resulting gm1/Cm1 is 25.5 MHz at tt and 20.1 MHz at ss_hot. The loop
+bench measures 23.9 and 18.8 MHz with 20 pF, 6 % below, and the figure moves
+by less than 1 % from 20 to 30 pF, as Eq. 3.10 predicts for a GBW that does
+not depend on the load.
+
+Cm2 and the FVF
+~~~~~~~~~~~~~~~
+
+In plain RNMC, Cm2 runs from V1 to V2, and the current that it feeds
+forward into V2 gives a right-half-plane zero (Eq. 2.6). With our gm2, gm3,
+Cm1 and Cm2 that zero would sit at 83 MHz at ss_hot, 4.4 times the
+unity-gain frequency, and cost about 13 degrees. Here Cm2 goes to the FVF
+output X, so its current comes from the FVF and not from V2, and the
+forward path through Cm2 is gone. X follows V2 with a gain of 0.990 and
+0.6 degrees of lag at the crossing (ss_hot, 30 pF). The FVF's output
+resistance makes gm3 rFVF = 0.045, so the term gm3 rFVF Cm1 of Eq. 3.6 is
+0.16 pF against CL + Cm1 = 33.5 pF and can be dropped.
+
+Cm2 then sets two non-dominant poles. The first, wp2 = gm3 Cm1 /
+(Cm2 (CL + Cm1)) from Eq. 3.6, falls as Cm2 grows. The second is the pole
+that the inner loop leaves at V2, near gm2 Cm2 / (C2 (Cm1 + Cm2)), which
+rises with Cm2. Eq. 3.7 neglects C2, but in this circuit C2 sets that pole.
+The product of the two hardly depends on Cm2, so Cm2 mainly sets their
+spacing. With Cm2 = 0.5 pF they are at 108 and 73 MHz at ss_hot and 30 pF.
+That is close enough for them to form a complex pair, and the second-order
+term of the denominator with C2 kept puts it at 89 MHz (4.7 times the
+unity-gain frequency) with Q = 0.98.
+
+Output transconductance
+~~~~~~~~~~~~~~~~~~~~~~~
+
+We place wp2 at no less than 4 times the unity-gain frequency with 30 pF on
+the slow, hot corner. With Eq. 3.6 this needs
+
+    gm3 >= 4 (2 pi 18.9 MHz) Cm2 (CL + Cm1) / Cm1 = 2.68 mS.
+
+The transconductance from V2 to VOUT is that of XM11 times the gain of the
+1:4 PMOS mirror, 3.84 mS at ss_hot with 85 uA in XM11 and 357 uA in the
+output devices, so wp2 = 108 MHz, 5.7 times the unity-gain frequency. The
+feedforward device idles at the same current, and the two output devices
+together give gm13 + gmff = 6.75 mS. Only gm3 enters wp2, because the
+feedforward device is driven from V1, which swings 25 times less than V2 at
+the crossing. There it carries about 4 % of the output's signal current.
+
+Right-half-plane zero
+~~~~~~~~~~~~~~~~~~~~~
+
+Eq. 3.9 moves the remaining zero up to the second-stage gain gm2 ro2 times
+gm3/Cm1, for an FVF whose gm2 gm3 rFVF^2 Cm2 is much larger than Cm1. Ours
+is far stiffer (gm2 gm3 rFVF^2 Cm2 is 0.00014 pF against Cm1 = 3.5 pF), so
+we take only the argument of Eqs. 3.8 and 3.9. Near the zero the second
+stage's gain is set by C2, gm2/(w C2) rather than gm2 ro2, so the zero lies
+where gm3 gm2/(w C2) = w Cm1, at the square root of gm2 gm3/(C2 Cm1). That
+is 297 MHz at ss_hot.
+
+The feedforward current is in phase with the pull-up's, so it adds to the
+path that Cm1 opposes. The numerator becomes
+Cm1 C2 s^2 - gmff C2 s - gm2 gm3, with a right-half-plane zero at 408 MHz
+(22 times the unity-gain frequency, 2.7 degrees of lag) and a
+left-half-plane zero at 216 MHz (5.0 degrees of lead). The simpler bound
+gmff/Cm1 (192 MHz) would hold only if the pull-up path were absent.
+
+Check against the loop bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the measured crossing the estimate adds up the phase of the pole pair,
+the two zeros, the stage-3 mirror pole (gm12 over 0.19 pF at D11, 499 MHz
+at ss_hot, 2.2 degrees), the fold node of the first stage (522 MHz,
+2.1 degrees) and the doublet of the fold mirror (pole at 158 MHz and zero at
+twice that, 3.4 degrees). The fold mirror carries 0.90 pF at D2, because its
+gates are 1.5 um long for offset, so its doublet sits at only 8.4 times the
+unity-gain frequency.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - gm1/Cm1
+     - Measured UGF
+     - Estimated PM
+     - Measured PM
+   * - tt, 20 pF
+     - 25.5 MHz
+     - 23.9 MHz
+     - 73.1 deg
+     - 72.1 deg
+   * - tt, 30 pF
+     - 25.5 MHz
+     - 24.1 MHz
+     - 69.5 deg
+     - 67.9 deg
+   * - ss_hot, 20 pF
+     - 20.1 MHz
+     - 18.8 MHz
+     - 75.2 deg
+     - 74.0 deg
+   * - ss_hot, 30 pF
+     - 20.1 MHz
+     - 18.9 MHz
+     - 71.9 deg
+     - 70.4 deg
+
+The estimated phase margins are 1.0 to 1.5 degrees above the measured
+ones. The estimate leaves out the FVF's own poles and the smaller device
+parasitics. Without the first stage's fold node and doublet it would be
+6.6 to 8.0 degrees high. The output node checks more closely. With the
+run's own V2/V1, its equation gives VOUT/V1 = 24.6 at 22.9 degrees at the
+ss_hot, 30 pF crossing, within 7 % and 0.3 degrees of the run's 23.1 at
+23.2 degrees.
+
 Changes from the published design
 ---------------------------------
 
 The buffer follows proposed amplifier 1 of *Analysis and Design of CMOS
 Multistage Amplifiers* (Chapter 3, RNMC with a flipped voltage follower), a
-0.18 um design with Cm1 = 12.5 pF and Cm2 = 2.2 pF into 100 pF. These are
-the changes and their reasons.
+0.18 um design at 1.5 V with Cm1 = 12.5 pF and Cm2 = 2.2 pF into 100 pF,
+shown in simulation only. The R-2R ladder and its drivers are our own. These
+are the changes and their reasons.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 35 35
+   :widths: 22 39 39
 
    * - Part
      - Change
      - Reason
    * - Process and supply
-     - SKY130 1.8 V devices, 1.62 to 1.98 V
+     - SKY130 1.8 V devices, 1.62 to 1.98 V, -20 to 85 C
      - the target process of the receive path
    * - Load and compensation
-     - 10 to 30 pF, Cm1 = 3 pF and Cm2 = 0.5 pF of MIM
-     - smaller load; GBW = gm1/Cm1 near 25 MHz for the settling time
+     - 10 to 30 pF, Cm1 = 3 pF (two 1.5 pF plates of cap_mim_m3_1) and
+       Cm2 = 0.5 pF
+     - gm1/Cm1 near 25 MHz at tt for the settling time, and a plate is at
+       most 30 um on a side (see `Design equations`_)
    * - First stage
      - LVT PMOS pair with its wells at VDD, folded into NMOS cascodes over
-       a low-voltage cascode mirror
-     - the tail keeps its headroom at code 255 on the slow, cold corner and
-       the pair keeps its own at code 0 on the fast corners at 1.62 V
+       a low-voltage cascode mirror, with 40 uA fold sources
+     - the tail keeps its headroom at code 255 on the slow, cold corner,
+       and the pair keeps its own at code 0 on the fast corners at 1.62 V
+   * - First-stage lengths
+     - pair at L = 0.75 um, fold mirror at 1.5 um, fold sources at 2 um
+     - untrimmed offset, to which the mirror, the fold sources and the pair
+       contribute in that order, while larger devices would load the fold
+       nodes and cost more phase
    * - Flipped voltage follower
-     - NMOS (LVT follower, regular shunt, PMOS source) instead of PMOS,
-       100 uA, 0.5 pF at its internal node Y
-     - its bias window no longer moves with VDD; the current and the
-       capacitor at Y damp its own loop and keep its output impedance low
+     - NMOS (LVT follower, regular-VT shunt, PMOS source) instead of PMOS,
+       at 100 uA, with 0.5 pF at its internal node Y
+     - its bias window is set by NMOS gate-source voltages and no longer
+       moves with VDD, and the current and the capacitor at Y damp its own
+       loop and keep its output impedance low
+   * - FVF follower body
+     - the follower sits in its own p-well over deep n-well, with its body
+       tied to X
+     - with the body at VSS the follower lost 1.4 dB to body effect and X
+       fell to the shunt's Vdsat
    * - Output stage
-     - 400 uA output branch from a 1:4 PMOS mirror, feedforward NMOS of
-       L = 0.5 um
-     - the first non-dominant pole stays above 4 x UGF at 30 pF on the slow,
-       hot corner, and the feedforward device keeps its gm at code 0
+     - stage-3 common source into a 1:4 PMOS mirror that pulls up, and a
+       feedforward NMOS that pulls down, ten times the stage-2 input device
+       and on the same gate node V1
+     - the pull-up's gm3 places wp2 above 4 times the unity-gain frequency
+       at 30 pF on the slow, hot corner (see `Design equations`_), and V1
+       sets the feedforward device's idle current to match the pull-up's
+       without a bias of its own
+   * - Drawn core
+     - the whole buffer is one Magic cell drawn from the kit's generators,
+       with the input pair as a common-centroid array (ABBAABBA of
+       two-finger units, a dummy finger at each end), the fold mirror and
+       fold sources interdigitated the same way, XM12 in the middle of the
+       output mirror, and the MIM plates beside the rows, away from the pair
+     - the offset is untrimmed, and a common centroid cancels linear
+       gradients across each matched pair, while the MIM bottom plates,
+       which carry the larger parasitic, sit on the low-impedance nodes
+       (VOUT, X, VSS)
    * - Use
-     - unity-gain buffer of an R-2R ladder
-     - the DAC's output stage
+     - unity-gain buffer of an R-2R ladder with a feedback port VFB, tied to
+       VOUT at the top level
+     - the DAC's output stage, and the separate VFB port lets the loop
+       bench open the loop at VOUT
+   * - Ladder switches
+     - the same switches on every bit (70 um to VREFH, 35 um to VREFL) and
+       the same driver, with res_high_po units 70.5 um long
+     - every switch node moves at the same time on a major carry, the
+       switches are sized for INL rather than for the lowest resistance,
+       and the short units let the ladder's nodes recover fast
+   * - Switch node capacitors
+     - a 12 x 12 um MIM capacitor on each switch node
+     - it takes the switches' charge while both switches of a bit are off
+   * - Bit drivers
+     - open-loop break-before-make drivers, each with one chain of four
+       short inverters that sets the dead time and releases GH one stage
+       before GL, and last stages whose pull-ups give slow turn-on edges
+     - the two switches of a bit never conduct together, an open-loop
+       driver is not a latch and keeps the DC sweep free of hysteresis, GH
+       leads because the VREFH switch needs more gate voltage to conduct,
+       and slow edges keep the gate charge that reaches the references
+       under our own peak-current row
+   * - Midpoint delay capacitors
+     - MIM capacitors of 12 x 12 um at the middle of the MSB leg and
+       8 x 8 um at the middle of the bit-6 leg
+     - each holds back its bit's edge at VLAD by about the delay of the bits
+       below it through the series chain, so a major carry arrives at once
+   * - VLAD filter
+     - a 1 pF MIM capacitor on VLAD, a 4 ns pole with the ladder's one unit
+     - it spreads what is left of the carry glitch over more time than the
+       closed loop follows, so the peak falls, which the fast, hot corner at
+       1.62 V needed
