@@ -17,6 +17,14 @@ CLOAD vout 0 {cload}
 set num_threads=1
 op
 
+* A failed operating point falls back to a transient one without notice, so
+* the run stops unless the follower holds VOUT on VLAD.
+let tracking_mv = 1e3 * abs(v(vout) - v(xdac.vlad))
+if tracking_mv > 2
+  echo "operating_point: VOUT is $&tracking_mv mV off VLAD"
+  quit 1
+end
+
 * STAGE 1
 let id_tail_ua = 1e6 * abs(@m.xdac.xbuffer.xstage1.xmt.msky130_fd_pr__pfet_01v8[id])
 let id1_ua = 1e6 * abs(@m.xdac.xbuffer.xstage1.xm1.msky130_fd_pr__pfet_01v8_lvt[id])
