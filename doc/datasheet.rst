@@ -179,7 +179,7 @@ Design equations
 The compensation follows the analysis of RNMC with a flipped voltage
 follower in *Analysis and Design of CMOS Multistage Amplifiers* (Chapter 3,
 Section 3.2.2), whose equation numbers are quoted below. The figures come
-from runs at commit 9883d01 at code 128:
+from runs at commit 16c6f20 at code 128:
 
 - the operating-point bench on the schematic,
   ``signoff sim analysis/operating_point.toml operating_point --corner tt``
