@@ -192,11 +192,11 @@ from runs at commit 16c6f20 at code 128:
 Cm1 and Cm2 are the kit's MIM values at each corner (2.0 fF/um2 at tt and
 2.23 fF/um2 on the high-capacitance corner, with the kit's edge growth) plus
 the extracted wiring between the same nodes (149 fF for Cm1, 23 fF for
-Cm2). C2 is the capacitance at V2
-that the loop run itself shows. Its ratio V2/V1 at the crossing with 30 pF
-(25.0 at 110.7 degrees at ss_hot, 22.9 at 107.7 degrees at tt, printed by a
-copy of that run's deck, not committed) gives 0.143 pF, and the bench's
-device capacitances at V2 (74 fF) and the extracted wiring (58 fF) add to
+Cm2). C2 is the capacitance at V2 that the loop run itself shows. The ratio
+V2/V1 at the crossing with 30 pF (25.0 at 110.7 degrees at ss_hot, 22.9 at
+107.7 degrees at tt, printed by a copy of that run's deck, not committed)
+gives 0.143 pF at ss_hot and 0.144 pF at tt. The bench's device
+capacitances at V2 (74 fF) and the extracted wiring (58 fF) add to
 0.132 pF.
 
 .. list-table::
