@@ -67,7 +67,7 @@ plots: layout
 	$(SIGNOFF) sim signoff/rouse_ladder.toml linearity --corner tt --samples 0 -j 2 --out build/plots/linearity
 	$(SIGNOFF) sim signoff/rouse_ladder.toml carry --corner tt,ff_hot --at cload=30p --at carry=7 \
 		-j 2 --out build/plots/carry
-	$(SIGNOFF) sim typical/typical.toml psrr --corner tt -j 2 --out build/plots/psrr
+	$(SIGNOFF) sim analysis/psrr.toml psrr --corner tt -j 2 --out build/plots/psrr
 	$(TCLSH) scripts/plot.tcl $(SETTLE_RUNS)/tt_cload_20p/settle.txt \
 		doc/settle_tt.png "Time (ns)" "VOUT (V)" 1e9 1 0 2100
 	$(TCLSH) scripts/settle_edge.tcl doc/settle_rise.png 100e-9 1.1e-6 \

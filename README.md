@@ -88,11 +88,11 @@ On 8 cores a clean clone of commit 9b94ea0 passed `.ci/run` in 293 s with an emp
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit a block: `ladder`, `bias`, `stage1`, `stage2`, `fvf`, `stage3`, joined by `buffer` and `rouse_ladder` |
 | `layout/` | the Magic script that draws the buffer core (`make layout`, into `build/layout/`) |
-| `benches/` | ngspice testbenches, one per bench of the configurations in `signoff/` and `typical/` |
+| `benches/` | ngspice testbenches, one per bench of the configurations in `signoff/` and `analysis/` |
 | `meas/` | INL, DNL, offset, settling, overshoot, carry-glitch and function-error measurements in Tcl |
 | `tests/` | tcltest cases of the measurements; their inputs are in `tests/cases/`, written by `make_cases.tcl`, and the planted layout fault is in `tests/faults/` |
 | `scripts/` | the datasheet's plots drawn from sign-off run folders (ImageMagick), and the layout picture (KLayout's Python module) |
 | `signoff/` | sign-off configurations (`rouse_ladder.toml` for the DAC, `buffer.toml` for the drawn buffer with its DRC, LVS and planted layout fault, `headroom.toml` for the headroom rows on the schematic), the specification's locked limits and the pending list |
-| `typical/` | a configuration that adds the supply-rejection bench, which has no row, to the DAC's, kept out of `signoff/` so that CI does not run it |
+| `analysis/` | configurations of benches that have no row, kept out of `signoff/` so that CI does not run them: supply rejection of the whole DAC (`psrr.toml`) and the buffer's operating point by schematic device name (`operating_point.toml`) |
 | `crossings/` | configurations of the crossing corners (the DAC and its headroom), kept out of `signoff/` so that CI does not run them |
 | `doc/` | datasheet, design review table, design notes and the buffer's layout |
