@@ -93,6 +93,7 @@ plots: layout model
 	$(SIGNOFF) sim signoff/rouse_ladder.toml carry --corner tt,ff_hot --at cload=30p --at carry=7 \
 		-j 2 --out build/plots/carry
 	$(SIGNOFF) sim analysis/psrr.toml psrr --corner tt -j 2 --out build/plots/psrr
+	$(SIGNOFF) sim signoff/rouse_ladder.toml model --corner tt,ff_cold -j 2 --out build/plots/model
 	$(TCLSH) scripts/plot.tcl $(SETTLE_RUNS)/tt_cload_20p/settle.txt \
 		doc/settle_tt.png "Time (ns)" "VOUT (V)" 1e9 1 0 2100
 	$(TCLSH) scripts/settle_edge.tcl doc/settle_rise.png 100e-9 1.1e-6 \
@@ -113,6 +114,8 @@ plots: layout model
 		$(CARRY_RUNS)/tt_carry_7.0_cload_30p $(CARRY_RUNS)/ff_hot_carry_7.0_cload_30p \
 		$(CARRY_RUNS)/ff_hot_carry_7.0_cload_30p_vdd_1.62
 	$(TCLSH) scripts/psrr_plot.tcl build/plots/psrr/spec/psrr/tt doc/psrr_tt.png
+	$(TCLSH) scripts/model_plot.tcl doc/model_steps.png \
+		build/plots/model/spec/model/tt build/plots/model/spec/model/ff_cold
 
 # CROSSING CORNERS
 # Kept out of signoff/ so that CI does not run it. Two cores leave the
