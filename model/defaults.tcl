@@ -1,5 +1,3 @@
-# Copies the model card that the model bench fitted at one corner into the
-# file that users take as the default, with its origin in a header.
 if {[llength $argv] != 2} {
     puts stderr "usage: defaults.tcl RUN_FOLDER OUTPUT"
     exit 1
