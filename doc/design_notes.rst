@@ -332,3 +332,43 @@ carry is now at most 0.69 LSB, bits 6 and 5 at most 0.84 LSB, and ff_hot at
 1.62 V 0.93 LSB. The crossings give at most 0.93 LSB. The reference charge
 rose to 2.68 pC at ss_hot and 2.75 pC at ss_cold_high_supply (signoff sim,
 carry and refpulse, on both configurations at commit 9c7751e).
+
+Behavioural model settled too fast on the fast corners
+------------------------------------------------------
+
+The first model had a single ladder pole and two real non-dominant poles
+fitted to the loop's phase from a quarter to twice the unity-gain
+frequency. The phase fit was within 0.3 degrees, but the model settled
+faster than the transistors at every corner, by 11.5 % both ways at tt and
+by 16.3 % up and 21.6 % down at ff_cold (signoff sim, model bench, five corners, on a working copy of
+fbf4ce5 with the first model, before commit 922fbdd).
+
+The loop gain of the drawn buffer has a closed-loop resonance near 100 MHz.
+The phase falls from -128 to -185 degrees between 50 and 100 MHz at tt, and
+the closed-loop response holds a shelf of -3 to -6 dB there. Two real poles
+cannot follow that. A small step of 10 mV through the buffer alone reached
+1 LSB of its final value (0.4 %) after about 26 ns, while the fitted
+three-pole amplifier took 19 ns. The same small step computed from the
+run's own loop gain gave the transistors' waveform, so the slow part is
+linear and lies in the loop data.
+
+- The two non-dominant poles are now a pair with a natural frequency and a
+  Q, fitted to the phase up to three times the unity-gain frequency. They
+  are complex on every corner (Q of 0.68 to 0.76). The rising edge then came
+  within 4.7 % at every corner, and the falling edge within -16.6 % (ff_cold)
+  to +10.3 % (ss_hot), in the same kind of runs.
+- The ladder's single pole started at once, while the bit drivers hold
+  VLAD back by their dead time. The ladder is now two equal poles with the
+  same settling time to 1 LSB as the ladder bench. The rising edge is then
+  within 3 % at every corner.
+
+The falling edge is still the weaker one, because the transistors fall
+through a large-signal event that the model leaves out. On a falling step
+the input pair pushes 80 uA into a fold that sinks 40 uA, the fold cascode
+cuts off, and V2 takes the FVF follower out of its window. On the fast
+corners the output then undershoots by about 14 LSB and rings, and on
+ss_hot it lands sharply at the fold current's rate. The tanh of the model
+rounds both off. The model reads 14.6 % fast at ff_cold and 13.3 % slow at
+ss_hot against the limit of 15 % (the model bench at the final run named in
+the datasheet). A sharper slew limit on the falling side would bring
+ss_hot closer and ff_cold further away, so it was not taken.
