@@ -158,20 +158,155 @@ which is why the port table asks for at most 5 Ohm.
 Typical performance
 -------------------
 
+The curves below were drawn by ``make plots`` at commit 15c279d from
+``signoff sim`` runs of the project's benches, on the extracted buffer and
+the schematic ladder, except the model plot, which ``make plots`` drew at
+commit MODELPLOT.
+
 .. figure:: settle_tt.png
 
    Full-scale steps into 20 pF at tt, code 0 to 255 at 100 ns and back at
-   1.1 us (``make plots`` at commit 88bb4f0).
+   1.1 us.
 
-.. figure:: inl_tt.png
+.. figure:: settle_rise.png
 
-   INL after endpoint fit at tt over all 256 codes (``make plots`` at
-   commit 88bb4f0).
+   Approach of the rising full-scale step (code 0 to 255) to its final
+   value, with the 1 LSB band, at tt and on the slowest rising corner
+   (ss_hot), into 10 and 30 pF. The legend gives each settling time.
+
+.. figure:: settle_fall.png
+
+   The same for the falling step (code 255 to 0), at tt and on the slowest
+   falling corner (ff_hot). Into 30 pF the output undershoots by 33 to
+   37 LSB, off this scale, before it settles.
+
+.. figure:: loop_gain.png
+
+   Loop gain and phase of the unity-gain follower at code 128 (Tian probe at
+   VOUT), on the slow, hot corner with 30 pF and on the fast, cold corner
+   with 10 pF.
+
+.. figure:: linearity_tt.png
+
+   INL after endpoint fit and DNL over all 256 codes at tt, without
+   mismatch.
 
 The steps of the INL at codes 64, 128 and 192 come from the switches. Every
 leg carries the same on-resistance, but the series resistors would need
 half of it to keep the ladder's ratios, so each major carry steps by up to
 0.2 LSB.
+
+.. figure:: carry.png
+
+   Mid-scale carry into 30 pF, code 127 to 128 and back, at tt, at ff_hot
+   and at ff_hot with 1.62 V, where the glitch is largest. The dashed lines
+   are the two codes' settled levels.
+
+.. figure:: model_steps.png
+
+   The behavioural model against the transistors on the same full-scale
+   steps into 20 pF, at tt and at ff_cold, where the falling edges differ
+   most (see `Behavioural model`_).
+
+.. figure:: buffer_layout.png
+
+   The drawn buffer core, 305 x 58 um (``make layout-plot`` at commit
+   e4105ea). Its floorplan and matching are described in the buffer layout
+   notes.
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+Supply rejection from VDD to VOUT at code 128 into 20 pF is 53.0 dB at
+1 MHz and 33.0 dB at 10 MHz at tt (``signoff sim analysis/psrr.toml psrr
+--corner tt`` at commit 15c279d, with 2 Ohm references and a 10 uA bias
+that does not move with VDD). It is about 72 dB below 10 kHz and falls to
+about 27 dB near 40 MHz. There is no row for it, so it is a typical figure
+only.
+
+.. figure:: psrr_tt.png
+
+   Supply rejection from VDD to VOUT at tt, code 128, 20 pF.
+
+Behavioural model
+-----------------
+
+``model/rouse_ladder.va`` is a Verilog-A model of the whole DAC with the
+ports of ``rouse_ladder``, compiled by OpenVAF (``make model`` writes
+``build/model/rouse_ladder.osdi``, which ngspice loads with ``pre_osdi``).
+It is continuous in time and its equations are these.
+
+- Each pin is a bit through a smooth threshold at VDD/2,
+  b = (1 + tanh((V(Bk) - VDD/2) / threshold_width)) / 2, and the code is
+  the weighted sum of the eight.
+- The ladder's target is VREFL + offset + (1 + gain_error) (VREFH - VREFL)
+  code / 256, reached through two equal poles of ladder_tau, which stand
+  for the drivers' dead time and the ladder's RC together.
+- The first stage integrates
+  d(stage1)/dt = 2 pi gbw k tanh(e / k) - 2 pi (gbw / dc_gain) stage1,
+  with e = VLAD - VOUT and k = slew / (2 pi gbw). The rate is gbw times the
+  error for small errors and never exceeds the slew rate. k takes slew_up
+  for a rising output and slew_down for a falling one.
+- The two non-dominant poles are a pair, 1 / (1 + s / (pair_q w0) +
+  s^2 / w0^2) with w0 = 2 pi pair_frequency, which is two real poles for
+  pair_q under 0.5.
+- VOUT follows the pair through output_resistance (1 Ohm). VDD draws
+  supply_current and IBIAS sinks through bias_resistance.
+
+The model bench (``model`` in the DAC's configuration, ``tclsh
+model/bench.tcl``) fits the parameters at each corner from the transistors
+in the run's own netlist, which holds the extracted buffer and the
+schematic ladder:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameters
+     - Source
+   * - gain_error, offset
+     - operating points of the whole DAC at codes 0 and 255
+   * - dc_gain, gbw, pair_frequency, pair_q
+     - loop gain at code 128 into 20 pF from 0.1 Hz (Tian probe). dc_gain is
+       the gain at 0.1 Hz, the pair is fitted to the phase from a quarter to
+       three times the unity-gain frequency, and gbw places the unity-gain
+       crossing where the loop's is.
+   * - slew_up, slew_down
+     - 20 to 80 % edges of the buffer alone as a follower into 20 pF, stepped
+       from 0.1 to 0.5 V and back through 4 kOhm. Three runs of the model
+       itself then scale each rate until the model's edge matches.
+   * - ladder_tau
+     - the ladder and its drivers alone on the same code steps, from the
+       settling time of VLAD to 1 LSB
+   * - supply_current, bias_resistance
+     - a transient at code 128 and the IBIAS pin voltage
+
+It then runs the model and the transistors on the same full-scale steps into
+20 pF and prints both settling times and up_error_pct and down_error_pct,
+the model's settling time against the transistors', signed. It writes the
+fitted card to ``rouse_ladder.model`` in its run folder and keeps nothing
+else. ``model/rouse_ladder_tt.model`` is the fitted card at tt for users
+who have no corner data, written by ``make model-defaults``, which says so
+in its header.
+
+MODELTABLE
+
+The rising edges agree within a few percent. The falling edges agree less
+well, because the transistors fall through a large-signal event that the
+model leaves out. The input pair then pushes 80 uA into a fold that sinks
+40 uA, the fold cascode cuts off, and V2 takes the FVF follower out of its
+window. On the fast corners the output undershoots by about 14 LSB into
+20 pF and rings, so the model is early, and on ss_hot it lands at the fold
+current's full rate, which the model's tanh rounds off, so the model is
+late. The model does not follow the load either, since its poles are fitted
+with 20 pF.
+
+Long record
+~~~~~~~~~~~
+
+``make long-record`` steps the model with the default card through 10,000
+codes at 300 ns intervals into 20 pF, a random walk of 1 to 24 LSB steps
+with a fixed seed. LONGRECORD
 
 Design equations
 ----------------

@@ -141,7 +141,9 @@ ours, so each finding was checked against our rows.
      - serious
      - The behavioural model must take its slew in each direction from a
        large-signal bench, not from the tail current alone.
-     - Row ``settle_down``; the rule stands in the model's pending entry.
+     - Row ``settle_down``. The model bench takes each direction's slew
+       from its large-signal deck of the buffer alone, and rows
+       ``model_up`` and ``model_down`` hold the model to the transistors.
    * - C5
      - The untrimmed offset at mean plus 3 sigma is likely above 10 mV.
      - minor
@@ -171,8 +173,9 @@ fault was found.
      - minor
      - None in the circuit, because the 150 ns row holds. The behavioural
        model takes its slew in each direction from a large-signal bench.
-     - Rows ``settle_down`` and ``settle_down_fast`` (stretch); the model's
-       pending entry.
+     - Rows ``settle_down`` and ``settle_down_fast`` (stretch), and the
+       model bench's slew in each direction under rows ``model_up`` and
+       ``model_down``.
    * - D2
      - Untrimmed offset at mean plus 3 sigma near 22 mV, mostly from the
        fold mirror and the pair.
@@ -354,10 +357,9 @@ bounce were not part of that work.
        model with ideal ladder weights, which then settles about 21 % faster
        than the transistors into 10 pF.
      - minor
-     - The model will take a ladder pole from a ladder bench at each
-       corner.
-     - The model's entry in the pending list, then the model's agreement
-       rows.
+     - The model takes its ladder poles from a ladder deck at each
+       corner, two equal poles with the ladder's own settling time.
+     - Rows ``model_up`` and ``model_down`` at every corner.
    * - M4
      - A raw integral of the reference current over a long window counts
        the ladder's static current as charge.

@@ -71,28 +71,29 @@ The headroom rows read each device's Vdsat by its schematic name, which the extr
 
 ## Running it
 
-The project needs ngspice 45, Tcl 8.6, GNU make, Magic, netgen and KLayout (the layout, its DRC and LVS), the SKY130 PDK under `$PDK_ROOT` and the `signoff` command, the tested sign-off tool that judges every row of the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice 45, Tcl 8.6, GNU make, Magic, netgen and KLayout (the layout, its DRC and LVS), OpenVAF (the behavioural model), the SKY130 PDK under `$PDK_ROOT` and the `signoff` command, the tested sign-off tool that judges every row of the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-The PDK, `signoff`, Magic, netgen and KLayout come with the machine. On a fresh machine that has them, from the project's root:
+The PDK, `signoff`, OpenVAF, Magic, netgen and KLayout come with the machine. On a fresh machine that has them, from the project's root:
 
 ```
 sudo apt-get install -y make tcl ngspice imagemagick && make main   # full-scale steps of the whole DAC at tt into 20 pF, waveform in build/main/settle_tt.png
 .ci/run                                                             # installs what the tests use, then runs make test as CI does
 ```
 
-On 8 cores a clean clone of commit 9b94ea0 passed `.ci/run` in 293 s with an empty HOME, nearly all of it the sign-off runs. `make test` checks that the generated files match their generators, builds the layout, runs the tcltest suite and runs `signoff run` on each configuration in `signoff/`. `make main` and `make plots` (the datasheet's plots) draw with ImageMagick's `magick`. `make layout-plot` draws `doc/buffer_layout.png` with `$PYTHON_EXE`'s `klayout` module. `make crossings` runs the shortest bench of each block at the crossing corners that the supply, temperature and passive ranges allow, outside CI, with its output under `build/crossings` and `build/crossings_headroom` (results in `doc/crossings.rst`).
+On 8 cores a clean clone of commit 9b94ea0 passed `.ci/run` in 293 s with an empty HOME, nearly all of it the sign-off runs. `make test` checks that the generated files match their generators, builds the layout and the model, runs the tcltest suite and runs `signoff run` on each configuration in `signoff/`. `make main` and `make plots` (the datasheet's plots) draw with ImageMagick's `magick`. `make layout-plot` draws `doc/buffer_layout.png` with `$PYTHON_EXE`'s `klayout` module. `make model` compiles the Verilog-A model into `build/model/rouse_ladder.osdi` for the generic x86-64 CPU. `make long-record` steps the model through 10,000 codes (results in the datasheet), and `make model-defaults` refits the default card `model/rouse_ladder_tt.model` at tt. `make crossings` runs the shortest bench of each block at the crossing corners that the supply, temperature and passive ranges allow, outside CI, with its output under `build/crossings` and `build/crossings_headroom` (results in `doc/crossings.rst`).
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit a block: `ladder`, `bias`, `stage1`, `stage2`, `fvf`, `stage3`, joined by `buffer` and `rouse_ladder` |
+| `model/` | the Verilog-A model of the whole DAC, the model bench that fits it to the transistors at each corner (`bench.tcl`, `fit.tcl`, decks in `decks/`), the long record and the generated default card at tt |
 | `layout/` | the Magic script that draws the buffer core (`make layout`, into `build/layout/`) |
 | `benches/` | ngspice testbenches, one per bench of the configurations in `signoff/` and `analysis/` |
 | `meas/` | INL, DNL, offset, settling, overshoot, carry-glitch and function-error measurements in Tcl |
-| `tests/` | tcltest cases of the measurements; their inputs are in `tests/cases/`, written by `make_cases.tcl`, and the planted layout fault is in `tests/faults/` |
+| `tests/` | tcltest cases of the measurements and the model's fits; their inputs are in `tests/cases/`, written by `make_cases.tcl`, and the planted faults (two in circuits, one in the layout) are patches in `tests/faults/` |
 | `scripts/` | the datasheet's plots drawn from sign-off run folders (ImageMagick), and the layout picture (KLayout's Python module) |
-| `signoff/` | sign-off configurations (`rouse_ladder.toml` for the DAC, `buffer.toml` for the drawn buffer with its DRC, LVS and planted layout fault, `headroom.toml` for the headroom rows on the schematic), the specification's locked limits and the pending list |
+| `signoff/` | sign-off configurations (`rouse_ladder.toml` for the DAC with its model bench and two planted circuit faults, `buffer.toml` for the drawn buffer with its DRC, LVS and planted layout fault, `headroom.toml` for the headroom rows on the schematic), the specification's locked limits and the pending list |
 | `analysis/` | configurations of benches that have no row, kept out of `signoff/` so that CI does not run them: supply rejection of the whole DAC (`psrr.toml`) and the buffer's operating point by schematic device name (`operating_point.toml`) |
 | `crossings/` | configurations of the crossing corners (the DAC and its headroom), kept out of `signoff/` so that CI does not run them |
 | `doc/` | datasheet, design review table, design notes and the buffer's layout |
