@@ -105,9 +105,6 @@ plots: layout model
 	$(TCLSH) scripts/loop_plot.tcl doc/loop_gain.png \
 		build/plots/loop_ss_hot/spec/loop/ss_hot_cload_30p_code_128.0 \
 		build/plots/loop_ff_cold/spec/loop/ff_cold_cload_10p_code_128.0
-	$(TCLSH) scripts/inl_curve.tcl build/plots/linearity/spec/linearity/tt/linearity.txt \
-		build/plots/inl_tt.txt
-	$(TCLSH) scripts/plot.tcl build/plots/inl_tt.txt doc/inl_tt.png "Code" "INL (LSB)" 1 1
 	$(TCLSH) scripts/linearity_plot.tcl build/plots/linearity/spec/linearity/tt/linearity.txt \
 		doc/linearity_tt.png
 	$(TCLSH) scripts/carry_plot.tcl doc/carry.png 100e-9 500e-9 900e-9 \

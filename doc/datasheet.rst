@@ -158,10 +158,10 @@ which is why the port table asks for at most 5 Ohm.
 Typical performance
 -------------------
 
-The curves below were drawn by ``make plots`` at commit 15c279d from
+The curves below were drawn by ``make plots`` at commit 5cd5fdf from
 ``signoff sim`` runs of the project's benches, on the extracted buffer and
-the schematic ladder, except the model plot, which ``make plots`` drew at
-commit MODELPLOT.
+the schematic ladder. The model plot also shows the model with its card
+fitted in the same run.
 
 .. figure:: settle_tt.png
 
@@ -219,7 +219,7 @@ Supply rejection
 
 Supply rejection from VDD to VOUT at code 128 into 20 pF is 53.0 dB at
 1 MHz and 33.0 dB at 10 MHz at tt (``signoff sim analysis/psrr.toml psrr
---corner tt`` at commit 15c279d, with 2 Ohm references and a 10 uA bias
+--corner tt`` in ``make plots`` at commit 5cd5fdf, with 2 Ohm references and a 10 uA bias
 that does not move with VDD). It is about 72 dB below 10 kHz and falls to
 about 27 dB near 40 MHz. There is no row for it, so it is a typical figure
 only.

@@ -15,9 +15,7 @@ namespace eval measure {
 
 # READER
 
-proc measure::read_pairs {path {minimum 1}} {
-    variable number
-
+proc measure::read_text {path} {
     if {[catch {
         set channel [open $path r]
         try {
@@ -28,6 +26,13 @@ proc measure::read_pairs {path {minimum 1}} {
     } message]} {
         error "$path: cannot read file: $message"
     }
+    return $text
+}
+
+proc measure::read_pairs {path {minimum 1}} {
+    variable number
+
+    set text [read_text $path]
 
     set pairs {}
     set lineno 0

@@ -24,16 +24,7 @@ namespace eval fit {
 proc fit::read_rows {path columns {minimum 1}} {
     variable number
 
-    if {[catch {
-        set channel [open $path r]
-        try {
-            set text [read $channel]
-        } finally {
-            close $channel
-        }
-    } message]} {
-        error "$path: cannot read file: $message"
-    }
+    set text [measure::read_text $path]
 
     set rows {}
     set lineno 0

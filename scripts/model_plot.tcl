@@ -16,14 +16,7 @@ measure::main {
         foreach run $argv {
             foreach {view file} {transistors step.txt model model_step.txt} {
                 set pairs [measure::read_pairs [file join $run $file] 20]
-                set window [measure::window $pairs $t_step $t_end]
-                set final [lindex $window end 1]
-                set points {}
-                foreach pair $window {
-                    lassign $pair t v
-                    lappend points [expr {($t - $t_step) * 1e9}] [expr {($v - $final) / $measure::lsb}]
-                }
-                set settled [measure::settling $pairs $t_step $t_end]
+                lassign [plot::approach $pairs $t_step $t_end] points settled
                 lappend curves [dict create points $points \
                     color [lindex $colors [expr {$index % [llength $colors]}]] \
                     label [format "%s %s: %.1f ns" [plot::run_label $run] $view $settled]]

@@ -347,6 +347,20 @@ proc plot::run_label {folder} {
     return $label
 }
 
+# Error from the final value in LSB against ns after a step, with the
+# settling time to 1 LSB, from the measurement procedures (meas/measure.tcl,
+# which the caller sources)
+proc plot::approach {pairs t_step t_end} {
+    set window [measure::window $pairs $t_step $t_end]
+    set final [lindex $window end 1]
+    set points {}
+    foreach pair $window {
+        lassign $pair t v
+        lappend points [expr {($t - $t_step) * 1e9}] [expr {($v - $final) / $measure::lsb}]
+    }
+    return [list $points [measure::settling $pairs $t_step $t_end]]
+}
+
 # COMMAND LINE
 # One curve from a file of number pairs
 

@@ -13,14 +13,7 @@ measure::main {
     set curves {}
     foreach run $argv {
         set pairs [measure::read_pairs [file join $run settle.txt] 20]
-        set window [measure::window $pairs $t_step $t_end]
-        set final [lindex $window end 1]
-        set points {}
-        foreach pair $window {
-            lassign $pair t v
-            lappend points [expr {($t - $t_step) * 1e9}] [expr {($v - $final) / $measure::lsb}]
-        }
-        set settled [measure::settling $pairs $t_step $t_end]
+        lassign [plot::approach $pairs $t_step $t_end] points settled
         lappend curves [dict create points $points \
             label [format "%s: %.1f ns" [plot::run_label $run] $settled]]
     }
