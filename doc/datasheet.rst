@@ -77,22 +77,26 @@ Electrical characteristics
 --------------------------
 
 The figures come from one run of ``signoff run signoff/rouse_ladder.toml``
-at commit 88bb4f0 on the extracted buffer and the schematic ladder. Typical is tt
-at 1.8 V and 27 C. Worst is over tt, ss_hot, ss_cold, ff_cold and ff_hot,
-and mismatch figures are over 50 fixed-seed samples at tt.
+at commit 46b2bd1 (the run of ``.ci/run`` on a clean clone), except where
+the View column names another run. Typical is tt at 1.8 V and 27 C. Worst is
+over tt, ss_hot, ss_cold, ff_cold and ff_hot, and mismatch figures are over
+50 fixed-seed samples at tt. A limit marked "ours" is a row of the project's
+own, and "goal" is a stretch row, printed but not binding.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 26 12 12 16
+   :widths: 24 22 11 11 11 21
 
    * - Parameter
      - Conditions
      - Typical
      - Worst
      - Limit
+     - View
    * - Resolution
      -
      - 8 bit
+     -
      -
      -
    * - INL after endpoint fit
@@ -100,60 +104,116 @@ and mismatch figures are over 50 fixed-seed samples at tt.
      - 0.178 LSB
      - 0.233 LSB
      - 1 LSB
+     - extracted buffer, schematic ladder
    * - DNL
-     - typical without mismatch, worst at mean plus 3 sigma
+     - typical without mismatch, worst at mean plus 3 sigma of 50 samples
      - 0.210 LSB
      - 0.490 LSB
      - 0.9 LSB
+     - extracted buffer, schematic ladder
    * - Offset at code 128
-     - mean plus and minus 3 sigma of mismatch
+     - mean plus and minus 3 sigma of 50 samples
      - -0.03 mV
      - 8.6 mV
      - 10 mV (goal)
+     - extracted buffer, schematic ladder
    * - Settling to 1 LSB, code 0 to 255
      - 20 pF
      - 42.6 ns
      - 54.7 ns
      - 150 ns
+     - extracted buffer, schematic ladder
    * - Settling to 1 LSB, code 255 to 0
      - 20 pF
      - 50.5 ns
      - 54.1 ns
      - 150 ns
+     - extracted buffer, schematic ladder
+   * - Settling to 1 LSB, code 0 to 255
+     - 10 and 30 pF
+     - 43.9 ns
+     - 56.2 ns
+     - 150 ns (ours)
+     - extracted buffer, schematic ladder
+   * - Settling to 1 LSB, code 255 to 0
+     - 10 and 30 pF
+     - 67.7 ns
+     - 77.6 ns
+     - 150 ns (ours)
+     - extracted buffer, schematic ladder
+   * - Overshoot after a full-scale step
+     - 10 and 30 pF
+     -
+     - 36.6 LSB, missed
+     - 4 LSB (goal)
+     - extracted buffer, schematic ladder
    * - Loop unity-gain frequency
      - 20 pF, code 128
      - 23.9 MHz
      - 18.8 MHz
      - 15 MHz
+     - extracted buffer, schematic ladder
    * - Phase margin
      - 10 to 30 pF, codes 0, 128 and 255
      - 67.5 deg
      - 63.7 deg
      - 55 deg
+     - extracted buffer, schematic ladder
    * - Open-loop DC gain
-     - output at 0.3 V
+     - output at 0.3 V, buffer alone
      - 119 dB
      - 116 dB
      - 75 dB
+     - extracted buffer
    * - Power
      - 1.8 V, code 128
      - 1.38 mW
      -
      - 2.1 mW
+     - extracted buffer, schematic ladder
    * - Carry glitch beyond the two codes
      - 127 to 128 and back, 10 and 30 pF
      - 0.42 LSB
      - 0.69 LSB
      - 2 LSB (ours)
+     - extracted buffer, schematic ladder
    * - Carry glitch beyond the two codes
      - bits 6 and 5, 10 and 30 pF
      - 0.76 LSB
      - 0.84 LSB
      - 2 LSB (ours)
+     - extracted buffer, schematic ladder
+   * - Supply rejection, VDD to VOUT
+     - code 128, 20 pF, 1 and 10 MHz
+     - 53.0 and 33.0 dB
+     -
+     -
+     - extracted buffer, schematic ladder (``make plots`` at 5cd5fdf)
+   * - Model against transistors, rising settling time
+     - 20 pF
+     - -2.1 %
+     - -2.9 %
+     - 15 %
+     - model and transistors
+   * - Model against transistors, falling settling time
+     - 20 pF
+     - -4.1 %
+     - -14.6 %
+     - 15 %
+     - model and transistors
+   * - Worst error before each step, 10,000 codes
+     - model, typical card, 20 pF
+     - 0.009 LSB
+     -
+     -
+     - model (``make long-record`` at ad70aa6)
 
 The typical phase margin is the lowest over the loads and codes at tt, at
-30 pF and code 0. With 50 Ohm on each reference the INL reaches 2.55 LSB at ff_hot,
-which is why the port table asks for at most 5 Ohm.
+30 pF and code 0. The typical settling times at 10 and 30 pF are the slower
+of the two loads at tt. The falling step into 30 pF undershoots because the
+fold cascode cuts off and the FVF follower leaves its window, and it still
+settles within 78 ns. With 50 Ohm on each reference the INL reaches
+2.55 LSB at ff_hot, which is why the port table asks for at most 5 Ohm.
 
 Typical performance
 -------------------
@@ -289,7 +349,66 @@ else. ``model/rouse_ladder_tt.model`` is the fitted card at tt for users
 who have no corner data, written by ``make model-defaults``, which says so
 in its header.
 
-MODELTABLE
+The model bench's results at each corner, from the run of ``signoff run
+signoff/rouse_ladder.toml`` at commit 46b2bd1 (transistors: extracted
+buffer and schematic ladder):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Corner
+     - Pair (MHz, Q)
+     - Slew up, down (V/us)
+     - ladder_tau (ns)
+     - Rising, transistors / model (ns)
+     - Rising error
+     - Falling, transistors / model (ns)
+     - Falling error
+   * - tt
+     - 108.8, 0.72
+     - 20.7, 12.9
+     - 3.65
+     - 42.6 / 41.7
+     - -2.1 %
+     - 50.5 / 48.5
+     - -4.1 %
+   * - ss_hot
+     - 100.7, 0.68
+     - 18.9, 12.2
+     - 4.85
+     - 54.7 / 53.6
+     - -1.9 %
+     - 51.5 / 58.3
+     - +13.3 %
+   * - ss_cold
+     - 116.8, 0.70
+     - 18.2, 11.0
+     - 4.61
+     - 49.3 / 47.9
+     - -2.9 %
+     - 54.1 / 55.1
+     - +2.0 %
+   * - ff_cold
+     - 116.8, 0.76
+     - 22.6, 13.7
+     - 2.67
+     - 33.0 / 32.4
+     - -1.9 %
+     - 47.4 / 40.5
+     - -14.6 %
+   * - ff_hot
+     - 99.9, 0.73
+     - 22.7, 15.1
+     - 2.82
+     - 37.8 / 37.1
+     - -2.0 %
+     - 47.8 / 42.8
+     - -10.6 %
+
+The limit is 15 % either way. The slew rates are the model's parameters
+after the match, which lie above the transistors' 20 to 80 % edges because
+the tanh reaches its full rate only for a large error.
 
 The rising edges agree within a few percent. The falling edges agree less
 well, because the transistors fall through a large-signal event that the
@@ -306,7 +425,15 @@ Long record
 
 ``make long-record`` steps the model with the default card through 10,000
 codes at 300 ns intervals into 20 pF, a random walk of 1 to 24 LSB steps
-with a fixed seed. LONGRECORD
+with a fixed seed. Before each next step it compares the output with the
+code's settled value, which includes the card's gain error and offset. At
+commit ad70aa6 (``make long-record``, 59 s) the worst error before a step
+was 0.009 LSB over the 10,000 codes (at 2712.3 us), and the worst error
+from the ideal transfer, gain and offset included, was 0.064 LSB. Steps of
+up to 24 LSB (37.5 mV) stay well inside the slew limit's linear range, so
+every step settles within 300 ns with a wide margin. The record holds for
+the model with the typical card only, and the falling edges of the
+transistors differ from the model as described above.
 
 Design equations
 ----------------

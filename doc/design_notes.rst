@@ -369,6 +369,6 @@ cuts off, and V2 takes the FVF follower out of its window. On the fast
 corners the output then undershoots by about 14 LSB and rings, and on
 ss_hot it lands sharply at the fold current's rate. The tanh of the model
 rounds both off. The model reads 14.6 % fast at ff_cold and 13.3 % slow at
-ss_hot against the limit of 15 % (the model bench at the final run named in
-the datasheet). A sharper slew limit on the falling side would bring
+ss_hot against the limit of 15 % (model bench in the sign-off run at commit
+46b2bd1). A sharper slew limit on the falling side would bring
 ss_hot closer and ff_cold further away, so it was not taken.

@@ -18,7 +18,7 @@ The buffer is a reversed nested Miller (RNMC) amplifier. Cm1 runs from the outpu
 
 ## Results
 
-All figures come from one run of each configuration at commit 88bb4f0: `signoff run signoff/rouse_ladder.toml` over the five corners of the specification with 50 fixed-seed mismatch samples at tt, `signoff run signoff/buffer.toml` and `signoff run signoff/headroom.toml`. The buffer core is drawn and every bench that holds it simulates its extraction (capacitance only). The ladder and its drivers are schematic with estimated wire loads. signoff calls a figure "met on the schematic" whenever any block of the run is schematic, so the View column below says which parts were extracted. The behavioural model is not built. The last lines were `SIGNOFF OPEN` for `rouse_ladder` (every row holds except the two rows of the model, which stand in `signoff/pending` with the other parts not built yet) and `SIGNOFF PASS` for `buffer` and `headroom`.
+All figures come from one run of each configuration at commit 46b2bd1, made by `.ci/run` on a clean clone: `signoff run signoff/rouse_ladder.toml` over the five corners of the specification with 50 fixed-seed mismatch samples at tt, `signoff run signoff/buffer.toml` and `signoff run signoff/headroom.toml`. The buffer core is drawn and every bench that holds it simulates its extraction (capacitance only). The ladder and its drivers are schematic with estimated wire loads. signoff calls a figure "met on the schematic" whenever any block of the run is schematic, so the View column below says which parts were extracted. The last lines were `SIGNOFF PASS` for `rouse_ladder`, `buffer` and `headroom`. The figures of the rows that the earlier run at 88bb4f0 also had are unchanged.
 
 | Row | Limit | Worst figure | Where | View |
 |---|---|---|---|---|
@@ -37,7 +37,8 @@ All figures come from one run of each configuration at commit 88bb4f0: `signoff 
 | Function error, code sequence into 20 pF, typical | at most 2 LSB | 0.203 LSB | tt | extracted buffer, schematic ladder |
 | Function error, code sequence into 20 pF | at most 4 LSB | 0.257 LSB | ff_hot | extracted buffer, schematic ladder |
 | Power from 1.8 V at code 128 | at most 2.1 mW | 1.38 mW | tt | extracted buffer, schematic ladder |
-| Model against transistors, both steps | within 15 % | not built | | model |
+| Model against transistors, rising settling time, 20 pF | within 15 % | -2.9 % | ss_cold | Verilog-A model against extracted buffer, schematic ladder |
+| Model against transistors, falling settling time, 20 pF | within 15 % | -14.6 % (+13.3 % at ss_hot) | ff_cold | Verilog-A model against extracted buffer, schematic ladder |
 
 The open-loop bench holds the buffer alone, and the DAC's configuration lists the buffer with its layout, so its `dc_gain` row also runs on the extraction. The specification asks for that row on the schematic. The same bench on the schematic (`signoff sim signoff/rouse_ladder.toml open_loop --schematic` at 88bb4f0) gives 116.1 dB at its worst corner (ss_hot), the same to 0.1 dB, since the extraction adds only capacitance. The `buffer` configuration has zero DRC violations in KLayout and Magic and an LVS match (31 devices, 6 ports). The drawn buffer is 17,668 um2 (305 x 58 um) with 1,235 fF of extracted wiring capacitance.
 
@@ -67,6 +68,10 @@ The project's own rows, from the same runs:
 | Mid-scale carry glitch, ff_hot at 1.62 V | at most 2 LSB | 0.93 LSB | ff_hot, 30 pF | extracted buffer, schematic ladder |
 | INL with 50 Ohm references (stretch, expected to miss) | at most 1 LSB | 2.55 LSB, missed | ff_hot | extracted buffer, schematic ladder |
 
+The model bench fits the Verilog-A model to the transistors at each corner and steps both. The rising edges agree within 3 %. The falling edges differ more, because the transistors fall through a large-signal event (the fold cascode cuts off) that the model leaves out, so the model is 14.6 % early at ff_cold and 13.3 % late at ss_hot. The datasheet gives the model's equations, fitted parameters and the long record that it makes.
+
+The three planted faults of `signoff/rouse_ladder.toml` were caught in the same run: Cm1 with one of its two plates (schematic and layout alike) by `phase_margin` (25.1 deg at ff_cold, 30 pF) and by `model_up` (the model's fit moves with the loop and misses by 70.9 % at ff_cold), and the 2R leg of bit 2 drawn as one unit by `inl` (2.09 LSB at ff_hot). The missing via of the layout fault in `signoff/buffer.toml` was caught by LVS.
+
 The headroom rows read each device's Vdsat by its schematic name, which the extraction renumbers, so they run on the schematic in `signoff/headroom.toml`. The overshoot misses at 30 pF because a large falling step takes the fold cascode and the FVF follower out of their linear range, and the drawn fold nodes add to it (the design notes give both). The crossing corners, run outside CI, are in `doc/crossings.rst`.
 
 ## Running it
@@ -80,7 +85,7 @@ sudo apt-get install -y make tcl ngspice imagemagick && make main   # full-scale
 .ci/run                                                             # installs what the tests use, then runs make test as CI does
 ```
 
-On 8 cores a clean clone of commit 9b94ea0 passed `.ci/run` in 293 s with an empty HOME, nearly all of it the sign-off runs. `make test` checks that the generated files match their generators, builds the layout and the model, runs the tcltest suite and runs `signoff run` on each configuration in `signoff/`. `make main` and `make plots` (the datasheet's plots) draw with ImageMagick's `magick`. `make layout-plot` draws `doc/buffer_layout.png` with `$PYTHON_EXE`'s `klayout` module. `make model` compiles the Verilog-A model into `build/model/rouse_ladder.osdi` for the generic x86-64 CPU. `make long-record` steps the model through 10,000 codes (results in the datasheet), and `make model-defaults` refits the default card `model/rouse_ladder_tt.model` at tt. `make crossings` runs the shortest bench of each block at the crossing corners that the supply, temperature and passive ranges allow, outside CI, with its output under `build/crossings` and `build/crossings_headroom` (results in `doc/crossings.rst`).
+On 8 cores a clean clone of commit 46b2bd1 passed `.ci/run` in 450 s with an empty HOME, nearly all of it the sign-off runs, of which the planted faults took 121 s. `make test` checks that the generated files match their generators, builds the layout and the model, runs the tcltest suite and runs `signoff run` on each configuration in `signoff/`. `make main` and `make plots` (the datasheet's plots) draw with ImageMagick's `magick`. `make layout-plot` draws `doc/buffer_layout.png` with `$PYTHON_EXE`'s `klayout` module. `make model` compiles the Verilog-A model into `build/model/rouse_ladder.osdi` for the generic x86-64 CPU. `make long-record` steps the model through 10,000 codes (results in the datasheet), and `make model-defaults` refits the default card `model/rouse_ladder_tt.model` at tt. `make crossings` runs the shortest bench of each block at the crossing corners that the supply, temperature and passive ranges allow, outside CI, with its output under `build/crossings` and `build/crossings_headroom` (results in `doc/crossings.rst`).
 
 ## Layout of the project
 
