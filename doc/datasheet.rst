@@ -420,6 +420,16 @@ current's full rate, which the model's tanh rounds off, so the model is
 late. The model does not follow the load either, since its poles are fitted
 with 20 pF.
 
+The fit follows the circuit. With one of the two plates of Cm1 left out
+(the planted fault of the DAC's configuration), the fitted gbw at tt rises
+from 23.9 to 43.7 MHz and the pair moves from 108.8 MHz with Q = 0.72 to
+76.8 MHz with Q = 0.84 (``signoff sim signoff/rouse_ladder.toml model
+--corner tt`` on a copy of commit dcd285e with the fault's patch applied).
+The transistors then ring with 42 degrees of phase margin, which the
+model's three poles do not follow, and the model misses by +42.6 % rising
+and -32.9 % falling. The fault entry ``cm1_one_plate_model`` keeps that
+case.
+
 Long record
 ~~~~~~~~~~~
 
