@@ -372,3 +372,22 @@ rounds both off. The model reads 14.6 % fast at ff_cold and 13.3 % slow at
 ss_hot against the limit of 15 % (model bench in the sign-off run at commit
 46b2bd1). A sharper slew limit on the falling side would bring
 ss_hot closer and ff_cold further away, so it was not taken.
+
+Buffer figures below the plan's budgets
+---------------------------------------
+
+The operating point of the buffer at ss_hot and code 128 misses four of the
+plan's budgets, although every row holds (``signoff sim
+analysis/operating_point.toml operating_point --corner ss_hot`` at commit
+16c6f20):
+
+- gm3 from V2 to VOUT is 3.84 mS against 4 mS. wp2 still lands at 5.7 times
+  the unity-gain frequency with 30 pF, above the 4 times that we place it at.
+- gmff is 4.23 mS against 4.5 mS.
+- C2 at V2 is 0.143 pF against 0.1 pF, of which 58 fF is extracted wiring.
+- The fold mirror's 1.5 um gates put 0.90 pF on D2, so its doublet sits at
+  8.4 times the unity-gain frequency against the 20 times of the budget and
+  costs 3.4 degrees.
+
+The phase margin is still at least 63.7 degrees over loads, codes and
+corners. No change was made, and the misses stay in the pending list.
