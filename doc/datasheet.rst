@@ -110,13 +110,16 @@ own, and "goal" is a stretch row, printed but not binding.
      - 0.210 LSB
      - 0.490 LSB
      - 0.9 LSB
-     - extracted buffer, schematic ladder
+     - extracted buffer, schematic ladder (typical from ``make plots`` at
+       5cd5fdf)
    * - Offset at code 128
-     - mean plus and minus 3 sigma of 50 samples
+     - typical without mismatch, worst at mean plus and minus 3 sigma of
+       50 samples
      - -0.03 mV
      - 8.6 mV
      - 10 mV (goal)
-     - extracted buffer, schematic ladder
+     - extracted buffer, schematic ladder (typical from ``make plots`` at
+       5cd5fdf)
    * - Settling to 1 LSB, code 0 to 255
      - 20 pF
      - 42.6 ns

@@ -378,8 +378,9 @@ Buffer figures below the plan's budgets
 
 The operating point of the buffer at ss_hot and code 128 misses four of the
 plan's budgets, although every row holds (``signoff sim
-analysis/operating_point.toml operating_point --corner ss_hot`` at commit
-16c6f20):
+analysis/operating_point.toml operating_point --corner ss_hot`` and the loop
+bench at ss_hot with 30 pF at commit 16c6f20, worked through in the
+datasheet's design equations):
 
 - gm3 from V2 to VOUT is 3.84 mS against 4 mS. wp2 still lands at 5.7 times
   the unity-gain frequency with 30 pF, above the 4 times that we place it at.

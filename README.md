@@ -40,7 +40,7 @@ All figures come from one run of each configuration at commit 46b2bd1, made by `
 | Model against transistors, rising settling time, 20 pF | within 15 % | -2.9 % | ss_cold | Verilog-A model against extracted buffer, schematic ladder |
 | Model against transistors, falling settling time, 20 pF | within 15 % | -14.6 % (+13.3 % at ss_hot) | ff_cold | Verilog-A model against extracted buffer, schematic ladder |
 
-The open-loop bench holds the buffer alone, and the DAC's configuration lists the buffer with its layout, so its `dc_gain` row also runs on the extraction. The specification asks for that row on the schematic. The same bench on the schematic (`signoff sim signoff/rouse_ladder.toml open_loop --schematic` at 88bb4f0) gives 116.1 dB at its worst corner (ss_hot), the same to 0.1 dB, since the extraction adds only capacitance. The `buffer` configuration has zero DRC violations in KLayout and Magic and an LVS match (31 devices, 6 ports). The drawn buffer is 17,668 um2 (305 x 58 um) with 1,235 fF of extracted wiring capacitance.
+The open-loop bench holds the buffer alone, and the DAC's configuration lists the buffer with its layout, so its `dc_gain` row also runs on the extraction. The specification asks for that row on the schematic. The same bench on the schematic (`signoff sim signoff/rouse_ladder.toml open_loop --schematic` at 88bb4f0) gives 116.1 dB at its worst corner (ss_hot), the same to 0.1 dB, since the extraction adds only capacitance. In the run of `signoff/buffer.toml` at 46b2bd1 the buffer has zero DRC violations in KLayout and Magic, an LVS match (31 devices, 6 ports) and an area of 17,668 um2 (305 x 58 um). Its extracted wiring capacitance is 1,235 fF (the run at e4105ea in the buffer layout notes, whose layout script is unchanged since).
 
 The project's own rows, from the same runs:
 
