@@ -21,33 +21,9 @@ proc environment {name} {
     return $::env($name)
 }
 
-# Write a deck from its template and run it in the run folder
 proc simulate {template output substitutions} {
-    set channel [open [file join $::decks $template.sp] r]
-    set text [read $channel]
-    close $channel
-    set text [string map [list @ROOT@ $::root @OSDI@ $::osdi {*}$substitutions] $text]
-    if {[regexp {@[A-Z]+@} $text token]} {
-        error "$template: no value for $token"
-    }
-    set deck [file join $::dir $output.sp]
-    set channel [open $deck w]
-    puts -nonewline $channel $text
-    close $channel
-
-    set log [file join $::dir $output.log]
-    # ngspice writes its data files into the working directory
-    cd $::dir
-    if {[catch {exec ngspice -b $deck >$log 2>@1} message]} {
-        error "$output: ngspice failed ($message), see $log"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    if {[regexp -line {^.*(Error|error:|Simulation interrupted|Timestep too small).*$} $text line]} {
-        error "$output: $line, see $log"
-    }
-    return $text
+    return [fit::simulate [file join $::decks $template.sp] $::dir $output \
+        [list @ROOT@ $::root @OSDI@ $::osdi {*}$substitutions]]
 }
 
 # Values printed as "name = number"

@@ -4,7 +4,6 @@ package provide fit 1.0
 source [file join [file dirname [file normalize [info script]]] .. meas measure.tcl]
 
 namespace eval fit {
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable pi 3.14159265358979323846
 
     # Phase fit band, in units of the unity-gain frequency. It reaches up
@@ -22,8 +21,6 @@ namespace eval fit {
 
 # Rows of wrdata output with a fixed count of columns
 proc fit::read_rows {path columns {minimum 1}} {
-    variable number
-
     set text [measure::read_text $path]
 
     set rows {}
@@ -40,7 +37,7 @@ proc fit::read_rows {path columns {minimum 1}} {
         }
         set row {}
         foreach field $fields {
-            if {![regexp $number $field] || !(abs(double($field)) < 1e300)} {
+            if {![regexp $measure::number $field] || !(abs(double($field)) < 1e300)} {
                 error "$path: line $lineno: not a finite number: $field"
             }
             lappend row [expr {double($field)}]
@@ -261,6 +258,32 @@ proc fit::ladder_tau {pairs t_step t_end} {
         }
     }
     return [expr {$settling / $x}]
+}
+
+# DECKS
+
+# Write a deck from its template into the folder and run it there, since
+# ngspice writes its data files into the working directory. Returns the log.
+proc fit::simulate {template folder output substitutions} {
+    set text [string map $substitutions [measure::read_text $template]]
+    if {[regexp {@[A-Z]+@} $text token]} {
+        error "[file tail $template]: no value for $token"
+    }
+    set deck [file join $folder $output.sp]
+    set channel [open $deck w]
+    puts -nonewline $channel $text
+    close $channel
+
+    set log [file join $folder $output.log]
+    cd $folder
+    if {[catch {exec ngspice -b $deck >$log 2>@1} message]} {
+        error "$output: ngspice failed ($message), see $log"
+    }
+    set text [measure::read_text $log]
+    if {[regexp -line {^.*(Error|error:|Simulation interrupted|Timestep too small).*$} $text line]} {
+        error "$output: $line, see $log"
+    }
+    return $text
 }
 
 # MODEL CARD

@@ -61,9 +61,7 @@ proc bit_sources {walk path} {
 }
 
 proc card_parameters {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [measure::read_text $path]
     if {![regexp -line {^\.model\s+(\S+)\s+rouse_ladder\s*$} $text - name]} {
         error "$path: no .model card of rouse_ladder"
     }
@@ -96,22 +94,10 @@ measure::main {
     set bits [file join $folder bits.inc]
     bit_sources $walk $bits
 
-    set channel [open [file join $root model decks long_record.sp] r]
-    set text [read $channel]
-    close $channel
     set stop [format %.6e [expr {$codes * $interval + $interval / 2}]]
-    set text [string map [list @ROOT@ $root @BITS@ $bits @PARAMETERS@ $card \
-        @MODEL@ [dict get $parameters name] @OSDI@ $osdi @STOP@ $stop \
-        @OUTPUT@ long_record.txt] $text]
-    set deck [file join $folder long_record.sp]
-    set channel [open $deck w]
-    puts -nonewline $channel $text
-    close $channel
-
-    cd $folder
-    if {[catch {exec ngspice -b $deck >long_record.log 2>@1} message]} {
-        error "ngspice failed ($message), see [file join $folder long_record.log]"
-    }
+    fit::simulate [file join $root model decks long_record.sp] $folder long_record \
+        [list @ROOT@ $root @BITS@ $bits @PARAMETERS@ $card @MODEL@ [dict get $parameters name] \
+            @OSDI@ $osdi @STOP@ $stop @OUTPUT@ long_record.txt]
     set rows [fit::read_rows long_record.txt 2 [expr {$codes + 1}]]
 
     # Settled value of each code, with the fitted gain and offset
