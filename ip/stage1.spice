@@ -12,15 +12,15 @@ XM2 A2 VFB TAIL VDD sky130_fd_pr__pfet_01v8_lvt l=0.75 w=60 nf=8 ad=8.7 as=10.88
 * The pair's drains fold into the sources of the cascodes at A1 and A2,
 * about 0.22 V above ground, not at a mirror's Vgs. At code 0, fast and hot
 * at 1.62 V, a simple mirror left the pair 130 mV into triode.
-XM7A D2 VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=43 nf=4 ad=6.235 as=9.35 pd=44.16 ps=66.24 $ 40 uA, double length for offset, W set to match two l=1 bias units
-XM7B V1 VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=43 nf=4 ad=6.235 as=9.35 pd=44.16 ps=66.24 $ matched to XM7A, rising slew of V1 is 40 uA
-XM3C D2 VBN A2 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 40 uA at 5 uA/um, source near VBN minus 0.65 V
-XM4C V1 VBN A1 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matched to XM3C
+XM7A D2 VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=107.5 nf=10 ad=15.59 as=18.71 pd=110.4 ps=132.48 $ 100 uA, above the 80 uA tail at every corner so the cascodes never cut off; double length for offset
+XM7B V1 VBP VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=107.5 nf=10 ad=15.59 as=18.71 pd=110.4 ps=132.48 $ matched to XM7A
+XM3C D2 VBN A2 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=20 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ 100 uA at 5 uA/um, source near VBN minus 0.65 V
+XM4C V1 VBN A1 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=20 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ matched to XM3C
 
 * MIRROR
 * Diode through the cascode (low-voltage cascode mirror): each device sinks
-* 80 uA, the pair's 40 uA plus the fold's 40 uA.
-XM3 A2 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt l=1.5 w=48 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ 80 uA, W/L of 32 keeps Vdsat under A2, 72 um2 for offset
-XM4 A1 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt l=1.5 w=48 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ matched to XM3
+* 140 uA, the pair's 40 uA plus the fold's 100 uA.
+XM3 A2 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt l=1.5 w=84 nf=7 ad=13.92 as=13.92 pd=98.32 ps=98.32 $ 140 uA, W/L of 56 keeps Vdsat under A2, 126 um2 for offset
+XM4 A1 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt l=1.5 w=84 nf=7 ad=13.92 as=13.92 pd=98.32 ps=98.32 $ matched to XM3
 
 .ends stage1

@@ -1,9 +1,17 @@
 .subckt stage2 V1 V2 VBP VDD VSS
 
 * COMMON SOURCE
-XM5 V2 V1 VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 5 uA/um at 40 uA, the density of the feedforward device, so V1 sets its idle current
+XM5 V2 V1 VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=20 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ 5 uA/um at 100 uA, the density of the feedforward device, so V1 sets its idle current
 
 * LOAD
-XM6 V2 VBP VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 40 uA, two bias units
+* 100 uA, so V2 can be pulled up as hard as the feedforward gate pulls it
+* down, at a fifth of the output branch.
+XM6 V2 VBP VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=40 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ five bias units
+
+* INNER LOOP COMPENSATION
+* Without it the inner Miller loop (V1, V2, X and back through Cm2) crosses
+* 0 dB near 250 MHz on the FVF's own resonance and oscillates at 10 pF on
+* the schematic. Top plate on V2, metal3 bottom plate on VSS.
+XC2 V2 VSS sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ 0.25 pF, scaled with gm2 to hold the inner crossing near 100 MHz
 
 .ends stage2
