@@ -1,119 +1,81 @@
 load buffer
 snap internal
 
-# DEVICES, LEFT TO RIGHT
-# Each unit is {type w l nf {drain gate source}} with w per finger, or
-# {type w l nf rail} for a dummy. A group lists its units and sits in one
-# guard ring whose net is its rail.
-set upper {
-    {VDD {
-        {pfet_01v8 4 1 2 {VBP VBP VDD}}
-        {pfet_01v8 4 1 1 {VBN VBP VDD}}
-    }}
-    {VDD {
-        {pfet_01v8 4 1 8 {TAIL VBP VDD}}
-        {pfet_01v8_lvt 7.5 0.75 1 VDD}
-        {pfet_01v8_lvt 7.5 0.75 2 {A1 VIN TAIL}}
-        {pfet_01v8_lvt 7.5 0.75 2 {A2 VFB TAIL}}
-        {pfet_01v8_lvt 7.5 0.75 2 {A2 VFB TAIL}}
-        {pfet_01v8_lvt 7.5 0.75 2 {A1 VIN TAIL}}
-        {pfet_01v8_lvt 7.5 0.75 2 {A1 VIN TAIL}}
-        {pfet_01v8_lvt 7.5 0.75 2 {A2 VFB TAIL}}
-        {pfet_01v8_lvt 7.5 0.75 2 {A2 VFB TAIL}}
-        {pfet_01v8_lvt 7.5 0.75 2 {A1 VIN TAIL}}
-        {pfet_01v8_lvt 7.5 0.75 1 VDD}
-        {pfet_01v8 10.75 2 1 VDD}
-        {pfet_01v8 10.75 2 1 {D2 VBP VDD}}
-        {pfet_01v8 10.75 2 1 {V1 VBP VDD}}
-        {pfet_01v8 10.75 2 1 {V1 VBP VDD}}
-        {pfet_01v8 10.75 2 1 {D2 VBP VDD}}
-        {pfet_01v8 10.75 2 1 {D2 VBP VDD}}
-        {pfet_01v8 10.75 2 1 {V1 VBP VDD}}
-        {pfet_01v8 10.75 2 1 {V1 VBP VDD}}
-        {pfet_01v8 10.75 2 1 {D2 VBP VDD}}
-        {pfet_01v8 10.75 2 1 VDD}
-    }}
-    {VDD {
-        {pfet_01v8 4 1 4 {V2 VBP VDD}}
-    }}
-    {VDD {
-        {pfet_01v8 4 1 10 {Y VBP VDD}}
-    }}
-    {VDD {
-        {pfet_01v8 3 0.25 1 {VOUT D11 VDD}}
-        {pfet_01v8 3 0.25 1 {VOUT D11 VDD}}
-        {pfet_01v8 3 0.25 1 {VOUT D11 VDD}}
-        {pfet_01v8 3 0.25 1 {VOUT D11 VDD}}
-        {pfet_01v8 3 0.25 1 {VOUT D11 VDD}}
-        {pfet_01v8 3 0.25 1 {VOUT D11 VDD}}
-        {pfet_01v8 3 0.25 1 {VOUT D11 VDD}}
-        {pfet_01v8 3 0.25 1 {VOUT D11 VDD}}
-        {pfet_01v8 3 0.25 1 {D11 D11 VDD}}
-        {pfet_01v8 3 0.25 1 {D11 D11 VDD}}
-        {pfet_01v8 3 0.25 1 {D11 D11 VDD}}
-        {pfet_01v8 3 0.25 1 {D11 D11 VDD}}
-        {pfet_01v8 3 0.25 1 {VOUT D11 VDD}}
-        {pfet_01v8 3 0.25 1 {VOUT D11 VDD}}
-        {pfet_01v8 3 0.25 1 {VOUT D11 VDD}}
-        {pfet_01v8 3 0.25 1 {VOUT D11 VDD}}
-        {pfet_01v8 3 0.25 1 {VOUT D11 VDD}}
-        {pfet_01v8 3 0.25 1 {VOUT D11 VDD}}
-        {pfet_01v8 3 0.25 1 {VOUT D11 VDD}}
-        {pfet_01v8 3 0.25 1 {VOUT D11 VDD}}
-    }}
+# MATCHED ARRAYS
+# The letters give the order of the two devices' units. Units in the right
+# half mirror their terminal order, so every stub of one side has the same
+# neighbours as its twin on the other side.
+proc interleave {order first second} {
+    set units {}
+    set half [expr {[string length $order] / 2}]
+    foreach letter [split $order ""] {
+        set spec [expr {$letter eq "A" ? $first : $second}]
+        if {[llength $units] >= $half} {
+            lappend spec flip
+        }
+        lappend units $spec
+    }
+    return $units
 }
-set lower {
+
+set pair [interleave ABBABAAB {pfet_01v8_lvt 7.5 0.75 2 {A1 VIN TAIL}} {pfet_01v8_lvt 7.5 0.75 2 {A2 VFB TAIL}}]
+set fold [interleave ABBAABABBBAAABABBAAB {pfet_01v8 10.75 2 1 {D2 VBP VDD}} {pfet_01v8 10.75 2 1 {V1 VBP VDD}}]
+set mirror [interleave ABBAABBAABBAAB {nfet_01v8_lvt 12 1.5 1 {A2 D2 VSS}} {nfet_01v8_lvt 12 1.5 1 {A1 D2 VSS}}]
+set output {}
+foreach net {VOUT VOUT VOUT VOUT VOUT VOUT VOUT VOUT D11 D11 D11 D11 VOUT VOUT VOUT VOUT VOUT VOUT VOUT VOUT} {
+    lappend output [list pfet_01v8 3 0.25 1 [list $net D11 VDD]]
+}
+
+# DEVICES, LEFT TO RIGHT
+# A unit is {type w l nf {drain gate source}} with w per finger, or
+# {type w l nf rail} for a dummy. A group is {rail units role} and sits in
+# one guard ring on its rail. The output role has its own supply strap, and
+# the follower its own p-well over deep n-well.
+set upper [list \
+    {VDD {{pfet_01v8 4 1 2 {VBP VBP VDD}} {pfet_01v8 4 1 1 {VBN VBP VDD}}} {}} \
+    [list VDD [concat {{pfet_01v8 4 1 8 {TAIL VBP VDD}} {pfet_01v8_lvt 7.5 0.75 1 VDD}} $pair \
+        {{pfet_01v8_lvt 7.5 0.75 1 VDD} {pfet_01v8 10.75 2 1 VDD}} $fold {{pfet_01v8 10.75 2 1 VDD}}] {}] \
+    {VDD {{pfet_01v8 4 1 10 {V2 VBP VDD}}} {}} \
+    {VDD {{pfet_01v8 4 1 10 {Y VBP VDD}}} {}} \
+    [list VDD $output output]]
+set lower [list \
     {VSS {
         {nfet_01v8 4 1 1 {VBP IBIAS VSS}}
         {nfet_01v8 4 1 1 {IBIAS IBIAS VSS}}
         {nfet_01v8 4 1 1 {VBP IBIAS VSS}}
         {nfet_01v8_lvt 0.5 1 1 {VBN VBN VSS}}
-    }}
-    {VSS {
-        {nfet_01v8_lvt 4 0.5 2 {D2 VBN A2}}
-        {nfet_01v8_lvt 12 1.5 1 VSS}
-        {nfet_01v8_lvt 12 1.5 1 {A2 D2 VSS}}
-        {nfet_01v8_lvt 12 1.5 1 {A1 D2 VSS}}
-        {nfet_01v8_lvt 12 1.5 1 {A1 D2 VSS}}
-        {nfet_01v8_lvt 12 1.5 1 {A2 D2 VSS}}
-        {nfet_01v8_lvt 12 1.5 1 {A2 D2 VSS}}
-        {nfet_01v8_lvt 12 1.5 1 {A1 D2 VSS}}
-        {nfet_01v8_lvt 12 1.5 1 {A1 D2 VSS}}
-        {nfet_01v8_lvt 12 1.5 1 {A2 D2 VSS}}
-        {nfet_01v8_lvt 12 1.5 1 VSS}
-        {nfet_01v8_lvt 4 0.5 2 {V1 VBN A1}}
-    }}
-    {VSS {
-        {nfet_01v8_lvt 4 0.5 2 {V2 V1 VSS}}
-        {nfet_01v8 4 0.5 4 {D11 V2 VSS}}
-        {nfet_01v8_lvt 4 0.5 20 {VOUT V1 VSS}}
-    }}
-    {VSS {
-        {nfet_01v8 5 0.5 8 {X Y VSS}}
-    }}
-    {X {
-        {nfet_01v8_lvt 5 0.5 12 {Y V2 X}}
-    }}
-}
+    } {}} \
+    [list VSS [concat {{nfet_01v8_lvt 4 0.5 5 {D2 VBN A2}} {nfet_01v8_lvt 12 1.5 1 VSS}} $mirror \
+        {{nfet_01v8_lvt 12 1.5 1 VSS} {nfet_01v8_lvt 4 0.5 5 {V1 VBN A1} flip}}] {}] \
+    {X {{nfet_01v8_lvt 5 0.5 12 {Y V2 X}}} follower} \
+    {VSS {{nfet_01v8 5 0.5 8 {X Y VSS}}} {}} \
+    {VSS {{nfet_01v8_lvt 4 0.5 5 {V2 V1 VSS}} {nfet_01v8 4 0.5 4 {D11 V2 VSS}}} {}} \
+    {VSS {{nfet_01v8_lvt 4 0.5 20 {VOUT V1 VSS}}} output}]
 
-# CHANNEL TRACKS, BOTTOM TO TOP
+# CHANNEL TRACKS, BOTTOM TO TOP: half, net and width
 # The lower row's metal4 stubs land on the lower half and the upper row's
-# metal3 stubs on the upper half. A metal3 stub then never passes the via
-# stack of another net, and each net that has both halves joins them once,
-# left of the rows. The fold nodes A1 and A2 are kept apart by supply and
-# bias tracks.
+# metal3 stubs on the upper half, so a stub never passes another net's via
+# stack. The halves of a net are joined where no stub passes. Each pair
+# (A1 A2, D2 V1, VIN VFB) is adjacent between two shields of one supply, in
+# the same order in both halves, and the compensation nets are wide.
 set tracks {
-    m4:VSS m4:IBIAS m4:X m4:Y m4:V2 m4:V1 m4:D11 m4:VOUT m4:D2 m4:VBP m4:A2 m4:VDD m4:A1 m4:VBN
-    m3:VOUT m3:D11 m3:Y m3:V2 m3:V1 m3:D2 m3:VBN m3:A1 m3:VDD m3:A2 m3:VBP m3:VFB m3:VIN m3:TAIL
+    {lower IBIAS 0.4} {lower VBP 0.4} {lower VBN 0.4} {lower D11 0.4}
+    {lower X 2.0} {lower Y 2.0} {lower V2 2.0}
+    {lower VSS 0.4} {lower A1 0.4} {lower A2 0.4} {lower VSS 0.4}
+    {lower D2 2.0} {lower V1 2.0} {lower VSS 0.4} {lower VOUT 2.0}
+    {upper VOUT 2.0} {upper VSS 0.4} {upper D2 2.0} {upper V1 2.0}
+    {upper VSS 0.4} {upper A1 0.4} {upper A2 0.4} {upper VSS 0.4}
+    {upper V2 2.0} {upper Y 2.0} {upper D11 0.4} {upper VBN 0.4} {upper VBP 0.4}
+    {upper TAIL 0.4} {upper VDD 0.4} {upper VIN 0.4} {upper VFB 0.4} {upper VDD 0.4}
 }
-set trackpitch 0.8
 
-# CAPACITORS: w, top plate, bottom plate
+# CAPACITORS: name, w, top plate, bottom plate
 set capacitors {
-    {27.2 V1 VOUT}
-    {27.2 V1 VOUT}
-    {15.7 V1 X}
-    {15 Y VSS}
+    {XCY 15 Y VSS}
+    {XC2 11.2 V2 VSS}
+    {XCM2 15.7 V1 X}
+    {XCM1A 27.2 V1 VOUT}
+    {XCM1B 27.2 V1 VOUT}
 }
 
 # HELPERS
@@ -132,8 +94,14 @@ proc via {kind x y} {
     sky130::${kind}_draw
 }
 
-# Vias from metal1 (or metal2) up to the stub layer of a row. A metal3
-# landing between two vias is widened to the metal3 minimum area.
+# A contact over a whole area, which Magic writes as an array of cuts
+proc cuts {kind x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    sky130::${kind}_draw
+}
+
+# Vias from one metal up to another at one point. A metal3 landing between
+# two vias is widened to the metal3 minimum area.
 proc stack {x y from to} {
     set levels {m1 m2 m3 m4}
     set vias {via1 via2 via3}
@@ -142,6 +110,16 @@ proc stack {x y from to} {
     }
     if {$from ne "m3" && $to eq "m4"} {
         rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    }
+}
+
+# Via arrays from metal2 up to metal4 (or metal5) over a square of side 1.2
+proc tower {x y top} {
+    cuts via2 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    cuts via3 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    if {$top eq "m5"} {
+        cuts via4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+        rect m4 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
     }
 }
 
@@ -162,7 +140,7 @@ proc device {type parameters x y} {
 # Gate contacts face the channel, so the gate reaches its track without
 # crossing the device. Dummies have them on the rail side instead.
 proc unit {row spec left rail} {
-    lassign $spec type w l nf nets
+    lassign $spec type w l nf nets flip
     set pmos [string match p* $type]
     set dummy [expr {[llength $nets] == 1}]
     if {$dummy} {
@@ -222,6 +200,9 @@ proc unit {row spec left rail} {
     foreach name $terminals {
         lappend positions [expr {$center + 0.9 * ([llength $positions] - ([llength $terminals] - 1) / 2.0)}]
     }
+    if {$flip eq "flip"} {
+        set positions [lreverse $positions]
+    }
     set gatex [expr {[lsearch $terminals gate] >= 0 ? [lindex $positions 0] : $center}]
     rect m1 [expr {min($first - 0.115, $gatex - 0.18)}] [expr {$pad - 0.115}] \
         [expr {max($last + 0.115, $gatex + 0.18)}] [expr {$pad + 0.115}]
@@ -274,11 +255,34 @@ proc tallest {groups} {
     return $most
 }
 
+proc index {half net} {
+    set i 0
+    foreach entry $::tracks {
+        if {[lindex $entry 0] eq $half && [lindex $entry 1] eq $net} {
+            return $i
+        }
+        incr i
+    }
+    return -1
+}
+
+proc track {half net} {
+    return [lindex $::trackys [index $half $net]]
+}
+
 set margin 1.4
 set lowerdiffusion 1.3
 set lowerinner [expr {$lowerdiffusion + [tallest $lower] + 1.8}]
-set channel [expr {$lowerinner + 3.2}]
-set upperinner [expr {$channel + [llength $tracks] * $trackpitch + 0.2}]
+set trackys {}
+set y [expr {$lowerinner + 3.0}]
+set previous 0
+foreach entry $tracks {
+    set width [lindex $entry 2]
+    set y [expr {$y + ($previous + $width) / 2.0 + 0.4}]
+    lappend trackys $y
+    set previous $width
+}
+set upperinner [expr {$y + $previous / 2.0 + 1.0}]
 set upperdiffusion [expr {$upperinner + 1.8}]
 set upperouter [expr {$upperdiffusion + [tallest $upper] + 1.0}]
 set row [dict create \
@@ -295,6 +299,7 @@ proc ring {left right bottom top diffusion contact substrate} {
     sky130::guard_ring [expr {$right - $left}] [expr {$top - $bottom}] $rules
 }
 
+# Returns {left right role} for each group
 proc draw_row {name groups} {
     set inner [dict get $::row $name inner]
     set outer [dict get $::row $name outer]
@@ -302,123 +307,377 @@ proc draw_row {name groups} {
     set top [expr {max($inner, $outer)}]
     set layer [dict get $::row $name stub]
     set x 0
-    set edges {}
+    set spans {}
     foreach group $groups {
-        lassign $group rail specs
-        if {$rail eq "X"} {
+        lassign $group rail specs role
+        if {$role eq "follower"} {
             set x [expr {$x + 3.0}]
         }
         set left $x
         set x [expr {$x + $::margin}]
         foreach spec $specs {
-            set x [unit $name $spec $x $rail]
+            set x [unit $name $spec $x [expr {$role eq "follower" ? "-" : $rail}]]
         }
         set x [expr {$x + $::margin}]
         if {$name eq "upper"} {
             ring $left $x $bottom $top nsd nsc nwell
-        } elseif {$rail eq "X"} {
+        } elseif {$role eq "follower"} {
             # The follower's own p-well over deep n-well, tied to X
             ring $left $x $bottom $top psd psc pwell
             box [um [expr {$left - 1.6}]] [um [expr {$bottom - 1.6}]] [um [expr {$x + 1.6}]] [um [expr {$top + 1.6}]]
             sky130::deep_nwell_draw
-            # The deep n-well's tap ring is local interconnect only
-            set tap [expr {$top + 1.63}]
-            via mcon [expr {$left - 0.6}] $tap
-            rect m1 [expr {$left - 0.8}] [expr {$tap - 0.2}] [expr {$left + 0.2}] [expr {$tap + 0.2}]
-            stack [expr {$left - 0.1}] $tap m1 $layer
-            stub VDD [expr {$left - 0.1}] $tap $layer
+            stack [expr {$left + 0.8}] $inner m1 $layer
+            stub $rail [expr {$left + 0.8}] $inner $layer
+            set ::follower [list [expr {$left - 1.63}] [expr {$bottom - 1.63}] [expr {$x + 1.63}] [expr {$top + 1.63}]]
+            set x [expr {$x + 3.0}]
         } else {
             ring $left $x $bottom $top psd psc psub
         }
-        stack [expr {$left + 0.8}] $inner m1 $layer
-        stub $rail [expr {$left + 0.8}] $inner $layer
-        lappend edges $left $x
+        lappend spans [list $left $x $role]
         set x [expr {$x + 1.5}]
     }
-    return $edges
+    return $spans
 }
 
-set upperedges [draw_row upper $upper]
-set loweredges [draw_row lower $lower]
+set follower {}
+set upperspans [draw_row upper $upper]
+set lowerspans [draw_row lower $lower]
+set rowsright [expr {max([lindex $upperspans end 1], [lindex $lowerspans end 1])}]
 
-# Rails along the outer ring sides, and one n-well over the whole upper row.
-# The lower rail stops short of the follower's deep n-well.
-rect m1 [lindex $upperedges 0] [expr {$upperouter - 0.115}] [lindex $upperedges end] [expr {$upperouter + 1.5}]
-rect nwell [expr {[lindex $upperedges 0] - 0.5}] [expr {$upperinner - 0.5}] \
-    [expr {[lindex $upperedges end] + 0.5}] [expr {$upperouter + 0.5}]
-rect m1 [lindex $loweredges 0] -1.5 [lindex $loweredges end-2] 0.115
-
-# CAPACITORS
-# Each plate sits beside the rows with its bottom plate on the quieter net.
-# The top plate leaves through a metal4 tab on its left, the bottom plate
-# through the metal3 strip that the generator draws on its right. Other
-# metal3 keeps 1.34 um from a bottom plate (capm.11).
-proc track {key} {
-    return [expr {$::channel + [lsearch $::tracks $key] * $::trackpitch}]
+# STUBS
+set low {}
+set high {}
+foreach entry $tracks {
+    lappend low 1e9
+    lappend high -1e9
 }
-
-set x [expr {max([lindex $upperedges end], [lindex $loweredges end]) + 6.0}]
-foreach capacitor $capacitors {
-    lassign $capacitor w topnet bottomnet
-    set topy [track m4:$topnet]
-    set bottomy [track m4:$bottomnet]
-    set y [expr {($topy + $bottomy) / 2.0 - $w / 2.0 - 0.2}]
-    device cap_mim_m3_1 [list w $w l $w] $x $y
-    rect m4 [expr {$x - 2.4}] [expr {$topy - 0.3}] [expr {$x + 1.0}] [expr {$topy + 0.3}]
-    stack [expr {$x - 2.0}] $topy m2 m4
-    stub $topnet [expr {$x - 2.0}] $topy m2
-    stack [expr {$x + $w + 1.13}] $bottomy m2 m3
-    stub $bottomnet [expr {$x + $w + 1.13}] $bottomy m2
-    set x [expr {$x + $w + 6.5}]
-}
-
-# TRACKS AND STUBS
-foreach key $tracks {
-    set low($key) 1e9
-    set high($key) -1e9
+proc reach {half net x} {
+    set i [index $half $net]
+    lset ::low $i [expr {min([lindex $::low $i], $x)}]
+    lset ::high $i [expr {max([lindex $::high $i], $x)}]
 }
 foreach entry $stubs {
     lassign $entry net x y layer
-    set key [expr {$layer eq "m2" ? "m4:$net" : "$layer:$net"}]
-    set y0 [track $key]
-    if {$layer ne "m2"} {
-        rect $layer [expr {$x - 0.2}] [expr {min($y, $y0)}] [expr {$x + 0.2}] [expr {max($y, $y0)}]
-        stack $x $y0 m2 $layer
+    set half [expr {$layer eq "m3" ? "upper" : "lower"}]
+    set y0 [track $half $net]
+    rect $layer [expr {$x - 0.2}] [expr {min($y, $y0)}] [expr {$x + 0.2}] [expr {max($y, $y0)}]
+    if {$layer eq "m3"} {
+        stack $x $y0 m2 m3
+    } else {
+        stack $x $y0 m2 m4
     }
-    set low($key) [expr {min($low($key), $x)}]
-    set high($key) [expr {max($high($key), $x)}]
-}
-set x -1.0
-foreach key $tracks {
-    set net [lindex [split $key :] 1]
-    if {[string match m4:* $key] && [lsearch $tracks m3:$net] >= 0} {
-        set y1 [track $key]
-        set y2 [track m3:$net]
-        rect m3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
-        stack $x $y1 m2 m3
-        stack $x $y2 m2 m3
-        foreach end [list $key m3:$net] {
-            set low($end) [expr {min($low($end), $x)}]
-        }
-        set x [expr {$x - 0.9}]
-    }
-}
-foreach key $tracks {
-    set y [track $key]
-    rect m2 [expr {$low($key) - 0.3}] [expr {$y - 0.2}] [expr {$high($key) + 0.3}] [expr {$y + 0.2}]
+    reach $half $net $x
 }
 
+# FREE COLUMNS
+# Places along the channel where no stub of either row passes, 1.6 um
+# apart, for joins and towers
+set taken {}
+foreach entry $stubs {
+    lappend taken [lindex $entry 1]
+}
+if {[llength $follower]} {
+    set vddx [expr {[lindex $follower 0] + 0.4}]
+    lappend taken [expr {$vddx - 0.6}] [expr {$vddx + 0.6}]
+}
+set taken [lsort -real $taken]
+set free {}
+foreach a [lrange $taken 0 end-1] b [lrange $taken 1 end] {
+    for {set x [expr {$a + 1.3}]} {$x <= $b - 1.3} {set x [expr {$x + 1.6}]} {
+        lappend free $x
+    }
+}
+
+proc claim {x} {
+    set i [lsearch -real $::free $x]
+    set ::free [lreplace $::free $i $i]
+}
+
+proc nearest {from to} {
+    set best {}
+    set middle [expr {($from + $to) / 2.0}]
+    foreach x $::free {
+        if {$best eq "" || abs($x - $middle) < abs($best - $middle)} {
+            set best $x
+        }
+    }
+    return $best
+}
+
+# JOINS
+# A metal3 column from a net's lower track up to its upper track, with via
+# arrays at both ends
+proc join {net x} {
+    rect m3 [expr {$x - 0.5}] [track lower $net] [expr {$x + 0.5}] [track upper $net]
+    land lower $net $x
+    land upper $net $x
+}
+
+proc land {half net x} {
+    set y [track $half $net]
+    set reachy [expr {[lindex $::tracks [index $half $net] 2] > 1 ? 0.6 : 0.14}]
+    cuts via2 [expr {$x - 0.5}] [expr {$y - $reachy}] [expr {$x + 0.5}] [expr {$y + $reachy}]
+    reach $half $net $x
+}
+
+# V1 towers, up to its metal5 strap above the upper track
+proc tower {x} {
+    set y [track upper V1]
+    foreach kind {via2 via3 via4} {
+        cuts $kind [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    }
+    rect m4 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    reach upper V1 $x
+}
+
+proc span {half net} {
+    set i [index $half $net]
+    return [list [lindex $::low $i] [lindex $::high $i]]
+}
+
+# The fold nodes join left of the rows, side by side between two VSS
+# columns, so that each sees the same neighbours.
+join A2 -3.6
+join A1 -5.2
+
+# The compensation nets join wherever both halves pass, and once more
+# beyond the rows. V1 also rises to metal5 there.
+set beyond [expr {$rowsright + 1.5}]
+set joined {}
+foreach net {V1 VOUT V2 Y D2} {
+    lassign [span lower $net] a b
+    lassign [span upper $net] c d
+    foreach x $free {
+        if {$x > max($a, $c) - 0.1 && $x < min($b, $d) + 0.1} {
+            join $net $x
+            if {$net eq "V1"} {
+                tower $x
+            }
+            claim $x
+            dict set joined $net 1
+        }
+    }
+    if {$net ne "D2"} {
+        join $net $beyond
+        if {$net eq "V1"} {
+            tower $beyond
+        }
+        set beyond [expr {$beyond + 1.6}]
+    }
+}
+
+# V1 rises to metal5 wherever its upper track is free
+lassign [span upper V1] a b
+foreach x $free {
+    if {$x > $a && $x < $b} {
+        tower $x
+        claim $x
+    }
+}
+
+# The other shared nets join once, near the middle of their two spans
+foreach net {VBP VBN D11 D2} {
+    if {[dict exists $joined $net]} {
+        continue
+    }
+    lassign [span lower $net] a b
+    lassign [span upper $net] c d
+    set x [nearest [expr {min($a, $c)}] [expr {max($b, $d)}]]
+    join $net $x
+    claim $x
+}
+
+# CAPACITORS
+# Each sits beside the end of its tracks, and the V1 plates take V1 from a
+# metal5 strap over them. A bottom plate on VSS reaches down to the VSS
+# strap on metal3. Other metal3 keeps 1.34 um from a bottom plate (capm.11).
+set x [expr {$beyond + 6.0}]
+set place {}
+foreach capacitor $capacitors {
+    lassign $capacitor name w topnet bottomnet
+    set height [expr {$w + 0.4}]
+    switch -- $name {
+        XCY - XC2 { set y [expr {[track lower $topnet] - $height / 2.0}] }
+        XCM2 { set y [expr {[track lower X] - 1.5}] }
+        default { set y [expr {([track upper VOUT] + [track upper VFB]) / 2.0 - $height / 2.0}] }
+    }
+    device cap_mim_m3_1 [list w $w l $w] $x $y
+    dict set place $name [list $x $y [expr {$x + $w + 1.86}] [expr {$y + $height}]]
+    set x [expr {$x + $w + 1.86 + ([string match XCM1* $name] ? 1.5 : 6.0)}]
+}
+set capsright [expr {$x - 1.5}]
+
+proc plate {name} {
+    return [dict get $::place $name]
+}
+
+# Top plates of Cy and C2 through metal4 tabs
+foreach {name net} {XCY Y XC2 V2} {
+    lassign [plate $name] x1 y1 x2 y2
+    set y [track lower $net]
+    foreach kind {via2 via3} {
+        cuts $kind [expr {$x1 - 3.1}] [expr {$y - 0.6}] [expr {$x1 - 1.9}] [expr {$y + 0.6}]
+    }
+    rect m4 [expr {$x1 - 3.3}] [expr {$y - 0.8}] [expr {$x1 + 1.2}] [expr {$y + 0.8}]
+    reach lower $net [expr {$x1 - 2.5}]
+    rect m3 $x1 -3.6 $x2 [expr {$y1 + 0.2}]
+}
+
+# Bottom plates of Cm2 and Cm1 through metal3 on their left side. The VOUT
+# bar of the first Cm1 plate reaches up to the VFB track, where the two
+# pins meet.
+lassign [plate XCM2] x1 y1 x2 y2
+set y [track lower X]
+cuts via2 [expr {$x1 - 1.8}] [expr {$y - 0.6}] [expr {$x1 - 0.6}] [expr {$y + 0.6}]
+rect m3 [expr {$x1 - 1.9}] [expr {$y - 0.8}] [expr {$x1 + 0.3}] [expr {$y + 0.8}]
+reach lower X [expr {$x1 - 1.2}]
+lassign [plate XCM1A] x1 y1 x2 y2
+set feedback [expr {$x1 - 2.3}]
+set y [track upper VOUT]
+cuts via2 [expr {$x1 - 1.8}] [expr {$y - 0.6}] [expr {$x1 - 0.6}] [expr {$y + 0.6}]
+rect m3 [expr {$x1 - 1.9}] [expr {$y - 0.8}] [expr {$x1 + 0.3}] [expr {[track upper VFB] + 0.4}]
+reach upper VOUT [expr {$x1 - 1.2}]
+reach upper VFB $feedback
+reach upper VIN $feedback
+if {[dict exists $place XCM1B]} {
+    lassign [plate XCM1B] bx1 by1 bx2 by2
+    rect m3 [expr {$x2 - 0.2}] $y1 [expr {$bx1 + 0.2}] $y2
+}
+
+# V1 on metal5, from its track over the three plates
+set plates {}
+foreach name {XCM2 XCM1A XCM1B} {
+    if {[dict exists $place $name]} {
+        lassign [plate $name] x1 y1 x2 y2
+        lappend plates $x1 $y1 $x2 $y2
+        cuts via4 [expr {$x1 + 1.5}] [expr {$y1 + 1.5}] [expr {$x2 - 2.9}] [expr {$y2 - 1.5}]
+    }
+}
+set xs [lmap {a b c d} $plates {set a}]
+set ys [concat [lmap {a b c d} $plates {set b}] [lmap {a b c d} $plates {set d}]]
+rect m5 [lindex $xs 0] [::tcl::mathfunc::min {*}$ys] $capsright [::tcl::mathfunc::max {*}$ys]
+set y [track upper V1]
+rect m5 [expr {[lindex [span upper V1] 0] - 1.0}] [expr {$y - 1.0}] [expr {[lindex $xs 0] + 1.0}] [expr {$y + 1.0}]
+
+# DEEP N-WELL TAP
+# The generator draws the tap ring in local interconnect only. It gets
+# contacts and metal1 all round, and a metal4 strap up to the VDD strap.
+if {[llength $follower]} {
+    lassign $follower x1 y1 x2 y2
+    foreach {a b c d} [list $x1 $y1 $x1 $y2 $x2 $y1 $x2 $y2 $x1 $y1 $x2 $y1 $x1 $y2 $x2 $y2] {
+        if {$a == $c} {
+            cuts mcon [expr {$a - 0.085}] [expr {$b + 0.5}] [expr {$a + 0.085}] [expr {$d - 0.5}]
+        } else {
+            cuts mcon [expr {$a + 0.5}] [expr {$b - 0.085}] [expr {$c - 0.5}] [expr {$b + 0.085}]
+        }
+        rect m1 [expr {$a - 0.17}] [expr {$b - 0.17}] [expr {$c + 0.17}] [expr {$d + 0.17}]
+    }
+    foreach kind {via1 via2 via3} {
+        cuts $kind [expr {$vddx - 0.5}] [expr {$y2 - 0.5}] [expr {$vddx + 0.5}] [expr {$y2 + 0.5}]
+    }
+    rect m4 [expr {$vddx - 0.5}] [expr {$y2 - 0.5}] [expr {$vddx + 0.5}] [expr {$upperouter + 3.0}]
+}
+
+# SUPPLY STRAPS
+# Every ring has a metal1 rail on its outer side with via arrays up to
+# metal4, and the main strap runs on metal2 to metal4 along the row. The
+# output devices' rail stops at metal2 and meets the main strap's metal3
+# only through the via array under the supply pin.
+proc strap {spans inner outside west east} {
+    set y1 [expr {min($inner, $outside)}]
+    set y2 [expr {max($inner, $outside)}]
+    set c1 [expr {$inner < $outside ? $inner + 0.5 : $outside + 0.5}]
+    set c2 [expr {$inner < $outside ? $outside - 0.4 : $inner - 0.5}]
+    set last $west
+    foreach span $spans {
+        lassign $span left right role
+        if {$role eq "follower"} {
+            continue
+        }
+        rect m1 $left $y1 $right $y2
+        if {$role eq "output"} {
+            cuts via1 [expr {$left + 0.3}] $c1 [expr {$right - 0.3}] $c2
+            cuts via2 [expr {$left + 0.3}] $c1 [expr {$left + 2.3}] $c2
+            set pin [list [expr {$left + 0.3}] $c1 [expr {$left + 2.3}] $c2]
+            set east [expr {max($east, $left + 2.5)}]
+        } else {
+            foreach kind {via1 via2 via3} {
+                cuts $kind [expr {$left + 0.3}] $c1 [expr {$right - 0.3}] $c2
+            }
+            set last $right
+        }
+    }
+    rect m2 $west [expr {$c1 - 0.1}] $last [expr {$c2 + 0.1}]
+    foreach layer {m3 m4} {
+        rect $layer $west [expr {$c1 - 0.1}] $east [expr {$c2 + 0.1}]
+    }
+    return $pin
+}
+set vddpin [strap $upperspans [expr {$upperouter - 0.115}] [expr {$upperouter + 4.0}] -5.0 0]
+set vsspin [strap $lowerspans 0.115 -4.0 -7.2 $capsright]
+
+# SHIELDS
+# VSS shields are tied to a metal4 column from the VSS strap at x = -2,
+# with a second one at x = -6.8 beside the fold nodes' joins. VDD shields
+# are tied at x = -4 to one from the VDD strap.
+set vssys {}
+set vddys {}
+set i 0
+foreach entry $tracks y $trackys {
+    set net [lindex $entry 1]
+    if {$net in {VSS VDD}} {
+        set reachright [expr {[::tcl::mathfunc::max {*}[lrange $high [expr {$i - 1}] [expr {$i + 1}]]] + 0.6}]
+        set tie [expr {$net eq "VSS" ? -2.0 : -4.0}]
+        lset low $i [expr {$net eq "VSS" ? -7.1 : -4.3}]
+        lset high $i $reachright
+        stack $tie $y m2 m4
+        lappend [string tolower $net]ys $y
+    }
+    incr i
+}
+foreach x {-2.0 -6.8} {
+    rect m4 [expr {$x - 0.3}] -3.5 [expr {$x + 0.3}] [::tcl::mathfunc::max {*}$vssys]
+}
+rect m4 -4.3 [::tcl::mathfunc::min {*}$vddys] -3.7 [expr {$upperouter + 3.5}]
+
+# TRACKS
+foreach entry $tracks y $trackys x1 $low x2 $high {
+    set half [expr {[lindex $entry 2] / 2.0}]
+    rect m2 [expr {$x1 - 0.3}] [expr {$y - $half}] [expr {$x2 + 0.3}] [expr {$y + $half}]
+}
+
+# One n-well over the whole upper row
+rect nwell [expr {[lindex $upperspans 0 0] - 0.5}] [expr {$upperinner - 0.5}] \
+    [expr {[lindex $upperspans end 1] + 0.5}] [expr {$upperouter + 0.5}]
+
 # LABELS
-# Ports first, in the order of the subcircuit, then the probed inner nets
-set ports {VIN VFB VOUT IBIAS VDD VSS}
-set index 0
-foreach net [concat $ports {V1 V2 X Y A1 A2 D2 TAIL VBP VBN D11}] {
-    set key [expr {[lsearch $tracks m4:$net] >= 0 ? "m4:$net" : "m3:$net"}]
-    set y [track $key]
-    box [um [expr {$high($key)}]] [um [expr {$y - 0.2}]] [um [expr {$high($key) + 0.2}]] [um [expr {$y + 0.2}]]
-    label $net c metal2
-    if {[lsearch $ports $net] >= 0} {
-        port make [incr index]
+# Ports first, in the order of the subcircuit, then the probed inner nets.
+# VOUT is labelled on the Cm1 plate's bar beside the end of the VFB track.
+proc label_at {net layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $net c $layer
+}
+set number 0
+foreach net {VIN VFB VOUT IBIAS VDD VSS V1 V2 X Y A1 A2 D2 TAIL VBP VBN D11} {
+    switch -- $net {
+        VOUT {
+            lassign [plate XCM1A] x1
+            set y [track upper VFB]
+            label_at VOUT metal3 [expr {$x1 - 1.7}] [expr {$y - 0.2}] [expr {$x1 - 1.3}] [expr {$y + 0.2}]
+        }
+        VDD - VSS {
+            lassign [set [string tolower $net]pin] x1 y1 x2 y2
+            label_at $net metal3 $x1 $y1 $x2 $y2
+        }
+        default {
+            set half [expr {[index upper $net] >= 0 ? "upper" : "lower"}]
+            set x [lindex $high [index $half $net]]
+            set y [track $half $net]
+            label_at $net metal2 $x [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        }
+    }
+    if {$net in {VIN VFB VOUT IBIAS VDD VSS}} {
+        port make [incr number]
     }
 }
 
