@@ -340,6 +340,7 @@ proc draw_row {name groups} {
 }
 
 set follower {}
+set joins {}
 set upperspans [draw_row upper $upper]
 set lowerspans [draw_row lower $lower]
 set rowsright [expr {max([lindex $upperspans end 1], [lindex $lowerspans end 1])}]
@@ -408,6 +409,7 @@ proc nearest {from to} {
 # A metal3 column from a net's lower track up to its upper track, with via
 # arrays at both ends
 proc join {net x} {
+    lappend ::joins $net $x
     rect m3 [expr {$x - 0.5}] [track lower $net] [expr {$x + 0.5}] [track upper $net]
     land lower $net $x
     land upper $net $x
@@ -440,15 +442,18 @@ proc span {half net} {
 join A2 -3.6
 join A1 -5.2
 
-# The compensation nets join wherever both halves pass, and once more
-# beyond the rows. V1 also rises to metal5 there.
+# The compensation nets join wherever both halves pass, V1 within the
+# overlap of its two tracks and the others anywhere between their devices,
+# and once more beyond the rows. V1 also rises to metal5 at its joins.
 set beyond [expr {$rowsright + 1.5}]
 set joined {}
-foreach net {V1 VOUT V2 Y D2} {
+foreach net {V1 Y V2 VOUT D2} {
     lassign [span lower $net] a b
     lassign [span upper $net] c d
+    set from [expr {$net in {V1 D2} ? max($a, $c) : min($a, $c)}]
+    set to [expr {$net in {V1 D2} ? min($b, $d) : max($b, $d)}]
     foreach x $free {
-        if {$x > max($a, $c) - 0.1 && $x < min($b, $d) + 0.1} {
+        if {$x > $from - 0.1 && $x < $to + 0.1} {
             join $net $x
             if {$net eq "V1"} {
                 tower $x
@@ -488,49 +493,84 @@ foreach net {VBP VBN D11 D2} {
 }
 
 # CAPACITORS
-# Each sits beside the end of its tracks, and the V1 plates take V1 from a
-# metal5 strap over them. A bottom plate on VSS reaches down to the VSS
-# strap on metal3. Other metal3 keeps 1.34 um from a bottom plate (capm.11).
-set x [expr {$beyond + 6.0}]
+# Cy, C2 and Cm2 sit in the pocket right of the lower row, under their
+# tracks, and the two Cm1 plates stack beyond the rows at the end of the
+# VOUT and VFB tracks. The V1 plates take V1 from metal5, and a bottom plate
+# on VSS reaches down to the VSS strap on metal3. Other metal3 keeps 1.34 um
+# from a bottom plate (capm.11).
+set pocket [expr {[lindex $lowerspans end 1] + 4.0}]
+set stackx [expr {$beyond + 6.0}]
 set place {}
 foreach capacitor $capacitors {
     lassign $capacitor name w topnet bottomnet
     set height [expr {$w + 0.4}]
     switch -- $name {
-        XCY - XC2 { set y [expr {[track lower $topnet] - $height / 2.0}] }
-        XCM2 { set y [expr {[track lower X] - 1.5}] }
-        default { set y [expr {([track upper VOUT] + [track upper VFB]) / 2.0 - $height / 2.0}] }
+        XCM1A {
+            set x $stackx
+            set y [expr {([track upper VOUT] + [track upper VFB]) / 2.0 - $height / 2.0}]
+        }
+        XCM1B {
+            set x $stackx
+            set y [expr {[lindex [dict get $place XCM1A] 1] - 1.5 - $height}]
+        }
+        default {
+            set x $pocket
+            set y 1.4
+            set pocket [expr {$pocket + $w + 1.86 + 6.0}]
+        }
     }
     device cap_mim_m3_1 [list w $w l $w] $x $y
     dict set place $name [list $x $y [expr {$x + $w + 1.86}] [expr {$y + $height}]]
-    set x [expr {$x + $w + 1.86 + ([string match XCM1* $name] ? 1.5 : 6.0)}]
 }
-set capsright [expr {$x - 1.5}]
+set capsright [expr {$stackx + 27.2 + 1.86}]
 
 proc plate {name} {
     return [dict get $::place $name]
 }
 
-# Top plates of Cy and C2 through metal4 tabs
+# Top plates of Cy and C2 rise on metal4 to their lower tracks, and their
+# bottom plates reach down to the VSS strap
 foreach {name net} {XCY Y XC2 V2} {
     lassign [plate $name] x1 y1 x2 y2
     set y [track lower $net]
     foreach kind {via2 via3} {
-        cuts $kind [expr {$x1 - 3.1}] [expr {$y - 0.6}] [expr {$x1 - 1.9}] [expr {$y + 0.6}]
+        cuts $kind [expr {$x1 + 0.9}] [expr {$y - 0.6}] [expr {$x1 + 2.1}] [expr {$y + 0.6}]
     }
-    rect m4 [expr {$x1 - 3.3}] [expr {$y - 0.8}] [expr {$x1 + 1.2}] [expr {$y + 0.8}]
-    reach lower $net [expr {$x1 - 2.5}]
-    rect m3 $x1 -3.6 $x2 [expr {$y1 + 0.2}]
+    rect m4 [expr {$x1 + 0.7}] [expr {$y1 + 1.0}] [expr {$x1 + 2.3}] [expr {$y + 0.8}]
+    reach lower $net [expr {$x1 + 1.5}]
+    rect m3 $x1 -0.4 $x2 [expr {$y1 + 0.2}]
 }
 
-# Bottom plates of Cm2 and Cm1 through metal3 on their left side. The VOUT
-# bar of the first Cm1 plate reaches up to the VFB track, where the two
-# pins meet.
+# The bottom plate of Cm2 rises on metal3 to the X track
 lassign [plate XCM2] x1 y1 x2 y2
 set y [track lower X]
-cuts via2 [expr {$x1 - 1.8}] [expr {$y - 0.6}] [expr {$x1 - 0.6}] [expr {$y + 0.6}]
-rect m3 [expr {$x1 - 1.9}] [expr {$y - 0.8}] [expr {$x1 + 0.3}] [expr {$y + 0.8}]
-reach lower X [expr {$x1 - 1.2}]
+cuts via2 [expr {$x1 + 0.9}] [expr {$y - 0.6}] [expr {$x1 + 2.1}] [expr {$y + 0.6}]
+rect m3 [expr {$x1 + 0.7}] [expr {$y2 - 0.2}] [expr {$x1 + 2.3}] [expr {$y + 0.8}]
+reach lower X [expr {$x1 + 1.5}]
+
+# X, Y and V2 also run on metal3 over their lower tracks from the devices to
+# the pocket, broken wherever another net's join crosses
+foreach net {X Y V2} {
+    lassign [span lower $net] a b
+    set y [track lower $net]
+    set cuts {}
+    foreach {other x} $joins {
+        if {$other ne $net && [track lower $other] < $y && [track upper $other] > $y} {
+            lappend cuts $x
+        }
+    }
+    foreach x [lsort -real $cuts] {
+        if {$x - 0.9 > $a} {
+            rect m3 $a [expr {$y - 0.8}] [expr {$x - 0.9}] [expr {$y + 0.8}]
+        }
+        set a [expr {max($a, $x + 0.9)}]
+    }
+    rect m3 $a [expr {$y - 0.8}] $b [expr {$y + 0.8}]
+}
+
+# The Cm1 bottom plates join on metal3 between them. The VOUT bar on the
+# left of the upper plate reaches up to the VFB track, where the two pins
+# meet.
 lassign [plate XCM1A] x1 y1 x2 y2
 set feedback [expr {$x1 - 2.3}]
 set y [track upper VOUT]
@@ -541,23 +581,24 @@ reach upper VFB $feedback
 reach upper VIN $feedback
 if {[dict exists $place XCM1B]} {
     lassign [plate XCM1B] bx1 by1 bx2 by2
-    rect m3 [expr {$x2 - 0.2}] $y1 [expr {$bx1 + 0.2}] $y2
+    rect m3 $x1 [expr {$by2 - 0.2}] $x2 [expr {$y1 + 0.2}]
 }
 
-# V1 on metal5, from its track over the three plates
-set plates {}
-foreach name {XCM2 XCM1A XCM1B} {
+# V1 on metal5, from its upper track over the Cm1 plates and down to Cm2
+set y [track upper V1]
+set ys [list [expr {$y - 1.0}] [expr {$y + 1.0}]]
+foreach name {XCM1A XCM1B} {
     if {[dict exists $place $name]} {
         lassign [plate $name] x1 y1 x2 y2
-        lappend plates $x1 $y1 $x2 $y2
         cuts via4 [expr {$x1 + 1.5}] [expr {$y1 + 1.5}] [expr {$x2 - 2.9}] [expr {$y2 - 1.5}]
+        lappend ys $y1 $y2
     }
 }
-set xs [lmap {a b c d} $plates {set a}]
-set ys [concat [lmap {a b c d} $plates {set b}] [lmap {a b c d} $plates {set d}]]
-rect m5 [lindex $xs 0] [::tcl::mathfunc::min {*}$ys] $capsright [::tcl::mathfunc::max {*}$ys]
-set y [track upper V1]
-rect m5 [expr {[lindex [span upper V1] 0] - 1.0}] [expr {$y - 1.0}] [expr {[lindex $xs 0] + 1.0}] [expr {$y + 1.0}]
+rect m5 $stackx [::tcl::mathfunc::min {*}$ys] $capsright [::tcl::mathfunc::max {*}$ys]
+rect m5 [expr {[lindex [span upper V1] 0] - 1.0}] [expr {$y - 1.0}] [expr {$stackx + 1.0}] [expr {$y + 1.0}]
+lassign [plate XCM2] x1 y1 x2 y2
+cuts via4 [expr {$x1 + 1.5}] [expr {$y1 + 1.5}] [expr {$x2 - 2.9}] [expr {$y2 - 1.5}]
+rect m5 [expr {$x1 + 1.0}] [expr {$y1 + 1.0}] [expr {$x2 - 2.4}] $y
 
 # DEEP N-WELL TAP
 # The generator draws the tap ring in local interconnect only. It gets
