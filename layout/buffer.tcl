@@ -442,33 +442,33 @@ proc span {half net} {
 join A2 -3.6
 join A1 -5.2
 
-# The compensation nets join wherever both halves pass, V1 within the
-# overlap of its two tracks and the others anywhere between their devices,
-# and once more beyond the rows. V1 also rises to metal5 at its joins.
+# V1 joins wherever both its tracks pass, and rises to metal5 there. Y, V2
+# and VOUT join twice next to their upper devices, since a join crosses the
+# V1 tracks. Each compensation net joins once more beyond the rows.
 set beyond [expr {$rowsright + 1.5}]
-set joined {}
-foreach net {V1 Y V2 VOUT D2} {
-    lassign [span lower $net] a b
-    lassign [span upper $net] c d
-    set from [expr {$net in {V1 D2} ? max($a, $c) : min($a, $c)}]
-    set to [expr {$net in {V1 D2} ? min($b, $d) : max($b, $d)}]
-    foreach x $free {
-        if {$x > $from - 0.1 && $x < $to + 0.1} {
+lassign [span lower V1] a b
+lassign [span upper V1] c d
+foreach x $free {
+    if {$x > max($a, $c) - 0.1 && $x < min($b, $d) + 0.1} {
+        join V1 $x
+        tower $x
+        claim $x
+    }
+}
+foreach net {V1 Y V2 VOUT} {
+    if {$net ne "V1"} {
+        lassign [span upper $net] c d
+        foreach count {1 2} {
+            set x [nearest $c $d]
             join $net $x
-            if {$net eq "V1"} {
-                tower $x
-            }
             claim $x
-            dict set joined $net 1
         }
     }
-    if {$net ne "D2"} {
-        join $net $beyond
-        if {$net eq "V1"} {
-            tower $beyond
-        }
-        set beyond [expr {$beyond + 1.6}]
+    join $net $beyond
+    if {$net eq "V1"} {
+        tower $beyond
     }
+    set beyond [expr {$beyond + 1.6}]
 }
 
 # V1 rises to metal5 wherever its upper track is free
@@ -482,9 +482,6 @@ foreach x $free {
 
 # The other shared nets join once, near the middle of their two spans
 foreach net {VBP VBN D11 D2} {
-    if {[dict exists $joined $net]} {
-        continue
-    }
     lassign [span lower $net] a b
     lassign [span upper $net] c d
     set x [nearest [expr {min($a, $c)}] [expr {max($b, $d)}]]
@@ -554,18 +551,30 @@ foreach net {X Y V2} {
     lassign [span lower $net] a b
     set y [track lower $net]
     set cuts {}
+    set ties [list $b]
     foreach {other x} $joins {
         if {$other ne $net && [track lower $other] < $y && [track upper $other] > $y} {
             lappend cuts $x
+        } elseif {$other eq $net} {
+            lappend ties $x
         }
     }
+    foreach entry $stubs {
+        if {[lindex $entry 0] eq $net && [lindex $entry 3] eq "m4"} {
+            lappend ties [lindex $entry 1]
+        }
+    }
+    lappend cuts [expr {$b + 1.0}]
     foreach x [lsort -real $cuts] {
-        if {$x - 0.9 > $a} {
-            rect m3 $a [expr {$y - 0.8}] [expr {$x - 0.9}] [expr {$y + 0.8}]
+        set end [expr {min($b, $x - 0.9)}]
+        foreach tie $ties {
+            if {$tie >= $a && $tie <= $end} {
+                rect m3 $a [expr {$y - 0.8}] $end [expr {$y + 0.8}]
+                break
+            }
         }
         set a [expr {max($a, $x + 0.9)}]
     }
-    rect m3 $a [expr {$y - 0.8}] $b [expr {$y + 0.8}]
 }
 
 # The Cm1 bottom plates join on metal3 between them. The VOUT bar on the
@@ -584,7 +593,8 @@ if {[dict exists $place XCM1B]} {
     rect m3 $x1 [expr {$by2 - 0.2}] $x2 [expr {$y1 + 0.2}]
 }
 
-# V1 on metal5, from its upper track over the Cm1 plates and down to Cm2
+# V1 on metal5, from its upper track over the Cm1 plates, and down to Cm2
+# on a narrow strap to keep it off Y and V2
 set y [track upper V1]
 set ys [list [expr {$y - 1.0}] [expr {$y + 1.0}]]
 foreach name {XCM1A XCM1B} {
@@ -598,7 +608,8 @@ rect m5 $stackx [::tcl::mathfunc::min {*}$ys] $capsright [::tcl::mathfunc::max {
 rect m5 [expr {[lindex [span upper V1] 0] - 1.0}] [expr {$y - 1.0}] [expr {$stackx + 1.0}] [expr {$y + 1.0}]
 lassign [plate XCM2] x1 y1 x2 y2
 cuts via4 [expr {$x1 + 1.5}] [expr {$y1 + 1.5}] [expr {$x2 - 2.9}] [expr {$y2 - 1.5}]
-rect m5 [expr {$x1 + 1.0}] [expr {$y1 + 1.0}] [expr {$x2 - 2.4}] $y
+rect m5 [expr {$x1 + 1.0}] [expr {$y1 + 1.0}] [expr {$x2 - 2.4}] [expr {$y2 - 1.0}]
+rect m5 [expr {$x1 + 1.0}] [expr {$y1 + 1.0}] [expr {$x1 + 3.0}] $y
 
 # DEEP N-WELL TAP
 # The generator draws the tap ring in local interconnect only. It gets
