@@ -123,6 +123,17 @@ proc tower {x y top} {
     }
 }
 
+# The same over a length along a stub, for more than one cut a via
+proc rise {x y1 y2 from to} {
+    set levels {m1 m2 m3 m4}
+    set vias {via1 via2 via3}
+    for {set i [lsearch $levels $from]} {$i < [lsearch $levels $to]} {incr i} {
+        set kind [lindex $vias $i]
+        set half [dict get {via1 0.13 via2 0.14 via3 0.16} $kind]
+        cuts $kind [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+    }
+}
+
 proc stub {net x y layer} {
     lappend ::stubs [list $net $x $y $layer]
 }
@@ -228,7 +239,11 @@ proc unit {row spec left rail} {
         }
         rect m2 [expr {[::tcl::mathfunc::min {*}$span] - 0.18}] [expr {$y - 0.18}] \
             [expr {[::tcl::mathfunc::max {*}$span] + 0.18}] [expr {$y + 0.18}]
-        stack $position $y m2 $layer
+        if {$name eq "drain"} {
+            rise $position $y [expr {$y + $toward * 1.2}] m2 $layer
+        } else {
+            stack $position $y m2 $layer
+        }
         stub [set $name] $position $y $layer
     }
 
@@ -236,7 +251,7 @@ proc unit {row spec left rail} {
     if {[lsearch $terminals gate] >= 0} {
         set y [expr {$pad + $toward * 0.65}]
         rect m1 [expr {$gatex - 0.18}] [expr {min($pad, $y)}] [expr {$gatex + 0.18}] [expr {max($pad, $y)}]
-        stack $gatex $y m1 $layer
+        rise $gatex [expr {$y - $toward * 0.6}] $y m1 $layer
         stub $gate $gatex $y $layer
     }
     return [expr {$left + $slot}]
@@ -362,7 +377,9 @@ foreach entry $stubs {
     set half [expr {$layer eq "m3" ? "upper" : "lower"}]
     set y0 [track $half $net]
     rect $layer [expr {$x - 0.2}] [expr {min($y, $y0)}] [expr {$x + 0.2}] [expr {max($y, $y0)}]
-    if {$layer eq "m3"} {
+    if {[lindex $tracks [index $half $net] 2] > 1} {
+        rise $x [expr {$y0 - 0.7}] [expr {$y0 + 0.7}] m2 $layer
+    } elseif {$layer eq "m3"} {
         stack $x $y0 m2 m3
     } else {
         stack $x $y0 m2 m4
