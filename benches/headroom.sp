@@ -30,6 +30,9 @@ let cascode_mv = 1e3 * (@m.xdac.xbuffer.xstage1.xm4c.msky130_fd_pr__nfet_01v8_lv
 let fvf_follower_mv = 1e3 * (@m.xdac.xbuffer.xfvf.xm9.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdac.xbuffer.xfvf.xm9.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let fvf_shunt_mv = 1e3 * (@m.xdac.xbuffer.xfvf.xm10.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xbuffer.xfvf.xm10.msky130_fd_pr__nfet_01v8[vdsat])
 let feedforward_mv = 1e3 * (@m.xdac.xbuffer.xstage3.xmff.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdac.xbuffer.xstage3.xmff.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+* The fold must carry more than the whole tail, or a slewing pair cuts off
+* the cascode on its side.
+let fold_excess_ua = 1e6 * (abs(@m.xdac.xbuffer.xstage1.xm7b.msky130_fd_pr__pfet_01v8[id]) - abs(@m.xdac.xbuffer.xstage1.xmt.msky130_fd_pr__pfet_01v8[id]))
 let vout_v = v(vout)
 let v1_v = v(xdac.xbuffer.v1)
 echo "vout_v = $&vout_v"
@@ -41,6 +44,7 @@ echo "cascode_mv = $&cascode_mv"
 echo "fvf_follower_mv = $&fvf_follower_mv"
 echo "fvf_shunt_mv = $&fvf_shunt_mv"
 echo "feedforward_mv = $&feedforward_mv"
+echo "fold_excess_ua = $&fold_excess_ua"
 quit 0
 .endc
 
