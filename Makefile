@@ -114,6 +114,89 @@ plots: layout model
 	$(TCLSH) scripts/model_plot.tcl doc/model_steps.png \
 		build/plots/model/spec/model/tt build/plots/model/spec/model/ff_cold
 
+# RESISTANCE
+# Outside CI: the loop and settling benches at their worst corners, and the
+# static drop along the buffer's supplies at every corner, on a resistance-
+# and-capacitance extraction of the drawn buffer. build/rc/ holds a scratch
+# copy of the configuration with parasitics = "rc" on the buffer, its layout
+# on a copy of the GDS (a layout rebuilt meanwhile does not move under the
+# runs) and the supply drop bench. signoff sim exits 1 when a row misses or
+# a run fails, so the summary checks that every run left its figures and
+# fails on any that did not; any other exit stops the target. Two cores
+# leave the machine to the other runs.
+.PHONY: resistance
+RC_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
+RC_LOOP := loop --corner $(RC_CORNERS) --at code=0,128,255 --at cload=10p,30p
+# The settle bench has a row at 1.62 V, which would double its runs, so each
+# corner's own supply is given.
+RC_SETTLE_SLOW := settle --corner ss_hot --at vdd=1.62 --at cload=10p,30p
+RC_SETTLE_FAST := settle --corner ff_hot,ff_cold --at vdd=1.98 --at cload=10p,30p
+RC_DROP := supply_drop --corner $(RC_CORNERS) --at code=0,128,255 --at cload=20p
+RC_SIM = start=$$(date +%s); status=0; \
+	$(SIGNOFF) sim build/rc/rouse_ladder_rc.toml $(2) -j 2 --out build/rc/$(1) > build/rc/$(1).log 2>&1 || status=$$?; \
+	echo "$(1): $$(( $$(date +%s) - start )) s, signoff sim exit $$status" | tee -a build/rc/times.txt; \
+	test $$status -le 1
+
+resistance: layout
+	rm -rf build/rc
+	mkdir -p build/rc
+	cp build/layout/buffer.gds build/rc/buffer.gds
+	sed -e '/^name = "buffer"/,/^\[/{/^parasitics *=/d;s|^layout = .*|layout = "build/rc/buffer.gds"\nparasitics = "rc"|;}' \
+		signoff/rouse_ladder.toml > build/rc/rouse_ladder_rc.toml
+	printf '\n[[bench]]\nname = "supply_drop"\ndeck = "benches/supply_drop.sp"\npost = "%s"\n' \
+		'tclsh scripts/supply_drop.tcl $$SIGNOFF_DIR/supply_nodes.txt $$SIGNOFF_DIR/cells.spice' \
+		>> build/rc/rouse_ladder_rc.toml
+	test "$$(grep -c '^parasitics = "rc"' build/rc/rouse_ladder_rc.toml)" = 1
+	grep -q '^layout = "build/rc/buffer.gds"' build/rc/rouse_ladder_rc.toml
+	$(SIGNOFF) validate build/rc/rouse_ladder_rc.toml
+	$(call RC_SIM,loop,$(RC_LOOP))
+	$(call RC_SIM,settle_slow,$(RC_SETTLE_SLOW))
+	$(call RC_SIM,settle_fast,$(RC_SETTLE_FAST))
+	$(call RC_SIM,supply_drop,$(RC_DROP))
+	$(TCLSH) scripts/rc_summary.tcl build/rc/summary.txt \
+		loop:build/rc/loop:$(RC_CORNERS):0,128,255:10p,30p \
+		settle:build/rc/settle_slow:ss_hot:-:10p,30p \
+		settle:build/rc/settle_fast:ff_hot,ff_cold:-:10p,30p \
+		supply_drop:build/rc/supply_drop:$(RC_CORNERS):0,128,255:20p
+	@echo "summary: build/rc/summary.txt"
+
+# MIM OVERLAP
+# Outside CI, design review X1: Magic counts the metal3-metal4 capacitance
+# over each MIM on top of the device. A fresh capacitance-only extraction of
+# a copy of the GDS, a copy of its netlist less the MIMs' share of the
+# plate-to-plate parasitics (scripts/mim_overlap.tcl says how), and the loop
+# bench at its worst corners on both, each given to a scratch configuration
+# as the buffer's own extraction (extracted = "path"). Two cores leave the
+# machine to the other runs.
+.PHONY: mim-overlap
+MIM_TECH := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech
+MIM_LOOP := loop --corner ff_cold,ss_hot,tt --at code=0,128 --at cload=10p,30p
+
+mim-overlap: layout
+	rm -rf build/mim
+	mkdir -p build/mim
+	cp build/layout/buffer.gds build/mim/buffer.gds
+	sed -e '/^name = "buffer"/,/^\[/s|^layout = .*|layout = "build/mim/buffer.gds"|' \
+		signoff/buffer.toml > build/mim/buffer.toml
+	grep -q '^layout = "build/mim/buffer.gds"' build/mim/buffer.toml
+	$(SIGNOFF) extract build/mim/buffer.toml buffer --to build/mim/extracted --out build/mim/extract
+	cp build/mim/extracted/buffer.spice build/mim/buffer_with.spice
+	$(TCLSH) scripts/mim_overlap.tcl strip $(MIM_TECH) build/mim/buffer_with.spice \
+		build/mim/buffer_without.spice build/mim/overlap.txt
+	for view in with without; do \
+		sed -e '/^name = "buffer"/,/^\[/{/^parasitics *=/d;s|^layout = .*|layout = "build/mim/buffer.gds"\nextracted = "build/mim/buffer_'$$view'.spice"|;}' \
+			signoff/rouse_ladder.toml > build/mim/rouse_ladder_$$view.toml || exit 1; \
+		grep -q "^extracted = \"build/mim/buffer_$$view.spice\"" build/mim/rouse_ladder_$$view.toml || exit 1; \
+	done
+	for view in with without; do \
+		status=0; \
+		$(SIGNOFF) sim build/mim/rouse_ladder_$$view.toml $(MIM_LOOP) -j 2 --out build/mim/loop_$$view \
+			> build/mim/loop_$$view.log 2>&1 || status=$$?; \
+		echo "loop_$$view: signoff sim exit $$status"; \
+		test $$status -le 1 || exit 1; \
+	done
+	$(TCLSH) scripts/mim_overlap.tcl compare build/mim/loop_with build/mim/loop_without build/mim/compare.txt
+
 # CROSSING CORNERS
 # Kept out of signoff/ so that CI does not run it. Two cores leave the
 # machine to the other runs.
