@@ -11,6 +11,13 @@ XM9 Y V2 X X sky130_fd_pr__nfet_01v8_lvt l=0.5 w=60 nf=12 ad=8.7 as=10.44 pd=64.
 * SHUNT
 XM10 X Y VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=8 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ 2.5 uA/um keeps Vdsat near 0.1 V under X
 
+* V2 CATCH
+* On a falling full-scale step stage 2 pulls V2 below the follower's window,
+* and Y rises toward VDD. This device then feeds V2 from VDD and holds it
+* near 0.55 V, so V2 and the pull-up come back within a few nanoseconds. At
+* rest its gate sits at V2, well under threshold.
+XM8 VDD Y V2 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, so it catches V2 before the follower has let go; a wider device holds V2 no higher
+
 * LOOP COMPENSATION
 * gm9 Cy must exceed 2 gm10 Cx, and X carries Cm2 in series with V1.
 * Top plate on Y, metal3 bottom plate on VSS.

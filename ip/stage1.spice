@@ -1,7 +1,7 @@
 .subckt stage1 VIN VFB V1 VBP VBN VDD VSS
 
 * TAIL
-XMT TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 80 uA, four bias units
+XMT TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=28 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ 70 uA, seven half bias units; slower slew eases the falling step into the load
 
 * INPUT PAIR
 * The wells sit at VDD. Body effect then raises Vsg at low input codes.

@@ -1,7 +1,7 @@
 .subckt stage2 V1 V2 VBP VDD VSS
 
 * COMMON SOURCE
-XM5 V2 V1 VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=20 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ 5 uA/um at 100 uA, the density of the feedforward device, so V1 sets its idle current
+XM5 V2 V1 VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=40 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ 2.5 uA/um at 100 uA, the density of the feedforward device, so V1 sets its idle current
 
 * LOAD
 * 100 uA, so V2 can be pulled up as hard as the feedforward gate pulls it

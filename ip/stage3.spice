@@ -11,7 +11,9 @@ XM13C VOUT D11 VDD VDD sky130_fd_pr__pfet_01v8 l=0.25 w=12 nf=4 ad=1.74 as=2.61 
 XM13D VOUT D11 VDD VDD sky130_fd_pr__pfet_01v8 l=0.25 w=12 nf=4 ad=1.74 as=2.61 pd=12.87 ps=19.3
 
 * FEEDFORWARD PULL-DOWN
-* Ten times the stage-2 input device at the same V1, so it idles at 400 uA and matches the pull-up.
-XMFF VOUT V1 VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=80 nf=20 ad=11.6 as=13.92 pd=85.8 ps=102.96 $ gmff above 4.5 mS
+* Four times the stage-2 input device at the same V1, so it idles at 400 uA
+* and matches the pull-up. At 2.5 uA/um V1 moves less to sink a slewing
+* load, and comes back sooner once the output arrives.
+XMFF VOUT V1 VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=160 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18 $ gmff above 4.5 mS
 
 .ends stage3

@@ -33,7 +33,7 @@ foreach net {VOUT VOUT VOUT VOUT VOUT VOUT VOUT VOUT D11 D11 D11 D11 VOUT VOUT V
 # the follower its own p-well over deep n-well.
 set upper [list \
     {VDD {{pfet_01v8 4 1 2 {VBP VBP VDD}} {pfet_01v8 4 1 1 {VBN VBP VDD}}} {}} \
-    [list VDD [concat {{pfet_01v8 4 1 8 {TAIL VBP VDD}} {pfet_01v8_lvt 7.5 0.75 1 VDD}} $pair \
+    [list VDD [concat {{pfet_01v8 4 1 7 {TAIL VBP VDD}} {pfet_01v8_lvt 7.5 0.75 1 VDD}} $pair \
         {{pfet_01v8_lvt 7.5 0.75 1 VDD} {pfet_01v8 10.75 2 1 VDD}} $fold {{pfet_01v8 10.75 2 1 VDD}}] {}] \
     {VDD {{pfet_01v8 4 1 10 {V2 VBP VDD}}} {}} \
     {VDD {{pfet_01v8 4 1 10 {Y VBP VDD}}} {}} \
@@ -49,8 +49,8 @@ set lower [list \
         {{nfet_01v8_lvt 12 1.5 1 VSS} {nfet_01v8_lvt 4 0.5 5 {V1 VBN A1} flip}}] {}] \
     {X {{nfet_01v8_lvt 5 0.5 12 {Y V2 X}}} follower} \
     {VSS {{nfet_01v8 5 0.5 8 {X Y VSS}}} {}} \
-    {VSS {{nfet_01v8_lvt 4 0.5 5 {V2 V1 VSS}} {nfet_01v8 4 0.5 4 {D11 V2 VSS}}} {}} \
-    {VSS {{nfet_01v8_lvt 4 0.5 20 {VOUT V1 VSS}}} output}]
+    {VSS {{nfet_01v8_lvt 4 0.5 1 {VDD Y V2}} {nfet_01v8_lvt 4 0.5 10 {V2 V1 VSS}} {nfet_01v8 4 0.5 4 {D11 V2 VSS}}} {}} \
+    {VSS {{nfet_01v8_lvt 4 0.5 40 {VOUT V1 VSS}}} output}]
 
 # CHANNEL TRACKS, BOTTOM TO TOP: half, net and width
 # The lower row's metal4 stubs land on the lower half and the upper row's
@@ -59,7 +59,7 @@ set lower [list \
 # (A1 A2, D2 V1, VIN VFB) is adjacent between two shields of one supply, in
 # the same order in both halves, and the compensation nets are wide.
 set tracks {
-    {lower IBIAS 0.4} {lower VBP 0.4} {lower VBN 0.4} {lower D11 0.4}
+    {lower VDD 0.4} {lower IBIAS 0.4} {lower VBP 0.4} {lower VBN 0.4} {lower D11 0.4}
     {lower X 2.0} {lower Y 2.0} {lower V2 2.0}
     {lower VSS 0.4} {lower A1 0.4} {lower A2 0.4} {lower VSS 0.4}
     {lower D2 2.0} {lower V1 2.0} {lower VSS 0.4} {lower VOUT 2.0}
