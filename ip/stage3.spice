@@ -4,11 +4,11 @@
 XM11 D11 V2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 100 uA, sets V2 so X clears the FVF shunt's Vdsat
 
 * PMOS MIRROR 1 TO 4
-XM12 D11 D11 VDD VDD sky130_fd_pr__pfet_01v8 l=0.25 w=12 nf=4 ad=1.74 as=2.61 pd=12.87 ps=19.3 $ short channel, mirror pole above 20 x UGF
-XM13A VOUT D11 VDD VDD sky130_fd_pr__pfet_01v8 l=0.25 w=12 nf=4 ad=1.74 as=2.61 pd=12.87 ps=19.3 $ four copies of XM12, 400 uA
-XM13B VOUT D11 VDD VDD sky130_fd_pr__pfet_01v8 l=0.25 w=12 nf=4 ad=1.74 as=2.61 pd=12.87 ps=19.3
-XM13C VOUT D11 VDD VDD sky130_fd_pr__pfet_01v8 l=0.25 w=12 nf=4 ad=1.74 as=2.61 pd=12.87 ps=19.3
-XM13D VOUT D11 VDD VDD sky130_fd_pr__pfet_01v8 l=0.25 w=12 nf=4 ad=1.74 as=2.61 pd=12.87 ps=19.3
+XM12 D11 D11 VDD VDD sky130_fd_pr__pfet_01v8 l=0.25 w=18 nf=4 ad=2.61 as=3.915 pd=18.87 ps=28.3 $ short channel, mirror pole above 20 x UGF; 4.5 um fingers keep the drop through their source contacts under 5 mV
+XM13A VOUT D11 VDD VDD sky130_fd_pr__pfet_01v8 l=0.25 w=18 nf=4 ad=2.61 as=3.915 pd=18.87 ps=28.3 $ four copies of XM12, 400 uA
+XM13B VOUT D11 VDD VDD sky130_fd_pr__pfet_01v8 l=0.25 w=18 nf=4 ad=2.61 as=3.915 pd=18.87 ps=28.3
+XM13C VOUT D11 VDD VDD sky130_fd_pr__pfet_01v8 l=0.25 w=18 nf=4 ad=2.61 as=3.915 pd=18.87 ps=28.3
+XM13D VOUT D11 VDD VDD sky130_fd_pr__pfet_01v8 l=0.25 w=18 nf=4 ad=2.61 as=3.915 pd=18.87 ps=28.3
 
 * FEEDFORWARD PULL-DOWN
 * Four times the stage-2 input device at the same V1, so it idles at 400 uA

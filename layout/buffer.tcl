@@ -23,7 +23,7 @@ set fold [interleave ABBAABABBBAAABABBAAB {pfet_01v8 10.75 2 1 {D2 VBP VDD}} {pf
 set mirror [interleave ABBAABBAABBAAB {nfet_01v8_lvt 12 1.5 1 {A2 D2 VSS}} {nfet_01v8_lvt 12 1.5 1 {A1 D2 VSS}}]
 set output {}
 foreach net {VOUT VOUT VOUT VOUT VOUT VOUT VOUT VOUT D11 D11 D11 D11 VOUT VOUT VOUT VOUT VOUT VOUT VOUT VOUT} {
-    lappend output [list pfet_01v8 3 0.25 1 [list $net D11 VDD]]
+    lappend output [list pfet_01v8 4.5 0.25 1 [list $net D11 VDD]]
 }
 
 # DEVICES, LEFT TO RIGHT
