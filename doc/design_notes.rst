@@ -224,9 +224,17 @@ Extracted MIM capacitance counted twice
 
 Magic's extraction of a lone 27.2 um MIM plate gives the cap_mim_m3_1 device
 and also 65 fF of metal3 to metal4 capacitance between the same plates, about
-4 % of the 1.5 pF device. Every run on the extracted buffer therefore sees Cm1,
-Cm2 and Cy about 4 % larger than drawn. We kept the plates as drawn, since the
-error slows the loop slightly and does not flatter any figure.
+4 % of the 1.5 pF device. The kit's tech file puts the MIM layer on a plane
+of its own outside the metal stack, so it never shields metal3 from metal4,
+and the metal4 over each top plate is counted again at the metal3-metal4
+area capacitance. Every run on the extracted buffer therefore sees Cm1, Cm2
+and Cy about 4 % larger than drawn. We first took this to flatter no figure.
+It does: ``make mim-overlap`` removes the area share from a copy of the
+extraction and reruns the loop bench, and on the layout of commit 44e3e38
+the phase margin fell by 0.4 to 1.3 deg (63.7 to 62.4 deg at ff_cold,
+30 pF, code 0). The error is the extraction's own, so it stays open on the
+pending list with the target's figures standing in, and the datasheet
+quotes the margins without it.
 
 Carry glitch from floating switch nodes
 ---------------------------------------
@@ -392,3 +400,92 @@ datasheet's design equations):
 
 The phase margin is still at least 63.7 degrees over loads, codes and
 corners. No change was made, and the misses stay in the pending list.
+
+Inner Miller loop oscillated on the schematic
+---------------------------------------------
+
+On its schematic with no wiring, the buffer of commit 44e3e38 never settled
+into 10 pF at ss_hot and ss_cold (``signoff sim signoff/rouse_ladder.toml
+settle --schematic``, 999 ns, a 227 to 263 MHz oscillation that grew after
+the step), while the loop bench on the same schematic gave 79 deg. The
+loop that rings is the inner Miller loop: V1 through stage 2 to V2, through
+the FVF to X, and back to V1 through Cm2. The loop bench breaks the outer
+loop at VOUT and never opens it. A new bench breaks it between X and Cm2
+with a Tian probe while the outer loop stays closed. On the circuit of
+44e3e38 it gave 3.5 to 4.1 deg at 10 pF at tt, ss_hot and ss_cold, with the
+last 0 dB crossing at 239 to 285 MHz, on the FVF's own resonance (the inner
+loop bench at code 128, all five corners). The drawn buffer settled only
+because its wiring put about 60 fF on V2.
+
+V2 carried only device capacitance, so the inner loop's gain stayed near
+0 dB up to the FVF's resonance. We put a 0.25 pF MIM capacitor on V2 and ran
+stage 2 at 100 uA, so the gain rises through 0 dB at 52 to 147 MHz and falls
+back through it at 119 to 269 MHz with at least 58.3 deg (ff_cold, 30 pF;
+``signoff run signoff/schematic.toml`` on the circuit of commit 8619f50).
+The later changes to the falling step (below) left at least 65.9 deg on
+the circuit of commit 538a546.
+Trials on scratch copies at 10 pF, code 128, at tt, ss_cold and ff_cold,
+not committed, ruled out the other knobs:
+
+- 0.1 pF on V2 at the old stage-2 current gave at least 53 deg, but left
+  the falling step slower.
+- Cm2 reduced to 0.3 pF gave 14 to 36 deg.
+- 1 or 3 kOhm in series with Cm2 gave 1.5 to 23 deg.
+- Cy doubled gave 0.9 deg at tt, and Cy halved 4 to 25 deg.
+
+A scratch copy of the inner loop bench with 0.1 pF added on X, for the
+follower's p-well to deep n-well junction that no model holds, gave the same
+worst margin (58.3 deg at ff_cold, 30 pF, every corner, code and load of the
+row).
+
+Falling step after the fold moved above the tail
+------------------------------------------------
+
+With 40 uA fold sources the pair pushed its whole tail into a fold that sank
+40 uA, and the fold cascode cut off on every falling full-scale step. The
+fold sources now carry 100 uA, and the row ``fold_over_tail`` holds their
+excess over the tail at every corner. The cascode stays on through the step,
+with A1 at 0.26 V.
+
+The undershoot did not go away, and the model's falling agreement got worse.
+With the fold at 100 uA, stage 2 at 100 uA and the capacitor on V2 (commit
+f3799f6), the output still fell 40 LSB below its final value into 30 pF at
+ff_cold on the schematic, and on the drawn buffer ``model_down`` read
+-40.0 % at ff_cold and -37.7 % at ff_hot against the 15 % row (``signoff
+run signoff/rouse_ladder.toml`` at commit cac0fd8). The inner
+nodes of a scratch copy of the settle bench showed why. To sink the load's
+slewing current the feedforward gate V1 rises about 65 mV. Stage 2's input
+sits on the same V1 at the same current density, so it sinks several times
+its idle current and pulls V2 to 0.05 V. X follows to 0 V, the follower turns
+off and Y rises to VDD. The inner loop is then open, the pull-up is off, and
+the output keeps falling until Cy has discharged and V2 has come back.
+
+Three changes went in, each tried on the schematic and then on the drawn
+buffer (scratch copies, with the model bench at all five corners):
+
+- A catch from VDD to V2, gated by Y (XM8). At rest its gate sits at V2 and
+  it is off. When the follower lets go, Y rises and the catch holds V2 near
+  0.55 V instead of 0.05 V. The low-threshold device catches V2 earlier than
+  a regular one. A wider one held V2 no higher, because the follower's own
+  loop sets where Y settles.
+- The feedforward device and stage 2's input doubled at the same 4:1 ratio,
+  so V1 moves half as far to sink the load and comes back sooner. This also
+  raised the loop's phase margin and lowered the FVF peaking.
+- The tail at 70 uA instead of 80 uA, which lowers the slew rate and the
+  current that the load asks of the feedforward device.
+
+With the catch and the doubled device the model read -16.1 % at ff_cold and
++12.7 % at ss_cold (the same run on that circuit, which was not committed). With the tail at 70 uA as well it reads -11.4 % to
++11.8 % over the corners, and the undershoot into 30 pF fell from 44.9 to
+26.7 LSB at its worst corner (``signoff run signoff/rouse_ladder.toml`` on
+the circuit of commit 538a546). Trials that did not help, on scratch copies
+of the schematic: a diode from Y to V2 in place of or beside the catch, a
+catch gated by D11, Cy at 0.35 pF, stage 2 at 150 uA, the FVF at 150 uA,
+and the feedforward device at three times its old width (12.96 against
+14.0 LSB at ff_cold, 20 pF). A tail of 60 uA cut the undershoot further but
+would leave the unity-gain frequency too close to its 15 MHz row.
+
+What is left is the FVF's window. X idles only about 80 mV above the shunt's
+Vdsat, and V2 must fall about 0.2 V to turn the pull-up off, so on a long
+falling step the follower still lets go. The overshoot stays on the pending
+list.

@@ -249,11 +249,19 @@ ss_hot, 30 pF, with the inner nodes saved.
    * - G2
      - Code 255 to 0 into 30 pF at ss_hot: VOUT undershoots 22 LSB and
        settles at 70 ns. The fold cascode cuts off and V2 falls far enough
-       to take the FVF's follower out of its window.
-     - moderate
-     - None, because the settling rows hold.
-     - Rows ``settle_up_loads`` and ``settle_down_loads`` (10 and 30 pF,
-       every corner) and the stretch row ``overshoot``.
+       to take the FVF's follower out of its window. Raised to serious by
+       the review of the second landing (36.6 LSB at ff_cold, and the
+       model's falling settling time 14.6 % off against its 15 % row).
+     - serious
+     - Fold sources at 100 uA, above the tail at every corner, so the
+       cascodes never cut off and V1 slews at the tail current both ways.
+       Stage 2 then pulled V2 to the rail instead, so a catch from VDD to
+       V2 gated by Y, a feedforward device of twice the width and a 70 uA
+       tail went in (see the design notes). The undershoot into 30 pF is
+       smaller but still over the stretch row's 4 LSB.
+     - Row ``fold_over_tail`` (headroom, codes 0 and 255, every corner),
+       rows ``settle_down_loads`` and ``settle_down_schematic``, the
+       stretch row ``overshoot`` and row ``model_down``.
 
 Review of the redesigned ladder
 -------------------------------
@@ -375,3 +383,229 @@ bounce were not part of that work.
        together (0.3 LSB), and they give at most 0.25 LSB.
      - Rows ``inl`` and ``inl_low_supply``.
 
+
+Review of the second landing
+----------------------------
+
+The drawn buffer, the model and the datasheet were run and read against
+their rows. The runs were a clean-clone CI run, the project's benches on the
+schematic view, and the drawn buffer extracted with resistance as well as
+capacitance. Rows named here without a configuration are those of
+``signoff/rouse_ladder.toml``. The rows of ``signoff/schematic.toml`` run on
+the schematic with no wiring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Resistance extraction of the drawn buffer, code 0 into 30 pF: phase
+       margin 48.2 deg at ff_cold and 51.5 deg at ff_hot, FVF peaking 3.2
+       to 4.1 dB. The device sources lost 44 to 52 mV of VDD and 71 to
+       73 mV of VSS along 0.4 um metal2 tracks fed from one end, and the
+       capacitors sat 87 to 130 Ohm from their nodes.
+     - serious
+     - Layout redrawn to the resistance budgets of the drawn core: wide
+       supply straps with via arrays into every ring, the output stage's
+       return joined to the others only at the pin, each capacitor beside
+       its devices, and the feedback taken at the Cm1 plate inside the
+       cell.
+     - ``make resistance``, outside CI: the loop bench at every corner,
+       codes 0, 128 and 255 with 10 and 30 pF, the settle bench at
+       ss_hot, ff_hot and ff_cold with 10 and 30 pF, and the static drop
+       from each supply pin, all on a resistance extraction, recorded in
+       the buffer layout notes.
+   * - B2
+     - Settle bench on the schematic with 10 pF at ss_hot and ss_cold: a
+       227 to 263 MHz oscillation that never settles. The inner Miller
+       loop (V1, V2, X and back through Cm2) crossed 0 dB on the FVF's own
+       resonance with 3.5 to 4.1 deg of margin. The loop bench, broken at
+       VOUT, never opens that loop, and the drawn buffer's wiring
+       capacitance on V2 hid it.
+     - serious
+     - Stage 2 at 100 uA and a 0.25 pF MIM capacitor on V2. The inner
+       loop's gain now rises through 0 dB at 52 to 147 MHz and falls back
+       through it at 119 to 269 MHz, with at least 58 deg at both.
+     - Rows ``inner_loop_margin`` (inner loop broken between X and Cm2),
+       ``phase_margin_schematic``, ``settle_up_schematic`` and
+       ``settle_down_schematic`` in ``signoff/schematic.toml``, every
+       corner, 10, 20 and 30 pF.
+   * - B3
+     - Removing the one contact that ties the follower's deep n-well to
+       VDD leaves the well floating, and LVS still matches.
+     - moderate
+     - A full tap ring on the deep n-well, joined to the VDD strap by via
+       arrays. The buffer layout notes say that LVS does not check it.
+     - No row can cover it, since a floating well moves no simulated
+       figure. The layout script draws the ring.
+   * - B4
+     - The fold nodes and the inputs were routed unlike: A1 coupled
+       6.95 fF to VBN against 1.02 fF for A2, and VIN 5.81 fF to TAIL
+       against 4.08 fF for VFB.
+     - moderate
+     - Mirror-symmetric track order around each pair, with shield tracks.
+     - The coupling table of the capacitance extraction in the buffer
+       layout notes.
+   * - X1
+     - Magic counts the metal3 to metal4 capacitance over each MIM plate on
+       top of the MIM device, about 65 fF per 1.5 pF plate. With the share
+       removed, the margin at ff_cold, 30 pF, code 0 fell from 63.7 to
+       62.4 deg on the layout of commit 44e3e38, so the duplicate flatters
+       the margin.
+     - moderate
+     - None in the design. The kit's tech file never lets the MIM layer
+       shield metal3 from metal4, so the fault is the extraction's. It
+       stays open on the pending list as a tool row, and the datasheet
+       quotes the margins without the duplicate.
+     - ``make mim-overlap``, outside CI: a copy of the extraction less the
+       MIMs' area share, and the loop bench at ff_cold, ss_hot and tt,
+       codes 0 and 128, 10 and 30 pF, on both.
+
+Review of the buffer with the fold above the tail
+-------------------------------------------------
+
+The fold sources at 100 uA, stage 2 at 100 uA and the capacitor on V2
+changed the buffer, so a fresh reader reviewed the new plan against the
+specification. The reader built a schematic of the buffer from the plan's
+sizes, with sizes of the reader's own where the plan left them open, and ran
+operating points, full-scale steps, the outer and inner loop gains at the
+five corners and five crossings, and start-up. The ladder, linearity,
+mismatch and the layout were not part of that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The inner loop's gain crosses 0 dB twice, rising and then falling.
+       A bench that reads only the first crossing misses the falling one,
+       where capacitance on X takes margin (ff_cold, 10 pF, code 255,
+       0.3 pF added on X: 86 deg at the rising crossing, 54 deg at the
+       falling one).
+     - moderate
+     - The inner loop bench takes the worst margin over every 0 dB
+       crossing and prints the last one. The loop cannot be broken inside
+       the extracted cell, so the extraction is covered by its settling
+       rows at 10 pF.
+     - Row ``inner_loop_margin`` in ``signoff/schematic.toml``, rows
+       ``settle_up_loads`` and ``settle_down_loads`` on the extracted
+       buffer.
+   * - Q2
+     - The follower's p-well to deep n-well junction, 60 to 90 fF by hand,
+       hangs on X and is in neither the schematic nor the device models.
+     - moderate
+     - None in the circuit. A scratch copy of the inner loop bench with
+       0.1 pF added on X gave the same worst margin, 58.3 deg at ff_cold,
+       30 pF.
+     - Row ``inner_loop_margin``. The scratch run is recorded in the
+       design notes.
+   * - Q3
+     - The fold change does not remove the undershoot of a falling
+       full-scale step: 32 to 41 LSB into 30 pF. The fold cascode stays on,
+       but V2 falls to the rail and X to 0 V.
+     - minor
+     - A catch from VDD to V2 gated by Y, the feedforward device and
+       stage 2's input doubled, and the tail at 70 uA. The undershoot into
+       30 pF fell to 26.7 LSB at its worst corner, and the overshoot stays
+       on the pending list.
+     - Stretch row ``overshoot``.
+   * - Q4
+     - The power budget listed in the plan adds to 1010 uA, 1.82 mW at
+       1.8 V, not the 1.70 mW quoted from the simulation.
+     - minor
+     - The datasheet states the simulated figure with its run, and its
+       power budget lists the branch currents at their planned values.
+     - Row ``power``.
+   * - Q5
+     - The feedforward device is in triode at code 0 (Vds - Vdsat of -30
+       to -54 mV), and gmff falls to about 2.8 mS at ss_hot.
+     - minor
+     - Accepted, as before (C3). Stability and settling at code 0 are rows.
+     - Rows ``phase_margin_ends``, ``phase_margin_schematic`` and the
+       settling rows, all at code 0.
+   * - Q6
+     - The FVF shunt keeps only 42 to 49 mV of Vds - Vdsat at code 0 on
+       the hot corners, below the 50 mV that the stage-1 rows ask.
+     - minor
+     - None. The FVF rows ask for saturation only, as the plan sets them,
+       and the FVF gain row holds.
+     - Rows ``headroom_fvf_shunt`` and ``fvf_gain``.
+
+Review of the buffer with the V2 catch
+--------------------------------------
+
+The catch on V2, the feedforward device and stage-2 input of twice the
+width, and the 70 uA tail changed the buffer again, so another fresh reader
+reviewed the new plan against the specification. The reader built the
+buffer from the plan's sizes with junction areas and 5 fF on each inner
+node, sizes of the reader's own where the plan left them open, and ran
+operating points, steps both ways, loop gains by voltage injection and
+start-up at the five corners and two crossings. The ladder, mismatch, the
+layout and the behavioural model were not part of that work. The reader's
+ids are renamed K1 to K5 here, so that they do not read as the nets V1 and
+V2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The feedforward device's Vds is VOUT, so at code 0 it sits at
+       0.100 V against a Vdsat of 0.113 to 0.115 V on the hot corners, and
+       the output branch idles at 300 uA instead of 385 uA (tt).
+     - minor
+     - Accepted, as C3 and Q5. The phase margin and settling at code 0 are
+       rows.
+     - Rows ``phase_margin_ends``, ``phase_margin_schematic`` and the
+       settling rows, all at code 0.
+   * - K2
+     - The transistors' rising and falling settling times differ (at
+       ss_cold, 20 pF, 40.7 ns up and 27.3 ns down in the reader's
+       model), so a model with one slew limit cannot agree with both.
+     - moderate
+     - Already so: the model has a slew rate of its own in each direction,
+       each fitted from the block bench, and each direction is held to
+       15 % of the transistors. The falling recovery is not modelled, so the
+       falling agreement is the weaker one.
+     - Rows ``model_up`` and ``model_down`` at every corner.
+   * - K3
+     - The inner loop rows run on the schematic with no wiring, which
+       misses capacitance on X, such as the follower's p-well junction.
+       200 fF added on X cut the inner margin by about 10 deg (96.0 to
+       85.4 deg at ss_cold, code 0, 10 pF).
+     - moderate
+     - The schematic with no wiring is the case that found the oscillation
+       and is kept. The inner loop cannot be broken inside the extracted
+       cell, so the extraction is covered by its settling and loop rows,
+       and a scratch run with 0.1 pF on X is recorded (Q2).
+     - Rows ``inner_loop_margin``, ``settle_up_loads`` and
+       ``settle_down_loads``.
+   * - K4
+     - The inner loop gain has two 0 dB crossings, and a margin read at the
+       first one, where the loop phase is near +90 deg, would fail a stable
+       loop.
+     - minor
+     - Already so: the bench takes the smallest distance to 180 deg over
+       every crossing.
+     - Row ``inner_loop_margin``.
+   * - K5
+     - The plan's branch currents add to 1010 uA, 1.82 mW at 1.8 V, while
+       the power quoted is the simulated 1.67 mW.
+     - minor
+     - The datasheet quotes the simulated figure at code 128 with its run.
+     - Row ``power`` at tt, code 128.
