@@ -451,6 +451,13 @@ transistors differ from the model as described above.
 Design equations
 ----------------
 
+These equations and their figures describe the buffer as it stood at
+commit 16c6f20. Since then the fold sources went to 100 uA and the tail to
+70 uA, stage 2 went to 100 uA with 0.25 pF on V2, the feedforward device
+doubled and the V2 catch was added (see `Changes from the published
+design`_). The derivation for the present circuit is open on the pending
+list.
+
 The compensation follows the analysis of RNMC with a flipped voltage
 follower in *Analysis and Design of CMOS Multistage Amplifiers* (Chapter 3,
 Section 3.2.2), whose equation numbers are quoted below. The figures come
@@ -664,10 +671,14 @@ are the changes and their reasons.
      - gm1/Cm1 near 25 MHz at tt for the settling time, and a plate is at
        most 30 um on a side (see `Design equations`_)
    * - First stage
-     - LVT PMOS pair with its wells at VDD, folded into NMOS cascodes over
-       a low-voltage cascode mirror, with 40 uA fold sources
+     - LVT PMOS pair with its wells at VDD and a 70 uA tail, folded into
+       NMOS cascodes over a low-voltage cascode mirror, with 100 uA fold
+       sources
      - the tail keeps its headroom at code 255 on the slow, cold corner,
-       and the pair keeps its own at code 0 on the fast corners at 1.62 V
+       and the pair keeps its own at code 0 on the fast corners at 1.62 V.
+       The fold carries more than the whole tail, so a slewing pair never
+       cuts off a cascode, and the lower tail eases the falling step into
+       the load
    * - First-stage lengths
      - pair at L = 0.75 um, fold mirror at 1.5 um, fold sources at 2 um
      - untrimmed offset, to which the mirror, the fold sources and the pair
@@ -684,20 +695,36 @@ are the changes and their reasons.
        tied to X
      - with the body at VSS the follower lost 1.4 dB to body effect and X
        fell to the shunt's Vdsat
+   * - Second stage
+     - NMOS common source at 100 uA with a 0.25 pF MIM capacitor from V2 to
+       VSS
+     - without the capacitor the inner Miller loop (V1, V2, X and back
+       through Cm2) crossed 0 dB on the FVF's own resonance and the
+       schematic oscillated at 10 pF. The current lets V2 be pulled up as
+       hard as the feedforward gate pulls it down
+   * - V2 catch
+     - an LVT NMOS from VDD to V2 with its gate on the FVF's node Y, off at
+       rest
+     - on a falling full-scale step stage 2 pulls V2 out of the FVF's
+       window and Y rises. The catch then holds V2 near 0.55 V, so the
+       pull-up and the FVF come back sooner
    * - Output stage
      - stage-3 common source into a 1:4 PMOS mirror that pulls up, and a
-       feedforward NMOS that pulls down, ten times the stage-2 input device
-       and on the same gate node V1
+       feedforward NMOS that pulls down, four times the stage-2 input device
+       at 2.5 uA/um and on the same gate node V1
      - the pull-up's gm3 places wp2 above 4 times the unity-gain frequency
        at 30 pF on the slow, hot corner (see `Design equations`_), and V1
        sets the feedforward device's idle current to match the pull-up's
-       without a bias of its own
+       without a bias of its own. At the low current density V1 moves less
+       to sink a slewing load
    * - Drawn core
      - the whole buffer is one Magic cell drawn from the kit's generators,
-       with the input pair as a common-centroid array (ABBAABBA of
+       with the input pair as a common-centroid array (ABBABAAB of
        two-finger units, a dummy finger at each end), the fold mirror and
-       fold sources interdigitated the same way, XM12 in the middle of the
-       output mirror, and the MIM plates beside the rows, away from the pair
+       fold sources interdigitated with dummies, XM12 in the middle of the
+       output mirror, the capacitors beside their devices, wide supply
+       straps with via arrays, and the output stage on supply rails of its
+       own that meet the others only at the pins
      - the offset is untrimmed, and a common centroid cancels linear
        gradients across each matched pair, while the MIM bottom plates,
        which carry the larger parasitic, sit on the low-impedance nodes
