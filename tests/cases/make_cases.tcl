@@ -180,3 +180,35 @@ write_text blank_lines.txt "\n 0.00000000e+00  1.00012345e-01\n\n\
 # MALFORMED LOOP DATA
 # The last line is cut short, as when a run stops while writing.
 write_text loop_cut_short.txt " 1.0e-01  1.1e+02  1.0e-01 -2.0e-01\n 1.1e-01  1.1e+02  1.1e-01 -2.2e-01\n 1.2e-01  1.1e+02\n"
+
+# SUPPLY DROP
+# Node voltages as ngspice prints them from an operating point on a
+# resistance extraction. The VDD net drops 4.2 mV to its worst piece and the
+# VSS net rises 2.6 mV, with smaller drops elsewhere on both nets.
+set pieces {
+    xdac.xbuffer.vdd__label5xn2 1.9790000000e+00
+    xdac.xbuffer.vdd__label5xt7 1.9758000000e+00
+    xdac.xbuffer.vss__label6xt15 2.6000000000e-03
+    xdac.xbuffer.vss__label6xn3 1.1000000000e-03
+}
+set others {
+    b0 0.0000000000e+00
+    vdd 1.9800000000e+00
+    vout 1.0010000000e-01
+    vss 0.0000000000e+00
+    xdac.xbuffer.v1 5.8700000000e-01
+}
+proc nodes {name pairs} {
+    write_text $name [join [lmap {node value} $pairs {format "%s = %s" $node $value}] \n]\n
+}
+proc reversed {pairs} {
+    set result {}
+    foreach {node value} $pairs {
+        set result [linsert $result 0 $node $value]
+    }
+    return $result
+}
+nodes supply_nodes.txt [concat $others $pieces]
+nodes supply_nodes_reversed.txt [concat [reversed $pieces] [reversed $others]]
+nodes supply_nodes_no_pieces.txt $others
+nodes supply_nodes_garbled.txt [concat $others {xdac.xbuffer.vdd__label5xn2 1.98e+0x}]
