@@ -89,7 +89,7 @@ The run is started from the project's root::
 which builds the layout and then runs ``signoff run crossings/crossings.toml
 -j 2 --out build/crossings`` and ``signoff run crossings/headroom.toml -j 2
 --out build/crossings_headroom``. It writes nothing outside ``build/`` and
-took 9 minutes on two cores at 88bb4f0.
+took 8 minutes on two cores at 8bc3d5d.
 
 The rows are the specification's ``ugf``, ``phase_margin`` (10 to 30 pF),
 ``phase_margin_ends``, ``fvf_peaking``, ``dc_gain``, ``settle_up``,
@@ -101,7 +101,7 @@ The rows are the specification's ``ugf``, ``phase_margin`` (10 to 30 pF),
 
 - ``dnl`` and ``offset``, which need mismatch samples,
 - ``function`` and ``power``, which are not block benches,
-- ``model_up`` and ``model_down``, whose bench is not built,
+- ``model_up`` and ``model_down``, whose command bench is run at the five corners,
 - ``inl_50_ohm_references``, a listed case outside the port table,
 - the project's rows at 1.62 V on the fast corners
   (``headroom_pair_low_supply``, ``settle_down_low_supply``,
@@ -120,14 +120,19 @@ case is kept as the project's row ``carry_glitch_low_supply``.
 After that fix, a trial on the real buffer found the carry of bit 6 near
 the limit, and bit 6 got its own delay capacitor (the design notes give it).
 Bits 6 and 5 now have the project's row ``carry_glitch_bits``, repeated
-here. The figures below come from ``make crossings`` at commit 88bb4f0, on
-the extracted buffer and the schematic ladder (headroom rows on the
-schematic). Both configurations ended ``SIGNOFF PASS``. Every row is met at
-every crossing and both settling stretch rows are met. The stretch row
-``overshoot`` misses at 30 pF, as it does at the five corners. Each entry is
-the worst figure of that row at that corner, over the row's loads, codes and
-carries (``values.csv`` under ``build/crossings/spec`` and
-``build/crossings_headroom/spec``).
+here. The buffer has changed since (the fold above the tail, stage 2 at
+100 uA with a capacitor on V2, the catch on V2, the doubled feedforward
+device, the 70 uA tail and the wider output mirror), so the crossings were
+run again. The figures below come from ``make crossings`` at commit 8bc3d5d
+(8 minutes on two cores), on the extracted buffer and the schematic ladder
+(headroom rows on the schematic). Both configurations ended ``SIGNOFF
+PASS``. Every row is met at every crossing and both settling stretch rows
+are met. The stretch row ``overshoot`` misses at 30 pF, as it does at the
+five corners. Each entry is the worst figure of that row at that corner,
+over the row's loads, codes and carries (``values.csv`` under
+``build/crossings/spec`` and ``build/crossings_headroom/spec``). The
+project's rows added with the changed buffer (``fold_over_tail`` and the
+rows of ``signoff/schematic.toml``) are not repeated here.
 
 .. list-table::
    :header-rows: 1
@@ -141,136 +146,136 @@ carries (``values.csv`` under ``build/crossings/spec`` and
      - ff_hot_high_passives
    * - ugf
      - at least 15 MHz
-     - 25.0
-     - 23.1
-     - 24.0
-     - 19.3
+     - 22.9
+     - 21.2
+     - 21.9
+     - 17.8
    * - phase_margin
      - at least 55 deg
-     - 69.4
-     - 66.0
-     - 65.1
-     - 70.8
+     - 71.1
+     - 68.1
+     - 67.4
+     - 72.3
    * - phase_margin_ends
      - at least 55 deg
-     - 68.8
-     - 65.9
-     - 64.9
-     - 70.4
+     - 70.8
+     - 68.7
+     - 68.0
+     - 72.4
    * - fvf_peaking
      - at most 3 dB
-     - 2.20
-     - 2.05
-     - 2.17
-     - 2.02
+     - 2.36
+     - 2.14
+     - 2.23
+     - 2.10
    * - fvf_gain
      - at least -0.5 dB
      - -0.112
-     - -0.129
-     - -0.121
      - -0.128
+     - -0.121
+     - -0.127
    * - dc_gain
      - at least 75 dB
-     - 122.9
-     - 114.3
-     - 116.1
-     - 116.1
+     - 115.7
+     - 107.7
+     - 109.3
+     - 109.6
    * - settle_up
      - at most 150 ns
-     - 46.9
-     - 40.0
-     - 38.7
-     - 53.5
+     - 49.9
+     - 43.4
+     - 42.9
+     - 56.9
    * - settle_down
      - at most 150 ns
-     - 52.0
-     - 48.1
-     - 50.6
-     - 50.8
+     - 48.7
+     - 43.8
+     - 44.9
+     - 55.2
    * - settle_up_loads
      - at most 150 ns
-     - 47.9
-     - 41.7
-     - 40.4
-     - 55.0
+     - 50.9
+     - 45.1
+     - 44.6
+     - 58.4
    * - settle_down_loads
      - at most 150 ns
-     - 64.9
-     - 68.7
-     - 73.5
-     - 64.1
+     - 51.6
+     - 54.5
+     - 55.3
+     - 58.0
    * - overshoot
      - at most 4 LSB (stretch)
-     - 27.5
-     - 35.3
-     - 38.8
-     - 17.8
+     - 13.4
+     - 25.3
+     - 25.5
+     - 9.4
    * - inl
      - at most 1 LSB
      - 0.150
-     - 0.243
+     - 0.244
      - 0.245
-     - 0.174
+     - 0.175
    * - carry_glitch
      - at most 2 LSB
-     - 0.22
-     - 0.93
-     - 0.78
-     - 0.27
+     - 0.18
+     - 0.84
+     - 0.70
+     - 0.24
    * - carry_glitch_bits
      - at most 2 LSB
-     - 0.81
      - 0.75
-     - 0.84
      - 0.66
+     - 0.73
+     - 0.62
    * - headroom_tail
      - at least 50 mV
-     - 407
-     - 348
-     - 200
-     - 649
+     - 414
+     - 358
+     - 209
+     - 659
    * - headroom_pair
      - at least 50 mV
-     - 691
-     - 297
-     - 412
-     - 342
+     - 690
+     - 296
+     - 411
+     - 341
    * - headroom_mirror
      - at least 50 mV
-     - 111
-     - 76
+     - 112
+     - 77
      - 118
-     - 80
+     - 81
    * - headroom_cascode
      - at least 50 mV
-     - 348
-     - 212
-     - 213
-     - 207
+     - 304
+     - 161
+     - 160
+     - 156
    * - headroom_fvf_follower
      - at least 0 mV
-     - 491
-     - 348
-     - 390
-     - 357
+     - 495
+     - 350
+     - 393
+     - 360
    * - headroom_fvf_shunt
      - at least 0 mV
-     - 75
-     - 59
-     - 47
-     - 49
+     - 74
+     - 63
+     - 51
+     - 53
    * - headroom_feedforward
      - at least 50 mV
-     - 388
-     - 351
-     - 347
-     - 348
+     - 414
+     - 384
+     - 382
+     - 383
    * - startup
      - at most 2 LSB
-     - 0.002
-     - 0.090
-     - 0.118
-     - 0.015
+     - 0.032
+     - 0.198
+     - 0.200
+     - 0.081
    * - ref_peak_current
      - at most 20 mA
      - 15.2
@@ -293,12 +298,12 @@ carries (``values.csv`` under ``build/crossings/spec`` and
 The stretch rows ``settle_up_fast`` and ``settle_down_fast`` repeat the
 settling figures against 100 ns.
 
-The mid-scale carry glitch is largest on fast devices at 1.62 V (0.93 LSB)
-and on slow devices with low passives (0.78 LSB), both hot. At 1.98 V it
-stays under 0.3 LSB. The reference charge is largest at 1.98 V with high
+The mid-scale carry glitch is largest on fast devices at 1.62 V (0.84 LSB)
+and on slow devices with low passives (0.70 LSB), both hot. At 1.98 V it
+stays under 0.25 LSB. The reference charge is largest at 1.98 V with high
 passives (2.75 pC at ss_cold_high_supply and 2.71 pC at
 ff_hot_high_passives), about 2 % over the worst of the five corners
-(2.68 pC at ss_hot in the CI configuration's run at the same commit).
+(2.68 pC at ss_hot in the CI run at the same commit).
 
 Rerunning after a change
 ------------------------

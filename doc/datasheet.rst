@@ -77,7 +77,7 @@ Electrical characteristics
 --------------------------
 
 The figures come from one run of ``signoff run signoff/rouse_ladder.toml``
-at commit 46b2bd1 (the run of ``.ci/run`` on a clean clone), except where
+at commit 8bc3d5d (the run of ``.ci/run`` on a clean clone), except where
 the View column names another run. Typical is tt at 1.8 V and 27 C. Worst is
 over tt, ss_hot, ss_cold, ff_cold and ff_hot, and mismatch figures are over
 50 fixed-seed samples at tt. A limit marked "ours" is a row of the project's
@@ -102,7 +102,7 @@ own, and "goal" is a stretch row, printed but not binding.
    * - INL after endpoint fit
      - all 256 codes
      - 0.178 LSB
-     - 0.233 LSB
+     - 0.234 LSB
      - 1 LSB
      - extracted buffer, schematic ladder
    * - DNL
@@ -111,117 +111,140 @@ own, and "goal" is a stretch row, printed but not binding.
      - 0.490 LSB
      - 0.9 LSB
      - extracted buffer, schematic ladder (typical from ``make plots`` at
-       5cd5fdf)
+       681b687)
    * - Offset at code 128
      - typical without mismatch, worst at mean plus and minus 3 sigma of
        50 samples
-     - -0.03 mV
-     - 8.6 mV
+     - -0.12 mV
+     - 9.8 mV
      - 10 mV (goal)
      - extracted buffer, schematic ladder (typical from ``make plots`` at
-       5cd5fdf)
+       681b687)
    * - Settling to 1 LSB, code 0 to 255
      - 20 pF
-     - 42.6 ns
-     - 54.7 ns
+     - 46.1 ns
+     - 58.9 ns
      - 150 ns
      - extracted buffer, schematic ladder
    * - Settling to 1 LSB, code 255 to 0
      - 20 pF
-     - 50.5 ns
-     - 54.1 ns
+     - 40.3 ns
+     - 57.1 ns
      - 150 ns
      - extracted buffer, schematic ladder
    * - Settling to 1 LSB, code 0 to 255
      - 10 and 30 pF
-     - 43.9 ns
-     - 56.2 ns
+     - 47.5 ns
+     - 60.5 ns
      - 150 ns (ours)
      - extracted buffer, schematic ladder
    * - Settling to 1 LSB, code 255 to 0
      - 10 and 30 pF
-     - 67.7 ns
-     - 77.6 ns
+     - 53.1 ns
+     - 60.0 ns
      - 150 ns (ours)
      - extracted buffer, schematic ladder
    * - Overshoot after a full-scale step
      - 10 and 30 pF
-     -
-     - 36.6 LSB, missed
+     - 19.6 LSB
+     - 26.9 LSB, missed
      - 4 LSB (goal)
      - extracted buffer, schematic ladder
    * - Loop unity-gain frequency
      - 20 pF, code 128
-     - 23.9 MHz
-     - 18.8 MHz
+     - 21.9 MHz
+     - 17.3 MHz
      - 15 MHz
      - extracted buffer, schematic ladder
    * - Phase margin
      - 10 to 30 pF, codes 0, 128 and 255
-     - 67.5 deg
-     - 63.7 deg
+     - 69.8 deg
+     - 66.3 deg
      - 55 deg
      - extracted buffer, schematic ladder
+   * - Inner loop phase margin
+     - 10 to 30 pF, codes 0, 128 and 255, schematic with no wiring
+     - 69.4 deg
+     - 64.5 deg
+     - 45 deg (ours)
+     - schematic (``signoff run signoff/schematic.toml``)
+   * - Phase margin without the MIM overlap
+     - 10 and 30 pF, codes 0 and 128, ff_cold, ss_hot and tt
+     - 69.0 deg
+     - 65.2 deg
+     - 55 deg
+     - extracted buffer less the MIM overlap (``make mim-overlap`` on the
+       layout of 121a91e)
    * - Open-loop DC gain
      - output at 0.3 V, buffer alone
-     - 119 dB
-     - 116 dB
+     - 112 dB
+     - 109 dB
      - 75 dB
      - extracted buffer
    * - Power
      - 1.8 V, code 128
-     - 1.38 mW
+     - 1.67 mW
      -
      - 2.1 mW
      - extracted buffer, schematic ladder
    * - Carry glitch beyond the two codes
      - 127 to 128 and back, 10 and 30 pF
-     - 0.42 LSB
-     - 0.69 LSB
+     - 0.36 LSB
+     - 0.61 LSB
      - 2 LSB (ours)
      - extracted buffer, schematic ladder
    * - Carry glitch beyond the two codes
      - bits 6 and 5, 10 and 30 pF
-     - 0.76 LSB
-     - 0.84 LSB
+     - 0.69 LSB
+     - 0.78 LSB
      - 2 LSB (ours)
      - extracted buffer, schematic ladder
    * - Supply rejection, VDD to VOUT
      - code 128, 20 pF, 1 and 10 MHz
-     - 53.0 and 33.0 dB
+     - 51.3 and 31.6 dB
      -
      -
-     - extracted buffer, schematic ladder (``make plots`` at 5cd5fdf)
+     - extracted buffer, schematic ladder (``make plots`` at 681b687)
    * - Model against transistors, rising settling time
      - 20 pF
-     - -2.1 %
-     - -2.9 %
+     - -1.0 %
+     - -1.7 %
      - 15 %
      - model and transistors
    * - Model against transistors, falling settling time
      - 20 pF
-     - -4.1 %
-     - -14.6 %
+     - +11.5 %
+     - +12.1 %
      - 15 %
      - model and transistors
    * - Worst error before each step, 10,000 codes
      - model, typical card, 20 pF
-     - 0.009 LSB
+     - 0.008 LSB
      -
      -
-     - model (``make long-record`` at ad70aa6)
+     - model (``make long-record`` at 0d6300c)
 
 The typical phase margin is the lowest over the loads and codes at tt, at
-30 pF and code 0. The typical settling times at 10 and 30 pF are the slower
-of the two loads at tt. The falling step into 30 pF undershoots because the
-fold cascode cuts off and the FVF follower leaves its window, and it still
-settles within 78 ns. With 50 Ohm on each reference the INL reaches
-2.55 LSB at ff_hot, which is why the port table asks for at most 5 Ohm.
+30 pF and code 128. The typical settling times at 10 and 30 pF are the
+slower of the two loads at tt. The falling step into 30 pF undershoots
+because stage 2 still pulls V2 below the FVF's window before the catch on
+V2 holds it, and it still settles within 60 ns. With 50 Ohm on each
+reference the INL reaches 2.55 LSB at ff_hot, which is why the port table
+asks for at most 5 Ohm.
+
+Magic's capacitance extraction, which the sign-off uses, counts the metal3
+to metal4 capacitance over each MIM top plate on top of the MIM device
+(about 60 fF per 1.5 pF plate), because the kit's tech file lets the MIM
+layer shield nothing. Every extracted figure therefore sees the plates about
+4 % larger, which flatters the phase margin by 0.3 to 1.1 deg. The row
+"Phase margin without the MIM overlap" gives the margins with that share
+removed, and the resistance record in the buffer layout notes gives the
+margins with the wiring's resistance (at least 65.9 deg).
 
 Typical performance
 -------------------
 
-The curves below were drawn by ``make plots`` at commit 5cd5fdf from
+The curves below were drawn by ``make plots`` at commit 681b687 from
 ``signoff sim`` runs of the project's benches, on the extracted buffer and
 the schematic ladder. The model plot also shows the model with its card
 fitted in the same run.
@@ -240,8 +263,8 @@ fitted in the same run.
 .. figure:: settle_fall.png
 
    The same for the falling step (code 255 to 0), at tt and on the slowest
-   falling corner (ff_hot). Into 30 pF the output undershoots by 33 to
-   37 LSB, off this scale, before it settles.
+   falling corner (ff_hot). Into 30 pF the output undershoots by 20 to
+   25 LSB, off this scale, before it settles.
 
 .. figure:: loop_gain.png
 
@@ -273,17 +296,17 @@ half of it to keep the ladder's ratios, so each major carry steps by up to
 
 .. figure:: buffer_layout.png
 
-   The drawn buffer core, 305 x 58 um (``make layout-plot`` at commit
-   e4105ea). Its floorplan and matching are described in the buffer layout
+   The drawn buffer core, 283.8 x 85.5 um (``make layout-plot`` at commit
+   681b687). Its floorplan and matching are described in the buffer layout
    notes.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~
 
-Supply rejection from VDD to VOUT at code 128 into 20 pF is 53.0 dB at
-1 MHz and 33.0 dB at 10 MHz at tt (``signoff sim analysis/psrr.toml psrr
---corner tt`` in ``make plots`` at commit 5cd5fdf, with 2 Ohm references and a 10 uA bias
-that does not move with VDD). It is about 72 dB below 10 kHz and falls to
+Supply rejection from VDD to VOUT at code 128 into 20 pF is 51.3 dB at
+1 MHz and 31.6 dB at 10 MHz at tt (``signoff sim analysis/psrr.toml psrr
+--corner tt`` in ``make plots`` at commit 681b687, with 2 Ohm references and a 10 uA bias
+that does not move with VDD). It is about 71 dB below 10 kHz and falls to
 about 27 dB near 40 MHz. There is no row for it, so it is a typical figure
 only.
 
@@ -353,7 +376,7 @@ who have no corner data, written by ``make model-defaults``, which says so
 in its header.
 
 The model bench's results at each corner, from the run of ``signoff run
-signoff/rouse_ladder.toml`` at commit 46b2bd1 (transistors: extracted
+signoff/rouse_ladder.toml`` at commit 8bc3d5d (transistors: extracted
 buffer and schematic ladder):
 
 .. list-table::
@@ -369,59 +392,61 @@ buffer and schematic ladder):
      - Falling, transistors / model (ns)
      - Falling error
    * - tt
-     - 108.8, 0.72
-     - 20.7, 12.9
+     - 101.1, 0.79
+     - 19.7, 21.6
      - 3.65
-     - 42.6 / 41.7
-     - -2.1 %
-     - 50.5 / 48.5
-     - -4.1 %
+     - 46.1 / 45.7
+     - -1.0 %
+     - 40.3 / 44.9
+     - +11.5 %
    * - ss_hot
-     - 100.7, 0.68
-     - 18.9, 12.2
+     - 90.3, 0.78
+     - 17.7, 20.3
      - 4.85
-     - 54.7 / 53.6
-     - -1.9 %
-     - 51.5 / 58.3
-     - +13.3 %
+     - 58.9 / 58.5
+     - -0.8 %
+     - 57.1 / 57.7
+     - +1.0 %
    * - ss_cold
-     - 116.8, 0.70
-     - 18.2, 11.0
+     - 104.4, 0.80
+     - 16.8, 18.4
      - 4.61
-     - 49.3 / 47.9
-     - -2.9 %
-     - 54.1 / 55.1
-     - +2.0 %
+     - 52.9 / 52.0
+     - -1.7 %
+     - 45.8 / 51.4
+     - +12.1 %
    * - ff_cold
-     - 116.8, 0.76
-     - 22.6, 13.7
+     - 109.2, 0.82
+     - 21.9, 23.4
      - 2.67
-     - 33.0 / 32.4
-     - -1.9 %
-     - 47.4 / 40.5
-     - -14.6 %
+     - 35.7 / 35.8
+     - +0.3 %
+     - 39.8 / 35.2
+     - -11.5 %
    * - ff_hot
-     - 99.9, 0.73
-     - 22.7, 15.1
+     - 93.7, 0.80
+     - 22.8, 24.9
      - 2.82
-     - 37.8 / 37.1
-     - -2.0 %
-     - 47.8 / 42.8
-     - -10.6 %
+     - 41.0 / 40.9
+     - -0.3 %
+     - 42.3 / 40.2
+     - -4.9 %
 
 The limit is 15 % either way. The slew rates are the model's parameters
 after the match, which lie above the transistors' 20 to 80 % edges because
 the tanh reaches its full rate only for a large error.
 
-The rising edges agree within a few percent. The falling edges agree less
-well, because the transistors fall through a large-signal event that the
-model leaves out. The input pair then pushes 80 uA into a fold that sinks
-40 uA, the fold cascode cuts off, and V2 takes the FVF follower out of its
-window. On the fast corners the output undershoots by about 14 LSB into
-20 pF and rings, so the model is early, and on ss_hot it lands at the fold
-current's full rate, which the model's tanh rounds off, so the model is
-late. The model does not follow the load either, since its poles are fitted
-with 20 pF.
+The rising edges agree within 2 %. The falling edges agree less well,
+because the transistors fall through a large-signal event that the model
+leaves out. With the fold above the tail the fold cascodes stay on, and
+both edges slew at the tail current. But stage 2 sits on the feedforward
+device's gate, and to sink the load's slewing current it pulls V2 below the
+FVF's window. The follower lets go, the catch on V2 holds it near 0.55 V,
+and the pull-up stays off until V2 comes back. On the fast corners the
+output then undershoots and rings, so the model is early. On tt and ss_cold
+the transistors reach the 1 LSB band before the model, whose tanh rounds the
+end of the slew. The model does not follow the load either, since its poles
+are fitted with 20 pF.
 
 The fit follows the circuit. With one of the two plates of Cm1 left out
 (the planted fault of the DAC's configuration), the fitted gbw at tt rises
@@ -440,9 +465,9 @@ Long record
 codes at 300 ns intervals into 20 pF, a random walk of 1 to 24 LSB steps
 with a fixed seed. Before each next step it compares the output with the
 code's settled value, which includes the card's gain error and offset. At
-commit ad70aa6 (``make long-record``, 59 s) the worst error before a step
-was 0.009 LSB over the 10,000 codes (at 2712.3 us), and the worst error
-from the ideal transfer, gain and offset included, was 0.064 LSB. Steps of
+commit 0d6300c (``make long-record``, 54 s) the worst error before a step
+was 0.008 LSB over the 10,000 codes (at 2390.7 us), and the worst error
+from the ideal transfer, gain and offset included, was 0.045 LSB. Steps of
 up to 24 LSB (37.5 mV) stay well inside the slew limit's linear range, so
 every step settles within 300 ns with a wide margin. The record holds for
 the model with the typical card only, and the falling edges of the

@@ -489,3 +489,53 @@ What is left is the FVF's window. X idles only about 80 mV above the shunt's
 Vdsat, and V2 must fall about 0.2 V to turn the pull-up off, so on a long
 falling step the follower still lets go. The overshoot stays on the pending
 list.
+
+Supply drop inside the output mirror
+------------------------------------
+
+The budget of the drawn core allows 5 mV of static drop from a supply pin
+to any device source at the fast corner's current. On the redrawn layout the
+metal itself dropped only about 0.6 mV, yet the worst VDD source sat 5.57 mV
+below the pin at ff_hot, code 255 (an operating point of our own on the
+resistance extraction at commit 8066d5d), and 5.53 mV once stage 2 and the
+feedforward device had grown (``make resistance`` at 538a546). The worst
+source was a 3 um finger of the output mirror at about 35 uA, and most of the
+drop lay between its source terminal and its first metal, through the
+diffusion contacts that Magic's tech file gives 585 Ohm each. Rewiring could
+not reach it. The output mirror's fingers are now 4.5 um wide at the same
+length and count, so each microampere has more contacts, and the worst drop
+is 2.0 mV (``make resistance`` at 121a91e). The mirror ratio, its pole and
+every row held.
+
+Redrawing the buffer to its resistance budgets
+----------------------------------------------
+
+The layout was redrawn with wide supply straps, wide compensation tracks,
+capacitors beside their devices and shielded pairs. These failures came up
+on the way, each found by LVS, DRC or the extraction and fixed in the
+script:
+
+- One track per shared net let upper-row stubs run into lower-row via pads
+  (17 clashes). The channel went back to two halves, joined locally where
+  no stub passes.
+- D2's two halves were never joined, since no free place was common to both,
+  and LVS split the net. A fallback join at the nearest free place was
+  added.
+- V1's via towers sat too close to the fold sources' metal3 stubs, and the
+  deep n-well tap's via pad sat 0.08 um from the tap ring's metal1 (DRC).
+  The clearance went from 1.1 to 1.3 um and the pad moved onto the ring.
+- Metal3 overlays on X, Y and V2 shorted to Y and V2 joins that crossed
+  them. The overlays now break around other nets' joins, and pieces left
+  floating are dropped.
+- Y and V2 joins at every free place crossed V1's tracks and added 21 fF of
+  coupling between V1 and Y. Each now joins twice, beside its upper devices
+  (4.5 fF).
+- Magic's via2 procedure silently drew nothing for a zero-height area on a
+  narrow track, which left opens, and lengthened gate vias crossed a ring's
+  metal1 and shorted gates to VDD. Both were fixed in the script.
+- The old follower's source reached X only through the local interconnect
+  of its ring, found by reading the old script. XM9's source now has its own
+  stubs.
+- The planted fault that leaves out a track-join via no longer applied to
+  the new join code. Its patch was rewritten, and its note says that V1 stays
+  joined through its metal5 strap.
