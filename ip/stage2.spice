@@ -12,6 +12,6 @@ XM6 V2 VBP VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=40 nf=10 ad=5.8 as=6.96 pd=42.9
 * Without it the inner Miller loop (V1, V2, X and back through Cm2) crosses
 * 0 dB near 250 MHz on the FVF's own resonance and oscillates at 10 pF on
 * the schematic. Top plate on V2, metal3 bottom plate on VSS.
-XC2 V2 VSS sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ 0.25 pF, scaled with gm2 to hold the inner crossing near 100 MHz
+XC2 V2 VSS sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ 0.25 pF, scaled with gm2 so the inner loop's gain stays off the FVF's resonance
 
 .ends stage2
