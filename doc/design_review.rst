@@ -450,13 +450,15 @@ the schematic with no wiring.
      - moderate
      - Mirror-symmetric track order around each pair, with shield tracks.
      - The coupling table of the capacitance extraction in the buffer
-       layout notes.
+       layout notes. The pairs that still differ by more than 10 %, all
+       below 2.2 fF, are on the pending list.
    * - X1
      - Magic counts the metal3 to metal4 capacitance over each MIM plate on
        top of the MIM device, about 65 fF per 1.5 pF plate. With the share
        removed, the margin at ff_cold, 30 pF, code 0 fell from 63.7 to
-       62.4 deg on the layout of commit 44e3e38, so the duplicate flatters
-       the margin.
+       62.4 deg on the layout of commit 44e3e38, and from 66.3 to 65.2 deg
+       on the layout of commit 121a91e, so the duplicate flatters the
+       margin.
      - moderate
      - None in the design. The kit's tech file never lets the MIM layer
        shield metal3 from metal4, so the fault is the extraction's. It

@@ -113,17 +113,7 @@ proc stack {x y from to} {
     }
 }
 
-# Via arrays from metal2 up to metal4 (or metal5) over a square of side 1.2
-proc tower {x y top} {
-    cuts via2 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
-    cuts via3 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
-    if {$top eq "m5"} {
-        cuts via4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
-        rect m4 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
-    }
-}
-
-# The same over a length along a stub, for more than one cut a via
+# Via arrays along a length of a stub, for more than one cut a via
 proc rise {x y1 y2 from to} {
     set levels {m1 m2 m3 m4}
     set vias {via1 via2 via3}
