@@ -5,7 +5,7 @@ XMT TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=28 nf=7 ad=4.64 as=4.64 pd=34
 
 * INPUT PAIR
 * The wells sit at VDD. Body effect then raises Vsg at low input codes.
-XM1 A1 VIN TAIL VDD sky130_fd_pr__pfet_01v8_lvt l=0.75 w=60 nf=8 ad=8.7 as=10.88 pd=62.32 ps=77.9 $ gm1 near 0.50 mS at 40 uA, 45 um2 for offset
+XM1 A1 VIN TAIL VDD sky130_fd_pr__pfet_01v8_lvt l=0.75 w=60 nf=8 ad=8.7 as=10.88 pd=62.32 ps=77.9 $ gm1 near 0.45 mS at 34 uA (tt), 45 um2 for offset
 XM2 A2 VFB TAIL VDD sky130_fd_pr__pfet_01v8_lvt l=0.75 w=60 nf=8 ad=8.7 as=10.88 pd=62.32 ps=77.9 $ matched to XM1
 
 * FOLDED CASCODE
