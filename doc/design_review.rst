@@ -611,3 +611,68 @@ V2.
      - minor
      - The datasheet quotes the simulated figure at code 128 with its run.
      - Row ``power`` at tt, code 128.
+
+Review of the plan for the family
+---------------------------------
+
+A fresh reader worked the plan for the second output range and the
+segmented 10-bit member by hand calculation. Neither is built yet, so each
+finding below is covered only by the plan and stands on the pending list
+until its part lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - RANGE = 1, code 255 to 0 into 30 pF on the fast and slow hot
+       corners: VOUT travels twice as far at the same slew rate and the
+       feedback factor of 0.5 halves the unity-gain frequency, so the
+       settling time doubles to about 150 ns.
+     - serious
+     - At RANGE = 1 one plate of Cm1 and half of Cm2 are switched out at
+       V1, and a capacitor sits across the divider's upper resistor.
+     - Not built. Pending under ``second-range``.
+   * - N2
+     - 10-bit ladder with 2R = 8 kOhm: the references' 5 Ohm gives up to
+       0.76 LSB10 of INL with one reference and 0.49 LSB10 with both.
+     - serious
+     - R of 12 to 14 kOhm, and every linearity bench drives the references
+       through 5 Ohm, each alone and both.
+     - Not built. Pending under ``ten-bit-member``.
+   * - N3
+     - At a unary carry of the 10-bit ladder the unary leg leads the binary
+       section by 0.6 to 1.2 ns, 10 to 19 LSB10 of glitch against 4.
+     - serious
+     - A midpoint delay in every unary leg matched to the binary section's
+       arrival, and the VLAD capacitor scaled to keep its 4 ns pole.
+     - Not built. Pending under ``ten-bit-member``.
+   * - N4
+     - A mode-change row at code 0 on the raw step cannot be met, since
+       VOUT moves by the buffer's own offset when RANGE toggles.
+     - serious
+     - The row holds the move beyond that sample's own offset to 2 LSB.
+     - Not built. Pending under ``second-range``.
+   * - N5
+     - A DC sweep cannot pass a code through the 10-bit member's LOAD
+       flip-flops, and a transient sweep with mismatch would take days.
+     - serious
+     - The DC benches drive the 14 decoded lines as static sources, Icarus
+       checks all 1024 codes, and the transient benches run the front end
+       on transistors.
+     - Not built. Pending under ``ten-bit-member``.
+   * - H1
+     - Every bit leg carries a switch and the termination leg none, so
+       codes 64, 128 and 192 step by up to 0.2 LSB without mismatch, about
+       0.8 LSB at 10 bits.
+     - moderate (serious at 10 bits)
+     - At 8 bits none, since the INL and DNL rows hold (L3). At 10 bits a
+       matched always-on switch in the termination leg and a share in the
+       series resistors.
+     - Rows ``inl`` and ``dnl`` at 8 bits. At 10 bits not built, pending
+       under ``ten-bit-member``.
