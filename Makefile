@@ -2,6 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 TCLSH ?= tclsh
 PYTHON_EXE ?= python3
+GNUPLOT ?= gnuplot
 MAGIC ?= magic
 OPENVAF ?= openvaf
 PDK_ROOT ?= /opt/pdk
@@ -14,8 +15,7 @@ export PDK_ROOT
 main: layout
 	rm -rf build/main
 	$(SIGNOFF) sim signoff/rouse_ladder.toml settle --corner tt --out build/main
-	$(TCLSH) scripts/plot.tcl build/main/spec/settle/tt_cload_20p/settle.txt \
-		build/main/settle_tt.png "Time (ns)" "VOUT (V)" 1e9 1 0 2100
+	$(GNUPLOT) -c scripts/settle_steps.gp build/main/settle_tt.png build/main/spec/settle/tt_cload_20p
 	@echo "waveform: build/main/settle_tt.png"
 
 # GENERATED FILES
@@ -73,17 +73,18 @@ test: build layout model
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # DATASHEET PLOTS
-# Settling is drawn at tt and on the slowest corner of each edge (ss_hot
-# rising, ff_hot falling), carry at tt and on the fast, hot corner where its
-# glitch is largest, and the model against the transistors at tt and at
-# ff_cold, where they differ most. Two cores leave the machine to the other
-# runs.
+# Settling is drawn at tt and on the slowest corner of both edges (ss_hot),
+# carry at tt and on the fast, hot corner where its glitch is largest, the
+# model against the transistors at tt and at ff_cold, where the transistors
+# undershoot on the falling edge, and the output noise at tt at both end
+# codes and mid-scale. Two cores leave the machine to the other runs.
 SETTLE_RUNS := build/plots/settle/spec/settle
 CARRY_RUNS := build/plots/carry/spec/carry
+NOISE_RUNS := build/plots/noise/spec/noise
 
 plots: layout model
 	rm -rf build/plots
-	$(SIGNOFF) sim signoff/rouse_ladder.toml settle --corner tt,ss_hot,ff_hot --at cload=10p,20p,30p \
+	$(SIGNOFF) sim signoff/rouse_ladder.toml settle --corner tt,ss_hot --at cload=10p,20p,30p \
 		-j 2 --out build/plots/settle
 	$(SIGNOFF) sim signoff/rouse_ladder.toml loop --corner ss_hot --at cload=30p --at code=128 \
 		-j 2 --out build/plots/loop_ss_hot
@@ -94,25 +95,26 @@ plots: layout model
 		-j 2 --out build/plots/carry
 	$(SIGNOFF) sim analysis/psrr.toml psrr --corner tt -j 2 --out build/plots/psrr
 	$(SIGNOFF) sim signoff/rouse_ladder.toml model --corner tt,ff_cold -j 2 --out build/plots/model
-	$(TCLSH) scripts/plot.tcl $(SETTLE_RUNS)/tt_cload_20p/settle.txt \
-		doc/settle_tt.png "Time (ns)" "VOUT (V)" 1e9 1 0 2100
-	$(TCLSH) scripts/settle_edge.tcl doc/settle_rise.png 100e-9 1.1e-6 \
+	$(SIGNOFF) sim signoff/rouse_ladder.toml noise --corner tt --at code=0,128,255 -j 2 --out build/plots/noise
+	$(GNUPLOT) -c scripts/settle_steps.gp doc/settle_tt.png $(SETTLE_RUNS)/tt_cload_20p
+	$(GNUPLOT) -c scripts/settle_edge.gp doc/settle_rise.png up \
 		$(SETTLE_RUNS)/tt_cload_10p $(SETTLE_RUNS)/tt_cload_30p \
 		$(SETTLE_RUNS)/ss_hot_cload_10p $(SETTLE_RUNS)/ss_hot_cload_30p
-	$(TCLSH) scripts/settle_edge.tcl doc/settle_fall.png 1.1e-6 2.1e-6 \
+	$(GNUPLOT) -c scripts/settle_edge.gp doc/settle_fall.png down \
 		$(SETTLE_RUNS)/tt_cload_10p $(SETTLE_RUNS)/tt_cload_30p \
-		$(SETTLE_RUNS)/ff_hot_cload_10p $(SETTLE_RUNS)/ff_hot_cload_30p
-	$(TCLSH) scripts/loop_plot.tcl doc/loop_gain.png \
+		$(SETTLE_RUNS)/ss_hot_cload_10p $(SETTLE_RUNS)/ss_hot_cload_30p
+	$(GNUPLOT) -c scripts/loop.gp doc/loop_gain.png \
 		build/plots/loop_ss_hot/spec/loop/ss_hot_cload_30p_code_128.0 \
 		build/plots/loop_ff_cold/spec/loop/ff_cold_cload_10p_code_128.0
-	$(TCLSH) scripts/linearity_plot.tcl build/plots/linearity/spec/linearity/tt/linearity.txt \
-		doc/linearity_tt.png
-	$(TCLSH) scripts/carry_plot.tcl doc/carry.png 100e-9 500e-9 900e-9 \
+	$(GNUPLOT) -c scripts/linearity.gp doc/linearity_tt.png build/plots/linearity/spec/linearity/tt
+	$(GNUPLOT) -c scripts/carry.gp doc/carry.png \
 		$(CARRY_RUNS)/tt_carry_7.0_cload_30p $(CARRY_RUNS)/ff_hot_carry_7.0_cload_30p \
 		$(CARRY_RUNS)/ff_hot_carry_7.0_cload_30p_vdd_1.62
-	$(TCLSH) scripts/psrr_plot.tcl build/plots/psrr/spec/psrr/tt doc/psrr_tt.png
-	$(TCLSH) scripts/model_plot.tcl doc/model_steps.png \
+	$(GNUPLOT) -c scripts/psrr.gp doc/psrr_tt.png build/plots/psrr/spec/psrr/tt
+	$(GNUPLOT) -c scripts/model.gp doc/model_steps.png \
 		build/plots/model/spec/model/tt build/plots/model/spec/model/ff_cold
+	$(GNUPLOT) -c scripts/noise.gp doc/noise_tt.png \
+		$(NOISE_RUNS)/tt_code_0.0 $(NOISE_RUNS)/tt_code_128.0 $(NOISE_RUNS)/tt_code_255.0
 
 # RESISTANCE
 # Outside CI: the loop and settling benches at their worst corners, and the
@@ -196,6 +198,26 @@ mim-overlap: layout
 		test $$status -le 1 || exit 1; \
 	done
 	$(TCLSH) scripts/mim_overlap.tcl compare build/mim/loop_with build/mim/loop_without build/mim/compare.txt
+
+# DESIGN EQUATIONS
+# Outside CI: the datasheet's design equations evaluated on the operating
+# point at tt and ss_hot and set against the loop benches (schematic and
+# extracted), the inner loop bench and the model bench's edges and settling
+# times at the same corners. Two cores leave the machine to the other runs.
+.PHONY: equations
+EQ_CORNERS := tt,ss_hot
+EQ_LOOP := --corner $(EQ_CORNERS) --at code=128 --at cload=20p,30p -j 2
+
+equations: layout model
+	rm -rf build/equations
+	$(SIGNOFF) sim analysis/operating_point.toml operating_point --corner $(EQ_CORNERS) -j 2 \
+		--out build/equations/op
+	$(SIGNOFF) sim signoff/schematic.toml loop $(EQ_LOOP) --out build/equations/loop_schematic
+	$(SIGNOFF) sim signoff/rouse_ladder.toml loop $(EQ_LOOP) --out build/equations/loop
+	$(SIGNOFF) sim signoff/schematic.toml inner_loop $(EQ_LOOP) --out build/equations/inner
+	$(SIGNOFF) sim signoff/rouse_ladder.toml model --corner $(EQ_CORNERS) -j 2 --out build/equations/model
+	$(TCLSH) scripts/design_equations.tcl build/equations > build/equations/equations.txt
+	@cat build/equations/equations.txt
 
 # CROSSING CORNERS
 # Kept out of signoff/ so that CI does not run it. Two cores leave the

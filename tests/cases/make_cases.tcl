@@ -212,3 +212,63 @@ nodes supply_nodes.txt [concat $others $pieces]
 nodes supply_nodes_reversed.txt [concat [reversed $pieces] [reversed $others]]
 nodes supply_nodes_no_pieces.txt $others
 nodes supply_nodes_garbled.txt [concat $others {xdac.xbuffer.vdd__label5xn2 1.98e+0x}]
+
+# PLOTS
+# A settle run's output: full-scale steps at 100 ns and 1.1 us with time
+# constants of 10 and 15 ns, sampled every 0.5 ns for 200 ns after each step
+# and every 50 ns elsewhere, and the settling times that its measurement
+# prints, tau ln(255) to 1 LSB.
+set times {}
+foreach {start stop step} {0 100e-9 50e-9 100e-9 300e-9 0.5e-9 300e-9 1.1e-6 50e-9
+        1.1e-6 1.3e-6 0.5e-9 1.3e-6 2.1e-6 50e-9} {
+    set count [expr {round(($stop - $start) / $step)}]
+    for {set i 0} {$i < $count} {incr i} {
+        lappend times [expr {$start + $i * $step}]
+    }
+}
+lappend times 2.1e-6
+set pairs {}
+foreach t $times {
+    if {$t < 100e-9} {
+        set v [ideal 0]
+    } elseif {$t < 1.1e-6} {
+        set v [expr {[ideal 255] - $amplitude * exp(-($t - 100e-9) / 10e-9)}]
+    } else {
+        set v [expr {[ideal 0] + $amplitude * exp(-($t - 1.1e-6) / 15e-9)}]
+    }
+    lappend pairs [list $t $v]
+}
+write_pairs plot_settle.txt $pairs
+write_text plot_settle_figures.txt [format "up_ns = %.6g\ndown_ns = %.6g\n" \
+    [expr {10 * log(255)}] [expr {15 * log(255)}]]
+
+# A loop run's output: a gain of 80 dB with poles at 2 kHz and 40 MHz, 20
+# points a decade from 1 kHz to 1 GHz, and the crossing that the loop bench
+# prints, found by bisection on the magnitude.
+proc loop_gain {f} {
+    set magnitude [expr {1e4 / sqrt((1 + ($f / 2e3) ** 2) * (1 + ($f / 40e6) ** 2))}]
+    set phase [expr {-(atan($f / 2e3) + atan($f / 40e6)) * 180 / acos(-1)}]
+    return [list [expr {20 * log10($magnitude)}] $phase]
+}
+set lines {}
+for {set i 0} {$i <= 120} {incr i} {
+    set f [expr {1e3 * 10 ** ($i / 20.0)}]
+    lappend lines [format " %.15e  %.15e  %.15e" $f {*}[loop_gain $f]]
+}
+write_text plot_loop.txt [join $lines \n]\n
+set low 1e3
+set high 1e9
+for {set i 0} {$i < 60} {incr i} {
+    set middle [expr {sqrt($low * $high)}]
+    if {[lindex [loop_gain $middle] 0] > 0} {
+        set low $middle
+    } else {
+        set high $middle
+    }
+}
+write_text plot_loop_figures.txt [format "ugf_mhz = %.6g\npm_deg = %.6g\n" \
+    [expr {$low / 1e6}] [expr {180 + [lindex [loop_gain $low] 1]}]]
+
+# The same loop data stopped inside its 31st line
+set cut [lrange [regexp -all -inline {\S+} [lindex $lines 30]] 0 1]
+write_text plot_loop_cut_short.txt [join [lrange $lines 0 29] \n]\n[format " %s  %s\n" {*}$cut]
