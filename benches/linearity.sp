@@ -42,7 +42,7 @@ CLOAD vout 0 {cload}
 
 .control
 set num_threads=1
-save v(vout)
+save v(vout) i(vrefhs) i(vrefls)
 
 * A code that fails Newton from its neighbour falls back to gmin stepping.
 * Few iterations per point make that fallback start early.
@@ -54,6 +54,16 @@ option itl2=20
 option reltol=1e-6
 dc vcode 0 255 1
 wrdata linearity.txt v(vout)
+
+* STATIC REFERENCE CURRENT
+* The largest current that either reference sources or sinks over the codes,
+* the figure that the port table gives the reference driver.
+let ref_static_ua = 1e6 * max(vecmax(abs(i(vrefhs))), vecmax(abs(i(vrefls))))
+if not (ref_static_ua > 0 and ref_static_ua < 1e4)
+  echo "linearity: no reference current"
+  quit 1
+end
+echo "ref_static_ua = $&ref_static_ua"
 quit 0
 .endc
 

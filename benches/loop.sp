@@ -26,6 +26,7 @@ print v(vout) v(vlad) v(xbuffer.v1) v(xbuffer.v2) v(xbuffer.x) v(xbuffer.y)
 ac dec 40 1k 2g
 let tv = -v(vout) / v(vfb)
 let fvf = v(xbuffer.x) / v(xbuffer.v2)
+let stage2 = v(xbuffer.v2) / v(xbuffer.v1)
 alterparam inject = 1
 reset
 ac dec 40 1k 2g
@@ -54,6 +55,8 @@ while k < n
     let margin = 180 + phc
     if crossings = 0
       let ugf = fc
+      let first = k
+      let share = w
     end
     if margin < pm
       let pm = margin
@@ -78,6 +81,14 @@ while k < n
   let k = k + 1
 end
 
+* STAGE 2 AT THE FIRST CROSSING
+* The gain from V1 to V2 there gives the capacitance that V2 really carries,
+* wiring included, for the design equations.
+let s2db = db(ac1.stage2)
+let s2ph = 180 * cph(ac1.stage2) / pi
+let stage2_db = s2db[first - 1] + share * (s2db[first] - s2db[first - 1])
+let stage2_deg = s2ph[first - 1] + share * (s2ph[first] - s2ph[first - 1])
+
 let ugf_mhz = ugf / 1e6
 let fvf_peak_db = peak - fdb[0]
 let fvf_gain_db = fdb[0]
@@ -88,6 +99,8 @@ echo "crossings = $&crossings"
 echo "fvf_peak_db = $&fvf_peak_db"
 echo "fvf_gain_db = $&fvf_gain_db"
 echo "loop_gain_db = $&gain_db"
+echo "stage2_db = $&stage2_db"
+echo "stage2_deg = $&stage2_deg"
 quit 0
 .endc
 

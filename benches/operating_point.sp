@@ -100,6 +100,17 @@ let c3cd = @m.xdac.xbuffer.xstage1.xm3c.msky130_fd_pr__nfet_01v8_lvt[cdd] + @m.x
 let c7ad = @m.xdac.xbuffer.xstage1.xm7a.msky130_fd_pr__pfet_01v8[cdd] + @m.xdac.xbuffer.xstage1.xm7a.msky130_fd_pr__pfet_01v8[cgdo] + @m.xdac.xbuffer.xstage1.xm7a.msky130_fd_pr__pfet_01v8[capbd]
 let cd2_ff = 1e15 * (2 * c3g + c3cd + c7ad)
 
+let c7d = @m.xdac.xbuffer.xfvf.xm7.msky130_fd_pr__pfet_01v8[cdd] + @m.xdac.xbuffer.xfvf.xm7.msky130_fd_pr__pfet_01v8[cgdo] + @m.xdac.xbuffer.xfvf.xm7.msky130_fd_pr__pfet_01v8[capbd]
+let c9d = @m.xdac.xbuffer.xfvf.xm9.msky130_fd_pr__nfet_01v8_lvt[cdd] + @m.xdac.xbuffer.xfvf.xm9.msky130_fd_pr__nfet_01v8_lvt[cgdo] + @m.xdac.xbuffer.xfvf.xm9.msky130_fd_pr__nfet_01v8_lvt[capbd]
+let c10g = @m.xdac.xbuffer.xfvf.xm10.msky130_fd_pr__nfet_01v8[cgg] + @m.xdac.xbuffer.xfvf.xm10.msky130_fd_pr__nfet_01v8[cgso] + @m.xdac.xbuffer.xfvf.xm10.msky130_fd_pr__nfet_01v8[cgdo]
+let cy_ff = 1e15 * (c7d + c9d + c10g)
+
+* MIM CAPACITORS AT THE CORNER
+let cm1_ff = 1e15 * (@c.xdac.xbuffer.xcm1a.c1[capacitance] + @c.xdac.xbuffer.xcm1b.c1[capacitance])
+let cm2_ff = 1e15 * @c.xdac.xbuffer.xcm2.c1[capacitance]
+let cv2_mim_ff = 1e15 * @c.xdac.xbuffer.xstage2.xc2.c1[capacitance]
+let cy_mim_ff = 1e15 * @c.xdac.xbuffer.xfvf.xcy.c1[capacitance]
+
 * OPERATING POINT
 let vout_v = v(vout)
 let v1_v = v(xdac.xbuffer.v1)
@@ -141,6 +152,11 @@ echo "cx_ff = $&cx_ff"
 echo "cmirror_ff = $&cmirror_ff"
 echo "cfold_ff = $&cfold_ff"
 echo "cd2_ff = $&cd2_ff"
+echo "cy_ff = $&cy_ff"
+echo "cm1_ff = $&cm1_ff"
+echo "cm2_ff = $&cm2_ff"
+echo "cv2_mim_ff = $&cv2_mim_ff"
+echo "cy_mim_ff = $&cy_mim_ff"
 quit 0
 .endc
 

@@ -19,8 +19,9 @@ XM10 X Y VSS VSS sky130_fd_pr__nfet_01v8 l=0.5 w=40 nf=8 ad=5.8 as=6.96 pd=42.9 
 XM8 VDD Y V2 VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, so it catches V2 before the follower has let go; a wider device holds V2 no higher
 
 * LOOP COMPENSATION
-* gm9 Cy must exceed 2 gm10 Cx, and X carries Cm2 in series with V1.
+* The FVF's own loop has a damping of sqrt(gm9 Cy / (gm10 Cx)) / 2, where Cx
+* holds Cm2 in series with V1. With 0.46 pF here it is 0.57 at tt.
 * Top plate on Y, metal3 bottom plate on VSS.
-XCY Y VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.5 pF
+XCY Y VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.46 pF, with 0.17 pF of devices at Y
 
 .ends fvf

@@ -5,7 +5,7 @@ XM5 V2 V1 VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=40 nf=10 ad=5.8 as=6.96 pd
 
 * LOAD
 * 100 uA, so V2 can be pulled up as hard as the feedforward gate pulls it
-* down, at a fifth of the output branch.
+* down, at about a quarter of the output branch.
 XM6 V2 VBP VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=40 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ five bias units
 
 * INNER LOOP COMPENSATION
