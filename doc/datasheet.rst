@@ -244,10 +244,10 @@ margins with the wiring's resistance (at least 65.9 deg).
 Typical performance
 -------------------
 
-The curves below were drawn by ``make plots`` at commit 681b687 from
-``signoff sim`` runs of the project's benches, on the extracted buffer and
-the schematic ladder. The model plot also shows the model with its card
-fitted in the same run.
+The curves below were drawn by gnuplot in ``make plots`` at commit 42b5692
+from the data files of ``signoff sim`` runs of the project's benches, on the
+extracted buffer and the schematic ladder. The model plot also shows the
+model with its card fitted in the same run.
 
 .. figure:: settle_tt.png
 
@@ -257,20 +257,19 @@ fitted in the same run.
 .. figure:: settle_rise.png
 
    Approach of the rising full-scale step (code 0 to 255) to its final
-   value, with the 1 LSB band, at tt and on the slowest rising corner
-   (ss_hot), into 10 and 30 pF. The legend gives each settling time.
+   value, with the 1 LSB band, at tt and on the slowest corner (ss_hot), into
+   10 and 30 pF. The legend gives each settling time.
 
 .. figure:: settle_fall.png
 
-   The same for the falling step (code 255 to 0), at tt and on the slowest
-   falling corner (ff_hot). Into 30 pF the output undershoots by 20 to
-   25 LSB, off this scale, before it settles.
+   The same for the falling step (code 255 to 0). Into 30 pF the output
+   undershoots, off this scale, before it settles.
 
 .. figure:: loop_gain.png
 
    Loop gain and phase of the unity-gain follower at code 128 (Tian probe at
    VOUT), on the slow, hot corner with 30 pF and on the fast, cold corner
-   with 10 pF.
+   with 10 pF. Each 0 dB crossing is marked with its phase margin.
 
 .. figure:: linearity_tt.png
 
@@ -279,8 +278,7 @@ fitted in the same run.
 
 The steps of the INL at codes 64, 128 and 192 come from the switches. Every
 leg carries the same on-resistance, but the series resistors would need
-half of it to keep the ladder's ratios, so each major carry steps by up to
-0.2 LSB.
+half of it to keep the ladder's ratios, so each major carry steps.
 
 .. figure:: carry.png
 
@@ -291,24 +289,46 @@ half of it to keep the ladder's ratios, so each major carry steps by up to
 .. figure:: model_steps.png
 
    The behavioural model against the transistors on the same full-scale
-   steps into 20 pF, at tt and at ff_cold, where the falling edges differ
-   most (see `Behavioural model`_).
+   steps into 20 pF, at tt and at ff_cold, where the transistors undershoot
+   on the falling edge (see `Behavioural model`_).
 
 .. figure:: buffer_layout.png
 
-   The drawn buffer core, 283.8 x 85.5 um (``make layout-plot`` at commit
-   681b687). Its floorplan and matching are described in the buffer layout
-   notes.
+   The drawn buffer core, 24,252 um2 (area from ``signoff run
+   signoff/buffer.toml`` at commit CICOMMIT, picture from ``make layout-plot``
+   at commit 681b687, the same layout). Its floorplan and matching are
+   described in the buffer layout notes.
+
+Output noise
+~~~~~~~~~~~~
+
+The output noise comes from ``.noise`` at a static code, on the whole DAC in
+its follower loop with the extracted buffer and 20 pF. The references and
+the bias are ideal bench sources. The bench first checks that a lone
+res_high_po unit of the ladder makes exactly the 4kTR noise of its
+resistance, so that the ladder's noise is counted. Integrated from 1 kHz to
+100 MHz it is NOISE_TYP_UV uV rms (NOISE_TYP_LSB LSB) at tt and code 128, and at
+most NOISE_WORST_UV uV rms (NOISE_WORST_LSB LSB, NOISE_WORST_WHERE) over the five corners and
+codes 0, 128 and 255, against our own row of 0.25 LSB (``signoff run
+signoff/rouse_ladder.toml`` at commit CICOMMIT). The density is NOISE_1K nV/sqrt(Hz)
+at 1 kHz and NOISE_1M nV/sqrt(Hz) at 1 MHz (tt, code 128). The density
+falls by less than a factor of two from 1 MHz to 100 MHz (see the plot),
+so the top decade holds most of the integral, which therefore depends on
+the band's upper limit.
+
+.. figure:: noise_tt.png
+
+   Output noise density at tt into 20 pF at codes 0, 128 and 255, with the
+   integrated noise from 1 kHz to 100 MHz in the legend.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~
 
-Supply rejection from VDD to VOUT at code 128 into 20 pF is 51.3 dB at
-1 MHz and 31.6 dB at 10 MHz at tt (``signoff sim analysis/psrr.toml psrr
---corner tt`` in ``make plots`` at commit 681b687, with 2 Ohm references and a 10 uA bias
-that does not move with VDD). It is about 71 dB below 10 kHz and falls to
-about 27 dB near 40 MHz. There is no row for it, so it is a typical figure
-only.
+Supply rejection from VDD to VOUT at code 128 into 20 pF is PSRR_1M dB at
+1 MHz and PSRR_10M dB at 10 MHz at tt (``signoff sim analysis/psrr.toml psrr
+--corner tt`` in ``make plots`` at commit 42b5692, with 2 Ohm references and
+a 10 uA bias that does not move with VDD). There is no row for it, so it is
+a typical figure only.
 
 .. figure:: psrr_tt.png
 
@@ -476,289 +496,362 @@ transistors differ from the model as described above.
 Design equations
 ----------------
 
-These equations and their figures describe the buffer as it stood at
-commit 16c6f20. Since then the fold sources went to 100 uA and the tail to
-70 uA, stage 2 went to 100 uA with 0.25 pF on V2, the feedforward device
-doubled and the V2 catch was added (see `Changes from the published
-design`_). The derivation for the present circuit is open on the pending
-list.
+The buffer is sized forward from the specification's rows, with design
+values from the operating-point bench (gm/Id and currents of each device,
+device capacitances and the kit's MIM values at the corner, schematic,
+code 128). ``make equations`` evaluates every equation below on that bench
+at tt and ss_hot and prints each derived figure beside the bench figure
+that checks it at the same corner and load: the loop bench on the
+schematic (``signoff/schematic.toml``) and on the extracted buffer, the
+inner loop bench, and the model bench's edges and settling times. The
+figures here come from ``make equations`` at commit EQCOMMIT. The derived
+figures use the schematic's capacitances, so the schematic bench checks the
+equations and the extracted bench adds the wiring.
 
-The compensation follows the analysis of RNMC with a flipped voltage
-follower in *Analysis and Design of CMOS Multistage Amplifiers* (Chapter 3,
-Section 3.2.2), whose equation numbers are quoted below. The figures come
-from runs at commit 16c6f20 at code 128:
+The notation follows *Analysis and Design of CMOS Multistage Amplifiers*
+(Chapter 3, Section 3.2.2). gm1 is one input device, gm2 the stage-2
+device XM5, gm3 the pull-up's transconductance from V2 (XM11 times the 1:4
+mirror), gmff the feedforward device XMFF, C1 and C2 the device
+capacitance at V1 and V2 (C2 includes the 0.25 pF MIM capacitor), Cx and Cy
+the FVF's nodes, and CL the load.
 
-- the operating-point bench on the schematic,
-  ``signoff sim analysis/operating_point.toml operating_point --corner tt``
-  and the same with ``--corner ss_hot``. The extraction adds capacitance
-  only, so the operating point is that of the drawn buffer too.
-- the loop bench on the extracted buffer,
-  ``signoff sim signoff/rouse_ladder.toml loop --corner tt --at cload=20p,30p --at code=128``
-  and the same at ss_hot.
+Unity-gain frequency and slew rate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Cm1 and Cm2 are the kit's MIM values at each corner (2.0 fF/um2 at tt and
-2.23 fF/um2 on the high-capacitance corner, with the kit's edge growth) plus
-the extracted wiring between the same nodes (149 fF for Cm1, 23 fF for
-Cm2). C2 is the capacitance at V2 that the loop run itself shows. The ratio
-V2/V1 at the crossing with 30 pF (25.0 at 110.7 degrees at ss_hot, 22.9 at
-107.7 degrees at tt, printed by a copy of that run's deck, not committed)
-gives 0.143 pF at ss_hot and 0.144 pF at tt. The bench's device
-capacitances at V2 (74 fF) and the extracted wiring (58 fF) add to
-0.132 pF.
+The binding row is the loop's unity-gain frequency, at least 15 MHz with
+20 pF at every corner. Settling needs less. A full-scale step slews at
+SR = I_tail / Cm1 until the error falls to the pair's linear range
+V_lin = I_tail / gm1, and then settles with the loop's time constant, so
 
-.. list-table::
-   :header-rows: 1
-   :widths: 52 24 24
+    t_settle = t_ladder + (0.4 V - V_lin) / SR + ln(V_lin / 1 LSB) / (2 pi f_u)
 
-   * - Quantity
-     - tt
-     - ss_hot
-   * - gm1, input pair device XM1 (tail 77.7 / 76.4 uA)
-     - 0.503 mS
-     - 0.442 mS
-   * - gm2, second stage XM5 (39.1 / 38.5 uA)
-     - 0.516 mS
-     - 0.455 mS
-   * - Second-stage gain gm2 ro2
-     - 37.2 dB
-     - 36.6 dB
-   * - gm9 and gm10, FVF follower and shunt (98.0 / 96.6 uA)
-     - 1.77 and 1.50 mS
-     - 1.55 and 1.31 mS
-   * - FVF output resistance 1 / (gm9 gm10 ro9)
-     - 9.6 Ohm
-     - 11.6 Ohm
-   * - gm11, stage-3 common source (83.5 / 85.4 uA)
-     - 1.03 mS
-     - 0.93 mS
-   * - gm13, PMOS output devices XM13A to XM13D (358 / 357 uA)
-     - 2.84 mS
-     - 2.52 mS
-   * - gmff, feedforward output device (358 / 357 uA)
-     - 4.78 mS
-     - 4.23 mS
-   * - gm3 = gm11 gm13 / gm12, output transconductance from V2
-     - 4.35 mS
-     - 3.84 mS
-   * - Cm1, Cm2, C2
-     - 3.14, 0.525, 0.144 pF
-     - 3.51, 0.590, 0.143 pF
-   * - Loop unity-gain frequency, 20 and 30 pF
-     - 23.9 and 24.1 MHz
-     - 18.8 and 18.9 MHz
-   * - Phase margin, 20 and 30 pF
-     - 72.1 and 67.9 deg
-     - 74.0 and 70.4 deg
+With GBW = gm1 / Cm1 (Eq. 3.10), SR / (2 pi GBW) = I_tail / gm1 =
+2 / (gm/Id), so the pair's gm/Id alone sets the slewing share. At 12 /V the
+linear range is 167 mV at ss_hot, and 150 ns needs only f_u above 5.6 MHz
+(8.9 MHz for the 100 ns stretch row). We therefore design for f_u = 18 MHz at ss_hot with
+20 pF, 20 % above the row, which leaves room for the wiring's share of Cm1.
 
-Cm1
-~~~
-
-We budget 75 ns at ss_hot with 20 pF for the linear settling of a 0.4 V
-step to 1 LSB, which is ln 256 = 5.5 time constants plus ringing. That
-needs a loop unity-gain frequency of at least 18 MHz there. From tt to
-ss_hot gm1 falls by 12 % and the MIM capacitance rises by 12 %, so we design
-for GBW = gm1/Cm1 = 25 MHz at tt (Eq. 3.10). With gm1 = 0.503 mS that
-gives Cm1 = 3.2 pF. We draw 3 pF as two 1.5 pF plates of 27.2 um, because
-one plate is at most 30 um on a side.
-
-The resulting gm1/Cm1 is 25.5 MHz at tt and 20.1 MHz at ss_hot. The loop
-bench measures 23.9 and 18.8 MHz with 20 pF, 6 % below, and the figure moves
-by less than 1 % from 20 to 30 pF, as Eq. 3.10 predicts for a GBW that does
-not depend on the load.
-
-Cm2 and the FVF
-~~~~~~~~~~~~~~~
-
-In plain RNMC, Cm2 runs from V1 to V2, and the current that it feeds
-forward into V2 gives a right-half-plane zero (Eq. 2.6). With our gm2, gm3,
-Cm1 and Cm2 that zero would sit at 83 MHz at ss_hot, 4.4 times the
-unity-gain frequency, and cost about 13 degrees. Here Cm2 goes to the FVF
-output X, so its current comes from the FVF and not from V2, and the
-forward path through Cm2 is gone. X follows V2 with a gain of 0.990 and
-0.6 degrees of lag at the crossing (ss_hot, 30 pF). The FVF's output
-resistance makes gm3 rFVF = 0.045, so the term gm3 rFVF Cm1 of Eq. 3.6 is
-0.16 pF against CL + Cm1 = 33.5 pF and can be dropped.
-
-Cm2 then sets two non-dominant poles. The first, wp2 = gm3 Cm1 /
-(Cm2 (CL + Cm1)) from Eq. 3.6, falls as Cm2 grows. The second is the pole
-that the inner loop leaves at V2, near gm2 Cm2 / (C2 (Cm1 + Cm2)), which
-rises with Cm2. Eq. 3.7 neglects C2, but in this circuit C2 sets that pole.
-The product of the two hardly depends on Cm2, so Cm2 mainly sets their
-spacing. With Cm2 = 0.5 pF they are at 108 and 73 MHz at ss_hot and 30 pF.
-That is close enough for them to form a complex pair, and the second-order
-term of the denominator with C2 kept puts it at 89 MHz (4.7 times the
-unity-gain frequency) with Q = 0.98.
+- Cm1 is two MIM plates of the largest size, 3.0 pF, 3.36 pF at ss_hot.
+  Cm1 much larger than C1 (0.62 pF) keeps V1 set by the Miller capacitor.
+- gm1 = 2 pi f_u Cm1 = 0.380 mS at ss_hot. The LVT pair at L = 0.75 um
+  gives gm/Id = 12.0 /V there, so the tail needs 63.6 uA. We take seven
+  half units of the bias, 70 uA (66.9 uA at ss_hot).
+- SR = 4 pi f_u / (gm/Id) = 18.9 V/us at the target. With the drawn tail it
+  is 19.9 V/us at ss_hot and 22.7 V/us at tt, for both edges, because the
+  fold carries more than the whole tail.
 
 Output transconductance
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-We place wp2 at no less than 4 times the unity-gain frequency with 30 pF on
-the slow, hot corner. With Eq. 3.6 this needs
+With the FVF stiff (X = V2) and C1 and C2 kept, the loop gain above its
+dominant pole is
 
-    gm3 >= 4 (2 pi 18.9 MHz) Cm2 (CL + Cm1) / Cm1 = 2.68 mS.
+    T(s) = (gm1 / (s Cm1)) (1 + a1 s - a2 s^2) / (1 + b1 s + b2 s^2)
 
-The transconductance from V2 to VOUT is that of XM11 times the gain of the
-1:4 PMOS mirror, 3.84 mS at ss_hot with 85 uA in XM11 and 357 uA in the
-output devices, so wp2 = 108 MHz, 5.7 times the unity-gain frequency. The
-feedforward device idles at the same current, and the two output devices
-together give gm13 + gmff = 6.75 mS. Only gm3 enters wp2, because the
-feedforward device is driven from V1, which swings 25 times less than V2 at
-the crossing. There it carries about 4 % of the output's signal current.
+    b1 = Cm2 (CL + Cm1) / (gm3 Cm1) + gmff C2 / (gm2 gm3)
+    b2 = C2 (Cm1 CL + (Cm2 + C1)(CL + Cm1)) / (gm2 gm3 Cm1)
+    a1 = gmff C2 / (gm2 gm3),  a2 = Cm1 C2 / (gm2 gm3)
 
-Right-half-plane zero
-~~~~~~~~~~~~~~~~~~~~~
+The first term of b1 is the published first non-dominant pole
+wp2 = gm3 Cm1 / (Cm2 (CL + Cm1)) (Eq. 3.6 with gm3 rFVF negligible). The
+second pole, wp3 = b1 / b2, sits at V2. We place wp2 at no less than 4 times
+gm1 / Cm1 with 30 pF at ss_hot, which needs
 
-Eq. 3.9 moves the remaining zero up to the second-stage gain gm2 ro2 times
-gm3/Cm1, for an FVF whose gm2 gm3 rFVF^2 Cm2 is much larger than Cm1. Ours
-is far stiffer (gm2 gm3 rFVF^2 Cm2 is 0.00014 pF against Cm1 = 3.5 pF), so
-we take only the argument of Eqs. 3.8 and 3.9. Near the zero the second
-stage's gain is set by C2, gm2/(w C2) rather than gm2 ro2, so the zero lies
-where gm3 gm2/(w C2) = w Cm1, at the square root of gm2 gm3/(C2 Cm1). That
-is 297 MHz at ss_hot.
+    gm3 >= 4 (gm1 / Cm1) Cm2 (CL + Cm1) / Cm1 = 2.68 mS
 
-The feedforward current is in phase with the pull-up's, so it adds to the
-path that Cm1 opposes. The numerator becomes
-Cm1 C2 s^2 - gmff C2 s - gm2 gm3, with a right-half-plane zero at 408 MHz
-(22 times the unity-gain frequency, 2.7 degrees of lag) and a
-left-half-plane zero at 216 MHz (5.0 degrees of lead). The simpler bound
-gmff/Cm1 (192 MHz) would hold only if the pull-up path were absent.
+gm3 is XM11's gm times the mirror's 1:4, which is (gm/Id of XM11) times the
+output current. At 11.0 /V that needs 243 uA. The output branch is set by
+the feedforward device, four times XM5 on the same V1, and carries 352 uA at
+ss_hot, so gm3 = 3.88 mS (3.82 mS from the bench's own gm13 / gm12). The
+feedforward device idles at the same current at 14.8 /V, so
+gmff = 5.23 mS.
 
-Check against the loop bench
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The zeros are the roots of Cm1 C2 s^2 - gmff C2 s - gm2 gm3:
 
-At the measured crossing the estimate adds up the phase of the pole pair,
-the two zeros, the stage-3 mirror pole (gm12 over 0.19 pF at D11, 499 MHz
-at ss_hot, 2.2 degrees), the fold node of the first stage (522 MHz,
-2.1 degrees) and the doublet of the fold mirror (pole at 158 MHz and zero at
-twice that, 3.4 degrees). The fold mirror carries 0.90 pF at D2, because its
-gates are 1.5 um long for offset, so its doublet sits at only 8.4 times the
-unity-gain frequency.
+    wz = gmff / (2 Cm1) +- sqrt((gmff / (2 Cm1))^2 + gm2 gm3 / (Cm1 C2))
+
+Without the feedforward device they would be a symmetric pair at
+sqrt(gm2 gm3 / (Cm1 C2)), 322 MHz at ss_hot. gmff splits them, so the
+right-half-plane zero moves up to 469 MHz (24 times the crossing) and a
+left-half-plane zero appears at 222 MHz. Both scale with the square root
+of gm3, and the right-half-plane zero rises further with gmff.
+
+.. list-table:: Poles and zeros from design values
+   :header-rows: 1
+
+   * - Corner, load
+     - gm1 / Cm1
+     - wp2, wp3
+     - Pair, Q
+     - Zeros (right, left)
+   * - tt, 20 pF
+     - 24.1 MHz
+     - 178, 97 MHz
+     - 131 MHz, 1.01
+     - 593, 279 MHz
+   * - tt, 30 pF
+     - 24.1 MHz
+     - 124, 94 MHz
+     - 108 MHz, 0.93
+     - 593, 279 MHz
+   * - ss_hot, 20 pF
+     - 18.9 MHz
+     - 154, 80 MHz
+     - 111 MHz, 1.01
+     - 469, 222 MHz
+   * - ss_hot, 30 pF
+     - 18.9 MHz
+     - 108, 77 MHz
+     - 91 MHz, 0.94
+     - 469, 222 MHz
+
+wp2 and wp3 lie close enough to form a complex pair, at 4.4 to 5.8 times
+the crossing with a Q of 0.93 to 1.01. That meets the budget of 4 times the
+crossing for the first non-dominant pole. C2 is 0.36 to 0.39 pF, above the
+plan's 0.1 pF, on purpose for the inner loop below, so wp3 on its own is at
+3.8 to 4.2 times the crossing.
+
+Cm2, C2 and Cy
+~~~~~~~~~~~~~~
+
+The product wp2 wp3 is close to gm2 gm3 / (C2 CL) whatever Cm2 is, so Cm2
+sets the spacing of the two poles. With 0.5 pF they sit within a factor of
+two of each other and form the pair above. A larger Cm2 pulls wp2 down
+towards the crossing.
+
+Cm2 also closes the inner Miller loop, from V1 through stage 2 to V2, the FVF
+to X and back through Cm2 to V1. Broken between X and Cm2 with the outer
+loop closed, its return ratio is
+
+    T_in(s) = H(s) gm2 Cm2 (CL + Cm1) s^2 / (C2 D(s))
+
+where H(s) is the FVF's gain from V2 to X and D(s) is the cubic of the
+outer loop with Cm2's path removed. Above the outer pair it falls as
+gm2 Cm2 / (w C2 C_V1), with C_V1 the capacitance that V1 sees, so C2 sets
+where the inner loop crosses 0 dB. It must cross well below the FVF's own
+resonance
+
+    w_fvf = sqrt(gm9 gm10 / (Cx Cy)),  damping = sqrt(gm9 Cy / (gm10 Cx)) / 2
+
+where Cx holds Cm2 in series with V1's capacitance (0.57 pF at tt). The
+0.25 pF MIM capacitor on V2 puts the crossing at 164 to 188 MHz at tt,
+against an FVF resonance at 435 MHz. With V2 carrying its devices alone the
+same equations give a crossing at 565 MHz with 30 deg at tt and 10 pF,
+above the FVF's resonance, which is how the schematic oscillated before
+the capacitor went in (design review B2).
+
+Cy sets the FVF's damping. For a damping of 0.5 it must be at least
+gm10 Cx / gm9, 0.48 pF at tt and 0.53 pF at ss_hot. The drawn 0.46 pF MIM
+capacitor with the devices at Y gives 0.63 and 0.69 pF, and a damping of
+0.57 at both corners.
+
+Check against the benches
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop and inner loop figures are evaluated on the full small-signal
+model (the three nodes above, the FVF's two, stage 1's fold pole and mirror
+doublet and the pull-up mirror's pole), with the crossing taken as the
+benches take it. The error is derived minus measured.
 
 .. list-table::
    :header-rows: 1
+   :widths: 34 14 14 14 24
 
-   * - Case
-     - gm1/Cm1
-     - Measured UGF
-     - Estimated PM
-     - Measured PM
-   * - tt, 20 pF
-     - 25.5 MHz
-     - 23.9 MHz
-     - 73.1 deg
-     - 72.1 deg
-   * - tt, 30 pF
-     - 25.5 MHz
-     - 24.1 MHz
-     - 69.5 deg
-     - 67.9 deg
-   * - ss_hot, 20 pF
-     - 20.1 MHz
-     - 18.8 MHz
-     - 75.2 deg
-     - 74.0 deg
-   * - ss_hot, 30 pF
-     - 20.1 MHz
-     - 18.9 MHz
-     - 71.9 deg
-     - 70.4 deg
+   * - Figure, case
+     - Derived
+     - Schematic bench
+     - Extracted bench
+     - Error against the schematic
+   * - UGF, tt, 20 pF
+     - 24.6 MHz
+     - 22.9 MHz
+     - 21.9 MHz
+     - +7.1 %
+   * - UGF, ss_hot, 30 pF
+     - 19.3 MHz
+     - 18.1 MHz
+     - 17.4 MHz
+     - +6.7 %
+   * - Phase margin, tt, 30 pF
+     - 72.3 deg
+     - 71.5 deg
+     - 69.8 deg
+     - +0.8 deg
+   * - Phase margin, ss_hot, 30 pF
+     - 74.4 deg
+     - 73.5 deg
+     - 72.0 deg
+     - +0.9 deg
+   * - FVF peaking, tt, 30 pF
+     - 2.07 dB
+     - 1.86 dB
+     - 2.15 dB
+     - +0.22 dB
+   * - C2 from V2 / V1 at the crossing, ss_hot, 30 pF
+     - 0.391 pF
+     - 0.403 pF
+     - 0.533 pF
+     - -3.2 %
+   * - Inner loop crossing, tt, 30 pF
+     - 171 MHz
+     - 164 MHz
+     -
+     - +4.4 %
+   * - Inner loop margin, tt, 30 pF
+     - 66.6 deg
+     - 69.4 deg
+     -
+     - -2.8 deg
+   * - 20 to 80 % edge, rising, ss_hot, 20 pF
+     - 17.3 V/us
+     -
+     - 15.1 V/us
+     - +14.7 % (extracted)
+   * - Settling, rising, ss_hot, 20 pF
+     - 55.3 ns
+     -
+     - 58.9 ns
+     - -6.1 % (extracted)
+   * - Settling, falling, ss_hot, 20 pF
+     - 55.3 ns
+     -
+     - 57.1 ns
+     - -3.0 % (extracted)
 
-The estimated phase margins are 1.0 to 1.5 degrees above the measured
-ones. The estimate leaves out the FVF's own poles and the smaller device
-parasitics. Without the first stage's fold node and doublet it would be
-6.6 to 8.0 degrees high. The output node checks more closely. With the
-run's own V2/V1, its equation gives VOUT/V1 = 24.6 at 22.9 degrees at the
-ss_hot, 30 pF crossing, within 7 % and 0.3 degrees of the run's 23.1 at
-23.2 degrees.
+Over both corners and loads the derived figures stay within these errors
+of the schematic bench: UGF +6.6 to +7.2 %, phase margin +0.8 to +1.0 deg,
+FVF peaking +0.15 to +0.22 dB, C2 -3.1 to -3.3 %, inner loop crossing
++4.1 to +4.4 % and its margin -2.8 to -3.0 deg. The UGF is high because the
+model leaves out the overlap capacitances that add to Cm1 and the pair's
+tail node. Against the extracted bench the UGF is 11 to 12 % high and the
+margin 2.3 to 2.6 deg high, because the wiring adds about 0.13 pF to V2 and
+a few per cent to Cm1. The edge and settling estimates hold within 18 %
+(tt falling, 40.3 ns measured, is the largest settling error at +13 %), since
+the pair leaves its linear range gradually rather than at V_lin.
+
+Where the published analysis does not apply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Eq. 3.2 takes C1 and C2 much smaller than Cm1 and Cm2. Here C2 is 0.36
+  to 0.39 pF against Cm2 = 0.5 pF, on purpose, so C2 stays in b2 and sets
+  wp3.
+- Eq. 3.3 models the FVF as a resistance rFVF. Ours is stiff, 9.6 Ohm at tt
+  and 11.6 Ohm at ss_hot (gm3 rFVF = 0.04), so the published wp3 of Eq. 3.7,
+  which grows as 1 / rFVF, lies at tens of GHz and is not the pole that
+  matters. Its zeros (Eqs. 3.8 and 3.9) come from the current of Cm2
+  through rFVF. Here that current is negligible, and the zeros come instead
+  from Cm1 against the two forward paths, as above. The published
+  right-half-plane zero of Eq. 3.9 does not apply.
+- The published text states that the feedforward device affects only the
+  large signal. Ours idles at the pull-up's current with gmff = 5.2 mS,
+  more than gm3, so it enters b1 (more damping of the pair), lifts the
+  right-half-plane zero and adds a left-half-plane one.
+- The FVF's own loop and the inner Miller loop are not in the published
+  analysis. Both have benches of their own here (the loop bench's FVF
+  peaking and the inner loop bench).
 
 Changes from the published design
 ---------------------------------
 
 The buffer follows proposed amplifier 1 of *Analysis and Design of CMOS
 Multistage Amplifiers* (Chapter 3, RNMC with a flipped voltage follower), a
-0.18 um design at 1.5 V with Cm1 = 12.5 pF and Cm2 = 2.2 pF into 100 pF,
-shown in simulation only. The R-2R ladder and its drivers are our own. These
-are the changes and their reasons.
+0.18 um design at 1.5 V into 100 pF, shown in simulation only. The published
+column gives its Table 3.1 and Section 3.2 as written there. Our figures are
+at tt from the runs named above.
 
-.. list-table::
+.. list-table:: Amplifier
    :header-rows: 1
-   :widths: 22 39 39
+   :widths: 16 26 30 28
 
    * - Part
-     - Change
+     - Published design
+     - This design
      - Reason
    * - Process and supply
+     - 0.18 um CMOS, 1.5 V
      - SKY130 1.8 V devices, 1.62 to 1.98 V, -20 to 85 C
      - the target process of the receive path
-   * - Load and compensation
-     - 10 to 30 pF, Cm1 = 3 pF (two 1.5 pF plates of cap_mim_m3_1) and
-       Cm2 = 0.5 pF
-     - gm1/Cm1 near 25 MHz at tt for the settling time, and a plate is at
-       most 30 um on a side (see `Design equations`_)
+   * - Load and bandwidth
+     - 100 pF, GBW 20 MHz, 64 deg, slew rate 10 V/us, 3.8 mW
+     - 10 to 30 pF, UGF 21.9 MHz with 20 pF, at least 66 deg, slew rate
+       I_tail / Cm1 = 22.7 V/us, 1.67 mW
+     - the decoupled threshold lines of the receive path, and a full-scale
+       step within 150 ns
+   * - Compensation
+     - Cm1 = 12.5 pF, Cm2 = 2.2 pF
+     - Cm1 = 3.0 pF (two 1.5 pF plates of cap_mim_m3_1), Cm2 = 0.5 pF
+     - Cm1 from the unity-gain frequency at ss_hot and Cm2 from the pole
+       spacing (see `Design equations`_); a plate is at most 30 um on a side
    * - First stage
-     - LVT PMOS pair with its wells at VDD and a 70 uA tail, folded into
-       NMOS cascodes over a low-voltage cascode mirror, with 100 uA fold
-       sources
-     - the tail keeps its headroom at code 255 on the slow, cold corner,
-       and the pair keeps its own at code 0 on the fast corners at 1.62 V.
-       The fold carries more than the whole tail, so a slewing pair never
-       cuts off a cascode, and the lower tail eases the falling step into
-       the load
+     - differential pair M1 and M2 (100 / 0.35 um) with a current-mirror
+       load
+     - LVT PMOS pair (60 / 0.75 um) with its wells at VDD and a 70 uA tail,
+       folded into NMOS cascodes over a low-voltage cascode mirror, with
+       100 uA fold sources
+     - the tail keeps its headroom at code 255 on the slow, cold corner and
+       the pair its own at code 0 on the fast corners at 1.62 V. The fold
+       carries more than the whole tail, so a slewing pair never cuts off a
+       cascode and both edges slew at I_tail / Cm1
    * - First-stage lengths
-     - pair at L = 0.75 um, fold mirror at 1.5 um, fold sources at 2 um
+     - 0.35 um pair and mirror
+     - pair at 0.75 um, fold mirror at 1.5 um, fold sources at 2 um
      - untrimmed offset, to which the mirror, the fold sources and the pair
-       contribute in that order, while larger devices would load the fold
-       nodes and cost more phase
-   * - Flipped voltage follower
-     - NMOS (LVT follower, regular-VT shunt, PMOS source) instead of PMOS,
-       at 100 uA, with 0.5 pF at its internal node Y
-     - its bias window is set by NMOS gate-source voltages and no longer
-       moves with VDD, and the current and the capacitor at Y damp its own
-       loop and keep its output impedance low
-   * - FVF follower body
-     - the follower sits in its own p-well over deep n-well, with its body
-       tied to X
-     - with the body at VSS the follower lost 1.4 dB to body effect and X
-       fell to the shunt's Vdsat
+       contribute in that order
    * - Second stage
-     - NMOS common source at 100 uA with a 0.25 pF MIM capacitor from V2 to
-       VSS
-     - without the capacitor the inner Miller loop (V1, V2, X and back
-       through Cm2) crossed 0 dB on the FVF's own resonance and the
-       schematic oscillated at 10 pF. The current lets V2 be pulled up as
-       hard as the feedforward gate pulls it down
+     - common source M7 (60 / 0.35 um) with M8 (10 / 1 um)
+     - NMOS common source (40 / 0.5 um) at 100 uA with a 0.25 pF MIM
+       capacitor on V2
+     - the capacitor holds the inner Miller loop's crossing below the FVF's
+       resonance (see `Cm2, C2 and Cy`_), and the current lets V2 be pulled
+       up as hard as the feedforward gate pulls it down
+   * - Flipped voltage follower
+     - M9 to M11 (15 / 1 and 35 / 1 um) with PMOS input and shunt devices,
+       modelled as a resistance rFVF
+     - NMOS (LVT follower 60 / 0.5 um in its own p-well over deep n-well
+       with its body on X, regular shunt 40 / 0.5 um, PMOS source) at
+       100 uA, with 0.46 pF at Y
+     - its bias window is set by NMOS gate-source voltages and does not
+       move with VDD. The current and Cy give a stiff output (9.6 Ohm) and a
+       damped loop of its own. With the body at VSS the follower lost gain
+       to body effect and X fell to the shunt's Vdsat
    * - V2 catch
-     - an LVT NMOS from VDD to V2 with its gate on the FVF's node Y, off at
-       rest
+     - none
+     - LVT NMOS (4 / 0.5 um) from VDD to V2, gate on Y, off at rest
      - on a falling full-scale step stage 2 pulls V2 out of the FVF's
-       window and Y rises. The catch then holds V2 near 0.55 V, so the
-       pull-up and the FVF come back sooner
-   * - Output stage
-     - stage-3 common source into a 1:4 PMOS mirror that pulls up, and a
-       feedforward NMOS that pulls down, four times the stage-2 input device
-       at 2.5 uA/um and on the same gate node V1
-     - the pull-up's gm3 places wp2 above 4 times the unity-gain frequency
-       at 30 pF on the slow, hot corner (see `Design equations`_), and V1
-       sets the feedforward device's idle current to match the pull-up's
-       without a bias of its own. At the low current density V1 moves less
-       to sink a slewing load
-   * - Drawn core
-     - the whole buffer is one Magic cell drawn from the kit's generators,
-       with the input pair as a common-centroid array (ABBABAAB of
-       two-finger units, a dummy finger at each end), the fold mirror and
-       fold sources interdigitated with dummies, XM12 in the middle of the
-       output mirror, the capacitors beside their devices, wide supply
-       straps with via arrays, and the output stage on supply rails of its
-       own that meet the others only at the pins
-     - the offset is untrimmed, and a common centroid cancels linear
-       gradients across each matched pair, while the MIM bottom plates,
-       which carry the larger parasitic, sit on the low-impedance nodes
-       (VOUT, X, VSS)
-   * - Use
-     - unity-gain buffer of an R-2R ladder with a feedback port VFB, tied to
-       VOUT at the top level
-     - the DAC's output stage, and the separate VFB port lets the loop
-       bench open the loop at VOUT
+       window and Y rises. The catch then holds V2 up, so the pull-up and
+       the FVF come back sooner
+   * - Third stage
+     - non-inverting stage of M12 (12 / 0.35 um), M14 and M15 (20 / 1 um)
+     - NMOS common source (16 / 0.5 um) into a 1:4 PMOS mirror at 0.25 um
+       that pulls up, 354 uA in the output branch
+     - gm3 places the first non-dominant pole above 4 times the crossing at
+       30 pF on the slow, hot corner, and the short mirror keeps its own
+       pole high
+   * - Feedforward device
+     - M13 (150 / 0.35 um) on the first stage's output, stated to affect
+       the large signal only
+     - LVT NMOS (160 / 0.5 um) on V1, four times the stage-2 device at the
+       same density, idling at the pull-up's current with gmff = 5.9 mS
+     - V1 sets its idle current without a bias of its own. At this gm it
+       enters the small-signal transfer function (see `Where the published
+       analysis does not apply`_)
+   * - Small-signal analysis
+     - Eq. 3.3 with C1 and C2 neglected and the FVF as rFVF
+     - C2 kept, the FVF stiff and with its own loop, gmff kept, and the
+       inner Miller loop given a bench of its own
+     - the published poles and zeros do not describe this circuit (see
+       `Design equations`_)
+
+The DAC around the amplifier is ours. These are its parts and the reasons
+for them.
+
+.. list-table:: Ladder, drivers and layout
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Part
+     - This design
+     - Reason
    * - Ladder switches
      - the same switches on every bit (70 um to VREFH, 35 um to VREFL) and
        the same driver, with res_high_po units 70.5 um long
@@ -783,7 +876,26 @@ are the changes and their reasons.
      - each holds back its bit's edge at VLAD by about the delay of the bits
        below it through the series chain, so a major carry arrives at once
    * - VLAD filter
-     - a 1 pF MIM capacitor on VLAD, a 4 ns pole with the ladder's one unit
+     - a 1 pF MIM capacitor on VLAD, a pole near 4 ns with the ladder's
+       output resistance of one unit
      - it spreads what is left of the carry glitch over more time than the
        closed loop follows, so the peak falls, which the fast, hot corner at
        1.62 V needed
+   * - Drawn core
+     - the whole buffer is one Magic cell drawn from the kit's generators,
+       with the input pair as a common-centroid array (ABBABAAB of
+       two-finger units, a dummy finger at each end), the fold mirror and
+       fold sources interdigitated with dummies, XM12 in the middle of the
+       output mirror, the capacitors beside their devices, wide supply
+       straps with via arrays, and the output stage on supply rails of its
+       own that meet the others only at the pins
+     - the offset is untrimmed, and a common centroid cancels linear
+       gradients across each matched pair. The layout is drawn to the
+       resistance budgets of the drawn core, since the sign-off extracts
+       capacitance only, and the MIM bottom plates, which carry the larger
+       parasitic, sit on the low-impedance nodes (VOUT, X, VSS)
+   * - Use
+     - unity-gain buffer of the ladder with a feedback port VFB, tied to
+       VOUT at the top level
+     - the DAC's output stage, and the separate VFB port lets the loop
+       bench open the loop at VOUT

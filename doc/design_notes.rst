@@ -384,22 +384,24 @@ ss_hot closer and ff_cold further away, so it was not taken.
 Buffer figures below the plan's budgets
 ---------------------------------------
 
-The operating point of the buffer at ss_hot and code 128 misses four of the
-plan's budgets, although every row holds (``signoff sim
-analysis/operating_point.toml operating_point --corner ss_hot`` and the loop
-bench at ss_hot with 30 pF at commit 16c6f20, worked through in the
-datasheet's design equations):
+The buffer misses three of the plan's budgets, although every row holds
+(``make equations`` at commit 42b5692, design values at ss_hot, code 128,
+30 pF, worked through in the datasheet's design equations):
 
-- gm3 from V2 to VOUT is 3.84 mS against 4 mS. wp2 still lands at 5.7 times
-  the unity-gain frequency with 30 pF, above the 4 times that we place it at.
-- gmff is 4.23 mS against 4.5 mS.
-- C2 at V2 is 0.143 pF against 0.1 pF, of which 58 fF is extracted wiring.
-- The fold mirror's 1.5 um gates put 0.90 pF on D2, so its doublet sits at
-  8.4 times the unity-gain frequency against the 20 times of the budget and
-  costs 3.4 degrees.
+- gm3 from V2 to VOUT is 3.82 mS against 4 mS. wp2 still lands at 5.6 times
+  the unity-gain frequency, above the 4 times that we place it at.
+- C2 at V2 is 0.39 pF against 0.1 pF, since the 0.25 pF MIM capacitor holds
+  the inner Miller loop below the FVF's resonance. wp3 alone sits at 3.8 to
+  4.2 times the unity-gain frequency, and with wp2 it forms a pair at 4.4 to
+  5.8 times. The drawn buffer's wiring adds about 0.13 pF more.
+- The fold mirror's 1.5 um gates put 1.45 pF on D2, so its doublet sits at
+  7.4 (tt) to 8.8 (ss_hot) times the unity-gain frequency against the 20
+  times of the budget.
 
-The phase margin is still at least 63.7 degrees over loads, codes and
-corners. No change was made, and the misses stay in the pending list.
+gmff, below its 4.5 mS budget at commit 16c6f20, is 5.2 mS since the
+feedforward device doubled. The phase margin is still at least 66 degrees
+over loads, codes and corners. No change was made, and the misses stay in
+the pending list.
 
 Inner Miller loop oscillated on the schematic
 ---------------------------------------------
@@ -539,3 +541,34 @@ script:
 - The planted fault that leaves out a track-join via no longer applied to
   the new join code. Its patch was rewritten, and its note says that V1 stays
   joined through its metal5 strap.
+
+Noise analysis stopped by a save list
+-------------------------------------
+
+The first noise bench saved only VOUT, as the other benches do, and the
+``noise`` command stopped with "no data saved for Noise analysis; analysis
+not run", followed by "Too many iterations without convergence", which reads
+like an operating-point failure. The cause is the save list, which leaves
+out the noise vectors. The bench keeps every vector. With the convergence
+options ``gminsteps=20 srcsteps=20`` added as well, gmin stepping failed at
+all three codes at tt, and the operating point fell back to source stepping
+at code 255 and to a transient one at codes 0 and 128. The defaults converge
+at every code, and the figures of both operating points agree within 0.1 %,
+so the bench keeps only ``itl1`` and ``itl2`` at 500 and checks that VOUT
+tracks VLAD (scratch runs of ``benches/noise.sp`` at tt).
+
+Design equations behind the circuit
+-----------------------------------
+
+The datasheet's design equations described the buffer of commit 16c6f20,
+before the fold, stage 2 and the output stage changed. Three of their
+figures came from a copy of the loop bench that was not committed, and the
+published analysis was applied where it no longer held. The equations are
+now written forward from the rows and evaluated by ``make equations`` on the
+operating-point bench, which prints the MIM values, and on the loop bench,
+which prints the gain from V1 to V2 at the crossing. The first run of the
+small-signal model at tt gave a unity-gain frequency 7 % above the schematic
+bench. The overlap capacitances and the pair's tail node that it leaves out
+account for that, so the datasheet states the error rather than tuning the
+model to it.
+

@@ -467,6 +467,53 @@ the schematic with no wiring.
      - ``make mim-overlap``, outside CI: a copy of the extraction less the
        MIMs' area share, and the loop bench at ff_cold, ss_hot and tt,
        codes 0 and 128, 10 and 30 pF, on both.
+   * - P1
+     - The datasheet checked Cm1 against the measured unity-gain frequency
+       alone, while a full-scale step first slews for a share of its time.
+     - moderate
+     - The datasheet derives the tail and Cm1 from the unity-gain frequency
+       at ss_hot and the slew rate from the pair's gm/Id
+       (SR = 4 pi GBW / (gm/Id)), and estimates the settling time and the
+       20 to 80 % edge from both terms.
+     - ``make equations``, outside CI: the estimates against the model
+       bench's edges and settling times of the transistors at tt and
+       ss_hot, with the errors in the datasheet.
+   * - P2
+     - gm3 was taken from the measured crossing rather than from design
+       values, the right-half-plane zero was not tied to gm3, and the
+       inner pole sat at 3.9 times the unity-gain frequency against the
+       budget of 4.
+     - moderate
+     - gm3 and gmff come from the gm/Id of XM11 and XMFF times the output
+       current, and the zeros from Cm1 C2 s^2 - gmff C2 s - gm2 gm3. The
+       two non-dominant poles form a pair at 4.4 to 5.8 times the crossing,
+       which meets the budget. wp3 on its own stays at 3.8 to 4.2 times it,
+       because C2 is above the plan's 0.1 pF on purpose, and that budget
+       stays on the pending list.
+     - ``make equations``: derived and measured UGF, phase margin, FVF
+       peaking, C2 and the inner loop at tt and ss_hot with 20 and 30 pF.
+   * - P3
+     - The datasheet did not say where the published analysis stops
+       applying: its right-half-plane zero needs the FVF's resistance, and
+       its feedforward device is taken as large-signal only.
+     - moderate
+     - A section of the datasheet states each departure with its reason
+       (C2 kept, a stiff FVF, gmff in the transfer function, the FVF's own
+       loop and the inner Miller loop).
+     - The datasheet's design equations, checked by ``make equations``.
+   * - P4
+     - The change list had no column for the published design and mixed the
+       ladder into it. The stage-3 comments gave 100 uA, 400 uA and gmff
+       above 4.5 mS against 83.5 uA, 358 uA and 4.23 mS at ss_hot, and
+       three figures came from decks that were not committed.
+     - moderate
+     - Two tables, the amplifier with its published column and the ladder,
+       drivers and layout on their own. Device comments give the operating
+       point they cite. The loop bench prints V2 / V1 at the crossing and
+       the operating-point bench the MIM values, so every figure of the
+       design equations comes from a committed bench.
+     - ``make equations`` and the operating-point bench
+       (``analysis/operating_point.toml``) at tt and ss_hot.
 
 Review of the buffer with the fold above the tail
 -------------------------------------------------
@@ -611,6 +658,40 @@ V2.
      - minor
      - The datasheet quotes the simulated figure at code 128 with its run.
      - Row ``power`` at tt, code 128.
+
+Review of the third landing
+---------------------------
+
+A clean clone of the sound buffer was run and read: CI, the schematic view
+over every corner and load, the V2 catch's idle current, and full-scale
+steps into 5 and 50 pF. No row failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - RANGE = 1 switches one Cm1 plate and half of Cm2 out and halves the
+       feedback factor, the three quantities that set the inner Miller loop,
+       while the planned rows of that range open only the loop at VOUT.
+     - serious
+     - The inner loop bench, the outer loop and settling at 10, 20 and
+       30 pF on the schematic at RANGE = 1, with the limits of RANGE = 0
+       and the real switches in them.
+     - Not built. Pending under ``second-range``.
+   * - W2
+     - The offset stretch row is met by 0.2 mV (-9.78 mV at mean minus
+       3 sigma over 50 samples at tt), since each fold source now carries
+       more current than a pair device.
+     - moderate
+     - None yet. The stretch row gates nothing, and longer or degenerated
+       fold sources can follow once the specification is built.
+     - Stretch row ``offset`` at tt, printed in every run.
 
 Review of the plan for the family
 ---------------------------------

@@ -88,7 +88,7 @@ The headroom rows read each device's Vdsat by its schematic name, which the extr
 
 ## Running it
 
-The project needs ngspice 45, Tcl 8.6, GNU make, Magic, netgen and KLayout (the layout, its DRC and LVS), OpenVAF (the behavioural model), the SKY130 PDK under `$PDK_ROOT` and the `signoff` command, the tested sign-off tool that judges every row of the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice 45, Tcl 8.6, GNU make, Magic, netgen and KLayout (the layout, its DRC and LVS), gnuplot (the plots), OpenVAF (the behavioural model), the SKY130 PDK under `$PDK_ROOT` and the `signoff` command, the tested sign-off tool that judges every row of the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 The PDK, `signoff`, OpenVAF, Magic, netgen and KLayout come with the machine. On a fresh machine that has them, from the project's root:
 
@@ -97,7 +97,7 @@ sudo apt-get install -y make tcl ngspice gnuplot-nox && make main   # full-scale
 .ci/run                                                             # installs what the tests use, then runs make test as CI does
 ```
 
-On 8 cores a clean clone of commit 8bc3d5d passed `.ci/run` in 488 s with an empty HOME, nearly all of it the sign-off runs, of which the planted faults took 90 s. `make test` checks that the generated files match their generators, builds the layout and the model, runs the tcltest suite and runs `signoff run` on each configuration in `signoff/`. `make main` and `make plots` (the datasheet's plots) draw with gnuplot. `make layout-plot` draws `doc/buffer_layout.png` with `$PYTHON_EXE`'s `klayout` module. `make model` compiles the Verilog-A model into `build/model/rouse_ladder.osdi` for the generic x86-64 CPU. `make long-record` steps the model through 10,000 codes (results in the datasheet), and `make model-defaults` refits the default card `model/rouse_ladder_tt.model` at tt. `make crossings` runs the shortest bench of each block at the crossing corners that the supply, temperature and passive ranges allow, outside CI, with its output under `build/crossings` and `build/crossings_headroom` (results in `doc/crossings.rst`). `make resistance` runs the loop and settling benches at their worst corners and the static supply drop on a resistance-and-capacitance extraction of the buffer, outside CI, with a summary in `build/rc/summary.txt` (results in `doc/buffer_layout.rst`). `make mim-overlap` reruns the loop bench on a copy of the extraction without the metal3 to metal4 capacitance that Magic counts over each MIM plate (results in `build/mim/compare.txt`).
+On 8 cores a clean clone of commit 8bc3d5d passed `.ci/run` in 488 s with an empty HOME, nearly all of it the sign-off runs, of which the planted faults took 90 s. `make test` checks that the generated files match their generators, builds the layout and the model, runs the tcltest suite and runs `signoff run` on each configuration in `signoff/`. `make main` and `make plots` (the datasheet's plots) draw with gnuplot. `make layout-plot` draws `doc/buffer_layout.png` with `$PYTHON_EXE`'s `klayout` module. `make model` compiles the Verilog-A model into `build/model/rouse_ladder.osdi` for the generic x86-64 CPU. `make long-record` steps the model through 10,000 codes (results in the datasheet), and `make model-defaults` refits the default card `model/rouse_ladder_tt.model` at tt. `make crossings` runs the shortest bench of each block at the crossing corners that the supply, temperature and passive ranges allow, outside CI, with its output under `build/crossings` and `build/crossings_headroom` (results in `doc/crossings.rst`). `make resistance` runs the loop and settling benches at their worst corners and the static supply drop on a resistance-and-capacitance extraction of the buffer, outside CI, with a summary in `build/rc/summary.txt` (results in `doc/buffer_layout.rst`). `make mim-overlap` reruns the loop bench on a copy of the extraction without the metal3 to metal4 capacitance that Magic counts over each MIM plate (results in `build/mim/compare.txt`). `make equations` evaluates the datasheet's design equations on the operating point at tt and ss_hot and prints each derived figure beside the loop, inner loop and model benches' own (results in `build/equations/equations.txt` and the datasheet).
 
 ## Layout of the project
 
@@ -108,8 +108,8 @@ On 8 cores a clean clone of commit 8bc3d5d passed `.ci/run` in 488 s with an emp
 | `layout/` | the Magic script that draws the buffer core (`make layout`, into `build/layout/`) |
 | `benches/` | ngspice testbenches, one per bench of the configurations in `signoff/` and `analysis/` |
 | `meas/` | INL, DNL, offset, settling, overshoot, carry-glitch and function-error measurements in Tcl |
-| `tests/` | tcltest cases of the measurements, the supply-drop measurement and the model's fits; their inputs are in `tests/cases/`, written by `make_cases.tcl`, and the planted faults (two in circuits, one in the layout) are patches in `tests/faults/` |
-| `scripts/` | the datasheet's plots drawn from sign-off run folders (gnuplot), the layout picture (KLayout's Python module), and the supply-drop measurement, summary and MIM-overlap steps of `make resistance` and `make mim-overlap` |
+| `tests/` | tcltest cases of the measurements, the supply-drop measurement, the model's fits, the plots and the design equations; their inputs are in `tests/cases/`, written by `make_cases.tcl`, and the planted faults (two in circuits, one in the layout) are patches in `tests/faults/` |
+| `scripts/` | the datasheet's plots drawn from sign-off run folders (gnuplot), the layout picture (KLayout's Python module), the design equations of `make equations`, and the supply-drop measurement, summary and MIM-overlap steps of `make resistance` and `make mim-overlap` |
 | `signoff/` | sign-off configurations (`rouse_ladder.toml` for the DAC with its model bench and two planted circuit faults, `buffer.toml` for the drawn buffer with its DRC, LVS and planted layout fault, `headroom.toml` for the headroom rows on the schematic, `schematic.toml` for the buffer's inner and outer loops and settling on its schematic with no wiring), the specification's locked limits and the pending list |
 | `analysis/` | configurations of benches that have no row, kept out of `signoff/` so that CI does not run them: supply rejection of the whole DAC (`psrr.toml`) and the buffer's operating point by schematic device name (`operating_point.toml`) |
 | `crossings/` | configurations of the crossing corners (the DAC and its headroom), kept out of `signoff/` so that CI does not run them |
