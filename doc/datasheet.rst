@@ -111,7 +111,7 @@ own, and "goal" is a stretch row, printed but not binding.
      - 0.490 LSB
      - 0.9 LSB
      - extracted buffer, schematic ladder (typical from ``make plots`` at
-       681b687)
+       4a49eb0)
    * - Offset at code 128
      - typical without mismatch, worst at mean plus and minus 3 sigma of
        50 samples
@@ -119,7 +119,7 @@ own, and "goal" is a stretch row, printed but not binding.
      - 9.8 mV
      - 10 mV (goal)
      - extracted buffer, schematic ladder (typical from ``make plots`` at
-       681b687)
+       4a49eb0)
    * - Settling to 1 LSB, code 0 to 255
      - 20 pF
      - 46.1 ns
@@ -204,7 +204,7 @@ own, and "goal" is a stretch row, printed but not binding.
      - 51.3 and 31.6 dB
      -
      -
-     - extracted buffer, schematic ladder (``make plots`` at 681b687)
+     - extracted buffer, schematic ladder (``make plots`` at 4a49eb0)
    * - Model against transistors, rising settling time
      - 20 pF
      - -1.0 %
@@ -244,7 +244,7 @@ margins with the wiring's resistance (at least 65.9 deg).
 Typical performance
 -------------------
 
-The curves below were drawn by gnuplot in ``make plots`` at commit 42b5692
+The curves below were drawn by gnuplot in ``make plots`` at commit 4a49eb0
 from the data files of ``signoff sim`` runs of the project's benches, on the
 extracted buffer and the schematic ladder. The model plot also shows the
 model with its card fitted in the same run.
@@ -324,9 +324,9 @@ the band's upper limit.
 Supply rejection
 ~~~~~~~~~~~~~~~~
 
-Supply rejection from VDD to VOUT at code 128 into 20 pF is PSRR_1M dB at
-1 MHz and PSRR_10M dB at 10 MHz at tt (``signoff sim analysis/psrr.toml psrr
---corner tt`` in ``make plots`` at commit 42b5692, with 2 Ohm references and
+Supply rejection from VDD to VOUT at code 128 into 20 pF is 51.3 dB at
+1 MHz and 31.6 dB at 10 MHz at tt (``signoff sim analysis/psrr.toml psrr
+--corner tt`` in ``make plots`` at commit 4a49eb0, with 2 Ohm references and
 a 10 uA bias that does not move with VDD). There is no row for it, so it is
 a typical figure only.
 
@@ -470,13 +470,14 @@ are fitted with 20 pF.
 
 The fit follows the circuit. With one of the two plates of Cm1 left out
 (the planted fault of the DAC's configuration), the fitted gbw at tt rises
-from 23.9 to 43.7 MHz and the pair moves from 108.8 MHz with Q = 0.72 to
-76.8 MHz with Q = 0.84 (``signoff sim signoff/rouse_ladder.toml model
---corner tt`` on a copy of commit dcd285e with the fault's patch applied).
-The transistors then ring with 42 degrees of phase margin, which the
-model's three poles do not follow, and the model misses by +42.6 % rising
-and -32.9 % falling. The fault entry ``cm1_one_plate_model`` keeps that
-case.
+from 21.7 to 39.4 MHz and the pair moves from 101.1 MHz with Q = 0.79 to
+73.1 MHz with Q = 0.89 (``signoff sim signoff/rouse_ladder.toml model
+--corner tt`` on a copy of commit 42b5692 with the fault's patch applied,
+against the same bench in ``make equations`` at commit 4a49eb0, the same
+circuit). The transistors then ring with 44.8 deg of phase margin, which
+the model's three poles do not follow, and the model misses by +40.3 %
+rising and -18.3 % falling. The fault entry ``cm1_one_plate_model`` keeps
+that case.
 
 Long record
 ~~~~~~~~~~~
@@ -485,7 +486,7 @@ Long record
 codes at 300 ns intervals into 20 pF, a random walk of 1 to 24 LSB steps
 with a fixed seed. Before each next step it compares the output with the
 code's settled value, which includes the card's gain error and offset. At
-commit 0d6300c (``make long-record``, 54 s) the worst error before a step
+commit 0d6300c (``make long-record``) the worst error before a step
 was 0.008 LSB over the 10,000 codes (at 2390.7 us), and the worst error
 from the ideal transfer, gain and offset included, was 0.045 LSB. Steps of
 up to 24 LSB (37.5 mV) stay well inside the slew limit's linear range, so
@@ -504,7 +505,7 @@ at tt and ss_hot and prints each derived figure beside the bench figure
 that checks it at the same corner and load: the loop bench on the
 schematic (``signoff/schematic.toml``) and on the extracted buffer, the
 inner loop bench, and the model bench's edges and settling times. The
-figures here come from ``make equations`` at commit EQCOMMIT. The derived
+figures here come from ``make equations`` at commit 4a49eb0. The derived
 figures use the schematic's capacitances, so the schematic bench checks the
 equations and the extracted bench adds the wiring.
 
@@ -743,9 +744,10 @@ Where the published analysis does not apply
   from Cm1 against the two forward paths, as above. The published
   right-half-plane zero of Eq. 3.9 does not apply.
 - The published text states that the feedforward device affects only the
-  large signal. Ours idles at the pull-up's current with gmff = 5.2 mS,
-  more than gm3, so it enters b1 (more damping of the pair), lifts the
-  right-half-plane zero and adds a left-half-plane one.
+  large signal. Ours idles at the pull-up's current with gmff = 5.9 mS
+  at tt and 5.2 mS at ss_hot (the operating-point bench in ``make
+  equations``), more than gm3, so it enters b1 (more damping of the
+  pair), lifts the right-half-plane zero and adds a left-half-plane one.
 - The FVF's own loop and the inner Miller loop are not in the published
   analysis. Both have benches of their own here (the loop bench's FVF
   peaking and the inner loop bench).
