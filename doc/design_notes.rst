@@ -557,6 +557,17 @@ at every code, and the figures of both operating points agree within 0.1 %,
 so the bench keeps only ``itl1`` and ``itl2`` at 500 and checks that VOUT
 tracks VLAD (scratch runs of ``benches/noise.sp`` at tt).
 
+Plots warned under the C locale
+-------------------------------
+
+The shared gnuplot settings began with ``set encoding utf8``. On a clean
+clone, run by ``.ci/run`` with an empty environment and so the C locale,
+gnuplot printed "iconv failed to convert degree sign" for every plot, and
+the two plot tests that expect a silent gnuplot failed (the run of
+``.ci/run`` on a clean clone of commit 9aeae26). The pictures themselves
+were right. pngcairo takes UTF-8 labels as they are, so the line went, and
+the plots are byte for byte the same under C.UTF-8 and silent under C.
+
 Design equations behind the circuit
 -----------------------------------
 

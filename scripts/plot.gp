@@ -1,4 +1,5 @@
-set encoding utf8
+# No 'set encoding utf8': pngcairo takes the UTF-8 labels as they are, and
+# that line makes gnuplot warn under the C locale that CI runs in.
 
 lsb = 1.5625e-3          # (0.5 V - 0.1 V) / 256
 step_up = 100e-9         # full-scale steps of the settle and model benches
