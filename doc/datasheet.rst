@@ -33,9 +33,10 @@ Ports
    * - VREFH
      - input
      - 0.5 V reference. The driver must hold at most 5 Ohm at DC and supply
-       the ladder's static current of 0 to 117 uA (code 171 at ff_cold, a
-       DC sweep of the ladder alone at commit 03a098e), which steps with
-       the code. Each code step also draws a pulse of up to 14.0 mA and
+       the ladder's static current of up to 117 uA (ff_cold; the largest
+       over all 256 codes in the linearity bench of the run under
+       Electrical characteristics, 98 uA at tt), which steps with the
+       code. Each code step also draws a pulse of up to 14.0 mA and
        2.68 pC
        (worst corner of the run under Electrical characteristics) from the
        references (gate charge of the bit switches and the ladder's own
@@ -77,7 +78,7 @@ Electrical characteristics
 --------------------------
 
 The figures come from one run of ``signoff run signoff/rouse_ladder.toml``
-at commit 8bc3d5d (the run of ``.ci/run`` on a clean clone), except where
+at commit c079881 (the run of ``.ci/run`` on a clean clone), except where
 the View column names another run. Typical is tt at 1.8 V and 27 C. Worst is
 over tt, ss_hot, ss_cold, ff_cold and ff_hot, and mismatch figures are over
 50 fixed-seed samples at tt. A limit marked "ours" is a row of the project's
@@ -199,6 +200,18 @@ own, and "goal" is a stretch row, printed but not binding.
      - 0.78 LSB
      - 2 LSB (ours)
      - extracted buffer, schematic ladder
+   * - Integrated output noise, 1 kHz to 100 MHz
+     - codes 0, 128 and 255, 20 pF, ``.noise`` at a static code
+     - 0.136 LSB (212 uV rms)
+     - 0.165 LSB (258 uV rms)
+     - 0.25 LSB (ours)
+     - extracted buffer, schematic ladder
+   * - Output noise density
+     - code 128, 20 pF, at 1 kHz and 1 MHz
+     - 210 and 27.7 nV/sqrt(Hz)
+     -
+     -
+     - extracted buffer, schematic ladder
    * - Supply rejection, VDD to VOUT
      - code 128, 20 pF, 1 and 10 MHz
      - 51.3 and 31.6 dB
@@ -295,7 +308,7 @@ half of it to keep the ladder's ratios, so each major carry steps.
 .. figure:: buffer_layout.png
 
    The drawn buffer core, 24,252 um2 (area from ``signoff run
-   signoff/buffer.toml`` at commit CICOMMIT, picture from ``make layout-plot``
+   signoff/buffer.toml`` at commit c079881, picture from ``make layout-plot``
    at commit 681b687, the same layout). Its floorplan and matching are
    described in the buffer layout notes.
 
@@ -307,11 +320,11 @@ its follower loop with the extracted buffer and 20 pF. The references and
 the bias are ideal bench sources. The bench first checks that a lone
 res_high_po unit of the ladder makes exactly the 4kTR noise of its
 resistance, so that the ladder's noise is counted. Integrated from 1 kHz to
-100 MHz it is NOISE_TYP_UV uV rms (NOISE_TYP_LSB LSB) at tt and code 128, and at
-most NOISE_WORST_UV uV rms (NOISE_WORST_LSB LSB, NOISE_WORST_WHERE) over the five corners and
-codes 0, 128 and 255, against our own row of 0.25 LSB (``signoff run
-signoff/rouse_ladder.toml`` at commit CICOMMIT). The density is NOISE_1K nV/sqrt(Hz)
-at 1 kHz and NOISE_1M nV/sqrt(Hz) at 1 MHz (tt, code 128). The density
+100 MHz it is 212 uV rms (0.136 LSB) at tt and code 128, and at most
+258 uV rms (0.165 LSB, ff_hot, code 128) over the five corners and codes
+0, 128 and 255, against our own row of 0.25 LSB (``signoff run
+signoff/rouse_ladder.toml`` at commit c079881). The density is 210
+nV/sqrt(Hz) at 1 kHz and 27.7 nV/sqrt(Hz) at 1 MHz (tt, code 128). The density
 falls by less than a factor of two from 1 MHz to 100 MHz (see the plot),
 so the top decade holds most of the integral, which therefore depends on
 the band's upper limit.
@@ -396,7 +409,7 @@ who have no corner data, written by ``make model-defaults``, which says so
 in its header.
 
 The model bench's results at each corner, from the run of ``signoff run
-signoff/rouse_ladder.toml`` at commit 8bc3d5d (transistors: extracted
+signoff/rouse_ladder.toml`` at commit c079881 (transistors: extracted
 buffer and schematic ladder):
 
 .. list-table::

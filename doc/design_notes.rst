@@ -385,7 +385,7 @@ Buffer figures below the plan's budgets
 ---------------------------------------
 
 The buffer misses three of the plan's budgets, although every row holds
-(``make equations`` at commit 42b5692, design values at ss_hot, code 128,
+(``make equations`` at commit 4a49eb0, design values at ss_hot, code 128,
 30 pF, worked through in the datasheet's design equations):
 
 - gm3 from V2 to VOUT is 3.82 mS against 4 mS. wp2 still lands at 5.6 times

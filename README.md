@@ -18,7 +18,7 @@ The buffer is a reversed nested Miller (RNMC) amplifier. Cm1 runs from the outpu
 
 ## Results
 
-All figures come from one run of each configuration at commit 8bc3d5d, made by `.ci/run` on a clean clone: `signoff run signoff/rouse_ladder.toml` over the five corners of the specification with 50 fixed-seed mismatch samples at tt, and `signoff run` of `signoff/buffer.toml`, `signoff/headroom.toml` and `signoff/schematic.toml`. The buffer core is drawn and every bench that holds it simulates its extraction (capacitance only). The ladder and its drivers are schematic with estimated wire loads. signoff calls a figure "met on the schematic" whenever any block of the run is schematic, so the View column below says which parts were extracted. The last lines were `SIGNOFF PASS` for all four configurations.
+All figures come from one run of each configuration at commit c079881, made by `.ci/run` on a clean clone: `signoff run signoff/rouse_ladder.toml` over the five corners of the specification with 50 fixed-seed mismatch samples at tt, and `signoff run` of `signoff/buffer.toml`, `signoff/headroom.toml` and `signoff/schematic.toml`. The buffer core is drawn and every bench that holds it simulates its extraction (capacitance only). The ladder and its drivers are schematic with estimated wire loads. signoff calls a figure "met on the schematic" whenever any block of the run is schematic, so the View column below says which parts were extracted. The last lines were `SIGNOFF PASS` for all four configurations.
 
 | Row | Limit | Worst figure | Where | View |
 |---|---|---|---|---|
@@ -77,6 +77,7 @@ The other rows of the project's own, from the same runs:
 | Carry glitch of bits 6 and 5, 10 and 30 pF | at most 2 LSB | 0.78 LSB | ss_cold, bit 5, 30 pF | extracted buffer, schematic ladder |
 | Mid-scale carry glitch, ff_hot at 1.62 V | at most 2 LSB | 0.84 LSB | ff_hot, 30 pF | extracted buffer, schematic ladder |
 | INL with 50 Ohm references (stretch, expected to miss) | at most 1 LSB | 2.55 LSB, missed | ff_hot | extracted buffer, schematic ladder |
+| Integrated output noise, 1 kHz to 100 MHz, codes 0, 128 and 255, 20 pF (`.noise` at a static code) | at most 0.25 LSB (0.39 mV rms) | 0.165 LSB (258 uV rms) | ff_hot, code 128 | extracted buffer, schematic ladder |
 
 The sign-off extracts capacitance only, so the layout is drawn to the resistance budgets of the drawn core, and `make resistance` records, outside CI, the loop and settling benches at their worst corners and the static supply drop on a resistance-and-capacitance extraction. Its run at commit 121a91e (the same circuit and layout as 8bc3d5d) met all 102 of its figures: at least 65.9 deg of phase margin and at most 2.52 dB of FVF peaking over every corner, codes 0, 128 and 255 and 10 and 30 pF, settling within 60.7 ns, and at most 2.0 mV of drop on VDD and 2.6 mV on VSS from the pin to any device source. The buffer layout notes give every figure. Magic's extraction counts the metal3 to metal4 capacitance over each MIM plate on top of the MIM device, which flatters the phase margin by 0.3 to 1.1 deg. `make mim-overlap` removes it from a copy of the extraction, and the worst margin is then 65.2 deg (ff_cold, 30 pF, code 0, on the layout of 121a91e). This stays on the pending list as a row of the tool.
 
@@ -97,7 +98,7 @@ sudo apt-get install -y make tcl ngspice gnuplot-nox && make main   # full-scale
 .ci/run                                                             # installs what the tests use, then runs make test as CI does
 ```
 
-On 8 cores a clean clone of commit 8bc3d5d passed `.ci/run` in 488 s with an empty HOME, nearly all of it the sign-off runs, of which the planted faults took 90 s. `make test` checks that the generated files match their generators, builds the layout and the model, runs the tcltest suite and runs `signoff run` on each configuration in `signoff/`. `make main` and `make plots` (the datasheet's plots) draw with gnuplot. `make layout-plot` draws `doc/buffer_layout.png` with `$PYTHON_EXE`'s `klayout` module. `make model` compiles the Verilog-A model into `build/model/rouse_ladder.osdi` for the generic x86-64 CPU. `make long-record` steps the model through 10,000 codes (results in the datasheet), and `make model-defaults` refits the default card `model/rouse_ladder_tt.model` at tt. `make crossings` runs the shortest bench of each block at the crossing corners that the supply, temperature and passive ranges allow, outside CI, with its output under `build/crossings` and `build/crossings_headroom` (results in `doc/crossings.rst`). `make resistance` runs the loop and settling benches at their worst corners and the static supply drop on a resistance-and-capacitance extraction of the buffer, outside CI, with a summary in `build/rc/summary.txt` (results in `doc/buffer_layout.rst`). `make mim-overlap` reruns the loop bench on a copy of the extraction without the metal3 to metal4 capacitance that Magic counts over each MIM plate (results in `build/mim/compare.txt`). `make equations` evaluates the datasheet's design equations on the operating point at tt and ss_hot and prints each derived figure beside the loop, inner loop and model benches' own (results in `build/equations/equations.txt` and the datasheet).
+On 8 cores a clean clone of commit c079881 passed `.ci/run` in 1733 s with an empty HOME and gnuplot not yet installed, nearly all of it the sign-off runs: 1235 s for the rows of the DAC's configuration and 310 s for its planted faults. At commit 8bc3d5d, before the noise rows and the inner loop bench, the same command took 488 s. The machine of this run was slower: one ngspice run of the noise deck at tt, code 128, took 13.0 s on it against about 7.7 s in an earlier session's runs of the same deck. Either way the margin under 30 minutes is small for further rows. `make test` checks that the generated files match their generators, builds the layout and the model, runs the tcltest suite and runs `signoff run` on each configuration in `signoff/`. `make main` and `make plots` (the datasheet's plots) draw with gnuplot. `make layout-plot` draws `doc/buffer_layout.png` with `$PYTHON_EXE`'s `klayout` module. `make model` compiles the Verilog-A model into `build/model/rouse_ladder.osdi` for the generic x86-64 CPU. `make long-record` steps the model through 10,000 codes (results in the datasheet), and `make model-defaults` refits the default card `model/rouse_ladder_tt.model` at tt. `make crossings` runs the shortest bench of each block at the crossing corners that the supply, temperature and passive ranges allow, outside CI, with its output under `build/crossings` and `build/crossings_headroom` (results in `doc/crossings.rst`). `make resistance` runs the loop and settling benches at their worst corners and the static supply drop on a resistance-and-capacitance extraction of the buffer, outside CI, with a summary in `build/rc/summary.txt` (results in `doc/buffer_layout.rst`). `make mim-overlap` reruns the loop bench on a copy of the extraction without the metal3 to metal4 capacitance that Magic counts over each MIM plate (results in `build/mim/compare.txt`). `make equations` evaluates the datasheet's design equations on the operating point at tt and ss_hot and prints each derived figure beside the loop, inner loop and model benches' own (results in `build/equations/equations.txt` and the datasheet).
 
 ## Layout of the project
 
