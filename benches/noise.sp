@@ -19,7 +19,8 @@ CLOAD vout 0 {cload}
 IRESISTOR 0 resistor_top dc 1u ac 1
 XRESISTOR resistor_top 0 0 sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1
 
-.options itl1=500 itl2=500
+* KLU leaves .noise without a result, so Sparse is set whatever an init file asks
+.options itl1=500 itl2=500 sparse
 
 .control
 set num_threads=1

@@ -117,7 +117,7 @@ own, and "goal" is a stretch row, printed but not binding.
      - typical without mismatch, worst at mean plus and minus 3 sigma of
        50 samples
      - -0.12 mV
-     - 9.8 mV
+     - -9.78 mV
      - 10 mV (goal)
      - extracted buffer, schematic ladder (typical from ``make plots`` at
        4a49eb0)

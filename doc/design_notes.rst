@@ -556,6 +556,10 @@ at code 255 and to a transient one at codes 0 and 128. The defaults converge
 at every code, and the figures of both operating points agree within 0.1 %,
 so the bench keeps only ``itl1`` and ``itl2`` at 500 and checks that VOUT
 tracks VLAD (scratch runs of ``benches/noise.sp`` at tt).
+The solver is named as well. With ``.options klu`` in place of ``sparse``
+the deck gave no noise result at tt, code 128 (a scratch run on the deck
+of commit 69bfb80), so a user's init file that asks for KLU must not reach
+it.
 
 Plots warned under the C locale
 -------------------------------

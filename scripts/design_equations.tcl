@@ -127,7 +127,9 @@ proc equations::fvf {d s} {
     return [div $numerator $denominator]
 }
 
-proc equations::parts {d s} {
+proc equations::parts {d frequency} {
+    variable pi
+    set s [list 0.0 [expr {2 * $pi * $frequency}]]
     dict with d {
         set fold [div {1.0 0.0} [branch $s [expr {$cfold / $cascode}] 1.0]]
         set doublet [div [branch $s [expr {$cd2 / (2 * $mirror)}] 1.0] \
@@ -141,17 +143,14 @@ proc equations::parts {d s} {
         set forward [add $miller [list [expr {-$gmff}] 0.0] [neg [mul $pullup $stage2]]]
     }
     return [dict create stage1 $stage1 stage2 $stage2 output $output node1 $node1 \
-        miller $miller forward $forward fvf [fvf $d $s]]
+        miller $miller forward $forward fvf [fvf $d $s] feedback [branch $s $cm2]]
 }
 
 # Loop gain of the follower, broken at VOUT
 proc equations::outer {d frequency} {
-    variable pi
-    set s [list 0.0 [expr {2 * $pi * $frequency}]]
-    dict with d {}
-    set p [parts $d $s]
+    set p [parts $d $frequency]
     dict with p {
-        set inner [mul [branch $s $cm2] $fvf $stage2]
+        set inner [mul $feedback $fvf $stage2]
         set denominator [add [mul $output [add $node1 $inner]] [neg [mul $miller $forward]]]
         return [neg [div [mul $stage1 $forward] $denominator]]
     }
@@ -160,13 +159,10 @@ proc equations::outer {d frequency} {
 # Return ratio of the inner Miller loop, broken between X and Cm2, with the
 # outer loop closed
 proc equations::inner {d frequency} {
-    variable pi
-    set s [list 0.0 [expr {2 * $pi * $frequency}]]
-    dict with d {}
-    set p [parts $d $s]
+    set p [parts $d $frequency]
     dict with p {
         set denominator [add [mul $output $node1] [neg [mul [add $miller $stage1] $forward]]]
-        return [div [mul $fvf $stage2 [branch $s $cm2] $output] $denominator]
+        return [div [mul $fvf $stage2 $feedback $output] $denominator]
     }
 }
 
@@ -308,6 +304,9 @@ proc equations::main {root} {
     variable pi
     variable ugf_row
     variable ugf_margin
+    variable ladder_budget
+    variable step
+    variable lsb
 
     # GM1 AND THE TAIL FROM THE UNITY-GAIN FREQUENCY AT SS_HOT
     # Cm1 is two plates of the largest size, and gm1 = 2 pi GBW Cm1.
@@ -332,9 +331,6 @@ proc equations::main {root} {
         set range [expr {$tail / $gm1}]
     }
     foreach limit {150e-9 100e-9} {
-        variable ladder_budget
-        variable step
-        variable lsb
         set linear [expr {$limit - $ladder_budget - ($step - $range) / $slew}]
         puts [format "UGF that settles within %.0f ns at ss_hot: %.1f MHz" [expr {$limit * 1e9}] \
             [expr {log($range / $lsb) / (2 * $pi * $linear) / 1e6}]]
@@ -347,14 +343,13 @@ proc equations::main {root} {
         set gm3_needed [expr {4 * $gm1 / $cm1 * $cm2 * ($cload + $cm1) / $cm1}]
         set output_needed [expr {$gm3_needed / ($gm11 / $id11)}]
         set gm3_design [expr {$gm11 / $id11 * $idff}]
-        set gmff_design [expr {$gmff / $idff * $idff}]
     }
     puts [format "gm3 needed for wp2 >= 4 x gm1/Cm1: %.2f mS; XM11 gm/Id %.1f /V; output current needed %.0f uA, drawn %.0f uA" \
         [expr {1e3 * $gm3_needed}] [expr {[dict get $heavy gm11] / [dict get $heavy id11]}] \
         [expr {1e6 * $output_needed}] [expr {1e6 * [dict get $heavy idff]}]]
     puts [format "gm3 at the drawn current %.2f mS (bench %.2f mS); gmff at XMFF gm/Id %.1f /V: %.2f mS" \
         [expr {1e3 * $gm3_design}] [expr {1e3 * [dict get $heavy gm3]}] \
-        [expr {[dict get $heavy gmff] / [dict get $heavy idff]}] [expr {1e3 * $gmff_design}]]
+        [expr {[dict get $heavy gmff] / [dict get $heavy idff]}] [expr {1e3 * [dict get $heavy gmff]}]]
     puts ""
 
     puts [format "%-46s %10s %10s %-6s %8s" quantity derived measured unit error]

@@ -75,21 +75,27 @@ write_pairs wrong_code.txt $pairs
 
 # SETTLING
 
-# Rising step at 100 ns with tau 10 ns, falling step at 400 ns with tau 15 ns
-set amplitude [expr {255 * $lsb}]
-set pairs {}
-for {set i 0} {$i <= 1400} {incr i} {
-    set t [expr {$i * 0.5e-9}]
-    if {$t < 100e-9} {
-        set v [ideal 0]
-    } elseif {$t < 400e-9} {
-        set v [expr {[ideal 255] - $amplitude * exp(-($t - 100e-9) / 10e-9)}]
-    } else {
-        set v [expr {[ideal 0] + $amplitude * exp(-($t - 400e-9) / 15e-9)}]
+# Rising step at 100 ns with tau 10 ns, falling step with tau 15 ns
+proc full_scale_steps {times fall} {
+    set amplitude [expr {255 * $::lsb}]
+    set pairs {}
+    foreach t $times {
+        if {$t < 100e-9} {
+            set v [ideal 0]
+        } elseif {$t < $fall} {
+            set v [expr {[ideal 255] - $amplitude * exp(-($t - 100e-9) / 10e-9)}]
+        } else {
+            set v [expr {[ideal 0] + $amplitude * exp(-($t - $fall) / 15e-9)}]
+        }
+        lappend pairs [list $t $v]
     }
-    lappend pairs [list $t $v]
+    return $pairs
 }
-write_pairs step.txt $pairs
+set times {}
+for {set i 0} {$i <= 1400} {incr i} {
+    lappend times [expr {$i * 0.5e-9}]
+}
+write_pairs step.txt [full_scale_steps $times 400e-9]
 
 # CARRY
 
@@ -227,18 +233,7 @@ foreach {start stop step} {0 100e-9 50e-9 100e-9 300e-9 0.5e-9 300e-9 1.1e-6 50e
     }
 }
 lappend times 2.1e-6
-set pairs {}
-foreach t $times {
-    if {$t < 100e-9} {
-        set v [ideal 0]
-    } elseif {$t < 1.1e-6} {
-        set v [expr {[ideal 255] - $amplitude * exp(-($t - 100e-9) / 10e-9)}]
-    } else {
-        set v [expr {[ideal 0] + $amplitude * exp(-($t - 1.1e-6) / 15e-9)}]
-    }
-    lappend pairs [list $t $v]
-}
-write_pairs plot_settle.txt $pairs
+write_pairs plot_settle.txt [full_scale_steps $times 1.1e-6]
 write_text plot_settle_figures.txt [format "up_ns = %.6g\ndown_ns = %.6g\n" \
     [expr {10 * log(255)}] [expr {15 * log(255)}]]
 
