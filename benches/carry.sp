@@ -8,6 +8,7 @@ carry: major carry of the whole DAC at the bit that carry gives, up at 100 ns an
 .param rref = 2
 
 .include $ROOT/benches/supplies.inc
+.include $ROOT/benches/range.inc
 
 * CODE BUS
 * Bit {carry} and every bit below it switch in opposite directions at the same
@@ -30,7 +31,7 @@ RB2 b2_source b2 1k
 RB1 b1_source b1 1k
 RB0 b0_source b0 1k
 
-XDAC vdd 0 refh refl ibias b7 b6 b5 b4 b3 b2 b1 b0 vout rouse_ladder
+XDAC vdd 0 refh refl ibias range b7 b6 b5 b4 b3 b2 b1 b0 vout rouse_ladder
 CLOAD vout 0 {cload}
 
 .control

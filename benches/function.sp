@@ -7,9 +7,10 @@ function: whole DAC stepped through a code sequence into the load
 .param rref = 2
 
 .include $ROOT/benches/supplies.inc
+.include $ROOT/benches/range.inc
 .include $ROOT/benches/function_bus.inc
 
-XDAC vdd 0 refh refl ibias b7 b6 b5 b4 b3 b2 b1 b0 vout rouse_ladder
+XDAC vdd 0 refh refl ibias range b7 b6 b5 b4 b3 b2 b1 b0 vout rouse_ladder
 CLOAD vout 0 {cload}
 
 .control

@@ -8,9 +8,10 @@ headroom: Vds - Vdsat of the buffer's stacked transistors at one static code
 .param rref = 2
 
 .include $ROOT/benches/supplies.inc
+.include $ROOT/benches/range.inc
 .include $ROOT/benches/code.inc
 
-XDAC vdd 0 refh refl ibias b7 b6 b5 b4 b3 b2 b1 b0 vout rouse_ladder
+XDAC vdd 0 refh refl ibias range b7 b6 b5 b4 b3 b2 b1 b0 vout rouse_ladder
 CLOAD vout 0 {cload}
 
 .control
@@ -29,6 +30,7 @@ let mirror_mv = 1e3 * (@m.xdac.xbuffer.xstage1.xm4.msky130_fd_pr__nfet_01v8_lvt[
 let cascode_mv = 1e3 * (@m.xdac.xbuffer.xstage1.xm4c.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdac.xbuffer.xstage1.xm4c.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let fvf_follower_mv = 1e3 * (@m.xdac.xbuffer.xfvf.xm9.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdac.xbuffer.xfvf.xm9.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let fvf_shunt_mv = 1e3 * (@m.xdac.xbuffer.xfvf.xm10.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xbuffer.xfvf.xm10.msky130_fd_pr__nfet_01v8[vdsat])
+let pullup_mv = 1e3 * (abs(@m.xdac.xbuffer.xstage3.xm13a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdac.xbuffer.xstage3.xm13a.msky130_fd_pr__pfet_01v8[vdsat]))
 let feedforward_mv = 1e3 * (@m.xdac.xbuffer.xstage3.xmff.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdac.xbuffer.xstage3.xmff.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 * The fold must carry more than the whole tail, or a slewing pair cuts off
 * the cascode on its side.
@@ -44,6 +46,7 @@ echo "cascode_mv = $&cascode_mv"
 echo "fvf_follower_mv = $&fvf_follower_mv"
 echo "fvf_shunt_mv = $&fvf_shunt_mv"
 echo "feedforward_mv = $&feedforward_mv"
+echo "pullup_mv = $&pullup_mv"
 echo "fold_excess_ua = $&fold_excess_ua"
 quit 0
 .endc

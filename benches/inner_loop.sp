@@ -1,7 +1,7 @@
 inner_loop: return ratio of the inner Miller loop, Tian probe between X and Cm2
 
 * The blocks of the buffer are joined here as in buffer, except that Cm2
-* reaches X through the probe, so this bench holds the schematic only. The
+* plates reach X through the probe, so this bench holds the schematic only. The
 * outer loop stays closed around the DAC.
 
 .param code = 128
@@ -10,17 +10,24 @@ inner_loop: return ratio of the inner Miller loop, Tian probe between X and Cm2
 .param rref = 2
 
 .include $ROOT/benches/supplies.inc
+.include $ROOT/benches/range.inc
 .include $ROOT/benches/code.inc
 
 XLADDER b7 b6 b5 b4 b3 b2 b1 b0 refh refl vlad vdd 0 ladder
 XBIAS ibias vbp vbn vdd 0 bias
-XSTAGE1 vlad vout v1 vbp vbn vdd 0 stage1
+XSTAGE1 vlad fb v1 vbp vbn vdd 0 stage1
 XSTAGE2 v1 v2 vbp vdd 0 stage2
 XFVF v2 x y vbp vdd 0 fvf
 XSTAGE3 v1 v2 vout vdd 0 stage3
+XFEEDBACK vout fb refl range narrow wide vdd 0 feedback
 XCM1A v1 vout sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-XCM1B v1 vout sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-XCM2 v1 xc sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XCM1B p1 vout sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
+XCM2A v1 xc sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+XCM2B p2 xc sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+XSC1 v1 narrow p1 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=100 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+XSC2 v1 narrow p2 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=50 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+XHC1 p1 wide 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XHC2 p2 wide 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VPROBE x xc dc 0 ac {1 - inject}
 IPROBE 0 xc dc 0 ac {inject}
 CLOAD vout 0 {cload}

@@ -7,6 +7,7 @@ linearity: DC transfer of the whole DAC over all 256 codes
 .param rref = 2
 
 .include $ROOT/benches/supplies.inc
+.include $ROOT/benches/range.inc
 
 * CODE BUS
 * One DC sweep steps VCODE through the codes. Each bit source rounds the code before
@@ -37,7 +38,7 @@ RB0 b0_source b0 1k
 AWARM [0] [warm] warm_bridge
 .model warm_bridge adc_bridge
 
-XDAC vdd 0 refh refl ibias b7 b6 b5 b4 b3 b2 b1 b0 vout rouse_ladder
+XDAC vdd 0 refh refl ibias range b7 b6 b5 b4 b3 b2 b1 b0 vout rouse_ladder
 CLOAD vout 0 {cload}
 
 .control

@@ -10,9 +10,10 @@ noise: output noise of the whole DAC at one static code, with a check that the l
 .csparam lsb = {lsb}
 
 .include $ROOT/benches/supplies.inc
+.include $ROOT/benches/range.inc
 .include $ROOT/benches/code.inc
 
-XDAC vdd 0 refh refl ibias b7 b6 b5 b4 b3 b2 b1 b0 vout rouse_ladder
+XDAC vdd 0 refh refl ibias range b7 b6 b5 b4 b3 b2 b1 b0 vout rouse_ladder
 CLOAD vout 0 {cload}
 
 * LONE LADDER RESISTOR

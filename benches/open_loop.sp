@@ -8,10 +8,14 @@ VDDS vdd 0 {vdd}
 VBIAS bias_supply 0 1.8
 IBIAS bias_supply ibias 10u
 
+* RANGE 0, DIVIDER FOOT OPEN
+VREFLS refl 0 0.1
+VRANGES range 0 0
+
 * INPUT AND SERVO
 * The servo's pole sits near 0.2 uHz, so the loop is closed at DC and open from 1 Hz up.
 VIN vin 0 0.3 ac 1
-XBUFFER vin vfb vout ibias vdd 0 buffer
+XBUFFER vin vfb vout refl range ibias vdd 0 buffer
 RSERVO vout vfb 1e6
 CSERVO vfb 0 1
 CLOAD vout 0 {cload}

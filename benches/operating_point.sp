@@ -8,9 +8,10 @@ operating_point: small-signal figures of the buffer's devices at one static code
 .param rref = 2
 
 .include $ROOT/benches/supplies.inc
+.include $ROOT/benches/range.inc
 .include $ROOT/benches/code.inc
 
-XDAC vdd 0 refh refl ibias b7 b6 b5 b4 b3 b2 b1 b0 vout rouse_ladder
+XDAC vdd 0 refh refl ibias range b7 b6 b5 b4 b3 b2 b1 b0 vout rouse_ladder
 CLOAD vout 0 {cload}
 
 .control

@@ -9,9 +9,10 @@ psrr: supply rejection of the whole DAC from VDD to VOUT at mid-scale code
 .csparam code = {code}
 
 .include $ROOT/benches/supplies.inc
+.include $ROOT/benches/range.inc
 .include $ROOT/benches/code.inc
 
-XDAC vdd 0 refh refl ibias b7 b6 b5 b4 b3 b2 b1 b0 vout rouse_ladder
+XDAC vdd 0 refh refl ibias range b7 b6 b5 b4 b3 b2 b1 b0 vout rouse_ladder
 CLOAD vout 0 {cload}
 
 .control

@@ -7,6 +7,7 @@ settle: full-scale steps of the whole DAC, code 0 to 255 at 100 ns and back at 1
 .param rref = 2
 
 .include $ROOT/benches/supplies.inc
+.include $ROOT/benches/range.inc
 
 * CODE BUS
 * Every bit switches together, so one source feeds all eight pins.
@@ -20,7 +21,7 @@ RB2 bits b2 1k
 RB1 bits b1 1k
 RB0 bits b0 1k
 
-XDAC vdd 0 refh refl ibias b7 b6 b5 b4 b3 b2 b1 b0 vout rouse_ladder
+XDAC vdd 0 refh refl ibias range b7 b6 b5 b4 b3 b2 b1 b0 vout rouse_ladder
 CLOAD vout 0 {cload}
 
 .control

@@ -19,6 +19,12 @@ RREFH refh_source refh {rref}
 VREFLS refl_source 0 0.1
 RREFL refl_source refl {rref}
 
+* RANGE
+* Static, so it rises with the supply.
+.param range = 0
+VRANGES range_source 0 pwl(0 0 1u {range * vdd})
+RRANGE range_source range 1k
+
 * CODE 128
 VHIGH high 0 pwl(0 0 1u {vdd})
 RB7 high b7 1k
@@ -30,7 +36,7 @@ RB2 0 b2 1k
 RB1 0 b1 1k
 RB0 0 b0 1k
 
-XDAC vdd 0 refh refl ibias b7 b6 b5 b4 b3 b2 b1 b0 vout rouse_ladder
+XDAC vdd 0 refh refl ibias range b7 b6 b5 b4 b3 b2 b1 b0 vout rouse_ladder
 CLOAD vout 0 {cload}
 
 .control

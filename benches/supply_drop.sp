@@ -13,12 +13,13 @@ supply_drop: static drop along the buffer's VDD and VSS nets, whole DAC in its f
 .param rref = 2
 
 .include $ROOT/benches/supplies.inc
+.include $ROOT/benches/range.inc
 .include $ROOT/benches/code.inc
 
 * The VSS pin gets its own node through a zero source, so that the script
 * reads both pins from the same file.
 VSSS vss 0 0
-XDAC vdd vss refh refl ibias b7 b6 b5 b4 b3 b2 b1 b0 vout rouse_ladder
+XDAC vdd vss refh refl ibias range b7 b6 b5 b4 b3 b2 b1 b0 vout rouse_ladder
 CLOAD vout vss {cload}
 
 .control

@@ -18,10 +18,10 @@ proc instances {path} {
     return $lines
 }
 
-# The inner loop bench joins the blocks itself so that it can break Cm2 at
-# X, so it must follow buffer.spice in every other instance and value.
+# The inner loop bench joins the blocks itself so that it can break both Cm2
+# plates at X, so it must follow buffer.spice in every other instance and value.
 test inner-loop-follows-buffer {the inner loop bench holds the buffer's blocks and capacitors} -body {
-    set ports {vin vlad vfb vout vss 0}
+    set ports {vin vlad vfb vout vrefl refl vss 0}
     set expected {}
     foreach line [instances [file join $root ip buffer.spice]] {
         set words {}
@@ -31,7 +31,7 @@ test inner-loop-follows-buffer {the inner loop bench holds the buffer's blocks a
             }
             lappend words $word
         }
-        if {[lindex $words 0] eq "xcm2"} {
+        if {[lindex $words 0] in {xcm2a xcm2b}} {
             lset words 2 xc
         }
         lappend expected [join $words " "]

@@ -9,11 +9,12 @@ model loop: Tian-probe loop gain of the buffer at mid-scale code into 20 pF
 .param inject = 0
 
 .include @ROOT@/benches/supplies.inc
+.include @ROOT@/benches/range.inc
 .include @ROOT@/benches/code.inc
 
 * DAC WITH THE LOOP OPENED AT VOUT
 XLADDER b7 b6 b5 b4 b3 b2 b1 b0 refh refl vlad vdd 0 ladder
-XBUFFER vlad vfb vout ibias vdd 0 buffer
+XBUFFER vlad vfb vout refl range ibias vdd 0 buffer
 VPROBE vout vfb dc 0 ac {1 - inject}
 IPROBE 0 vfb dc 0 ac {inject}
 CLOAD vout 0 {cload}

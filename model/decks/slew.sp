@@ -9,11 +9,15 @@ VDDS vdd 0 {vdd}
 VBIAS bias_supply 0 1.8
 IBIAS bias_supply ibias 10u
 
+* RANGE 0, DIVIDER FOOT OPEN
+VREFLS refl 0 0.1
+VRANGES range 0 0
+
 * INPUT STEP
 * 0.1 to 0.5 V with 1 ns edges through the ladder's output resistance.
 VSTEP step 0 pwl(0 0.1 99.5n 0.1 100.5n 0.5 599.5n 0.5 600.5n 0.1)
 RSTEP step vin 4k
-XBUFFER vin vout vout ibias vdd 0 buffer
+XBUFFER vin vout vout refl range ibias vdd 0 buffer
 CLOAD vout 0 {cload}
 
 .control
