@@ -587,3 +587,16 @@ bench. The overlap capacitances and the pair's tail node that it leaves out
 account for that, so the datasheet states the error rather than tuning the
 model to it.
 
+
+Divider tap capacitor over-compensated
+--------------------------------------
+
+The first cut of the feedback block put 0.3 pF of MIM across the divider's
+upper half, an estimate of the pair's whole gate capacitance. At RANGE = 1
+the gain from VFB to the pair's gate then rose from 0.50 at DC to 0.71 above
+100 MHz, so the loop's unity-gain frequency came out 14 % above that of
+RANGE = 0 (26.1 against 23.0 MHz, schematic loop bench, tt, 20 pF, code 128).
+The tail follows the input, so the tap sees only about 0.12 pF. The MIM is
+now 0.14 pF, a little above the tap's own capacitance so that any error
+leaves a lead rather than a pole, and the two ranges' unity-gain frequencies
+agree within 4.5 % (schematic, tt, ss_hot and ff_cold, 10 and 30 pF).

@@ -45,10 +45,10 @@ proc write_card {path name parameters} {
     close $channel
 }
 
-proc model_steps {output parameters} {
+proc model_steps {output parameters range} {
     set card [file join $::dir $output.model]
     write_card $card rouse_ladder_fit $parameters
-    simulate step_model $output [list @VDD@ $::vdd @PARAMETERS@ $card @OUTPUT@ $output.txt]
+    simulate step_model $output [list @VDD@ $::vdd @PARAMETERS@ $card @OUTPUT@ $output.txt @RANGE@ $range]
     return [measure::read_pairs [file join $::dir $output.txt] 20]
 }
 
@@ -62,12 +62,25 @@ measure::main {
     }
     set kit [list @HEADER@ $header @NETLIST@ $netlist]
 
+    # The model is fitted at RANGE = 0 and stepped beside the transistors at
+    # the range of the run.
+    set range 0
+    if {[info exists ::env(SIGNOFF_RANGE)]} {
+        set range $::env(SIGNOFF_RANGE)
+        if {![string is double -strict $range] || ($range != 0 && $range != 1)} {
+            error "SIGNOFF_RANGE is $range, not 0 or 1"
+        }
+        set range [expr {int($range)}]
+    }
+
     # GAIN AND OFFSET
     set text [simulate operating_point operating_point $kit]
     set op [printed $text operating_point \
-        {vout_code_0 vout_code_255 refh_volts refl_volts ibias_volts supply_amps}]
+        {vout_code_0 vout_code_255 vout_wide_code_0 vout_wide_code_255 refh_volts refl_volts ibias_volts supply_amps}]
     set static [fit::static [dict get $op vout_code_0] [dict get $op vout_code_255] \
         [dict get $op refh_volts] [dict get $op refl_volts]]
+    set range_gain [expr {([dict get $op vout_wide_code_255] - [dict get $op vout_wide_code_0])
+        / ([dict get $op vout_code_255] - [dict get $op vout_code_0])}]
 
     # POLES
     simulate loop loop $kit
@@ -87,6 +100,7 @@ measure::main {
 
     set parameters [dict create \
         gain_error [dict get $static gain_error] \
+        range_gain $range_gain \
         offset [dict get $static offset] \
         ladder_tau $ladder_tau \
         dc_gain [dict get $loop dc_gain] \
@@ -107,7 +121,7 @@ measure::main {
     set target_down [dict get $parameters slew_down]
     for {set pass 1} {$pass <= $slew_passes} {incr pass} {
         set trial [dict replace $parameters ladder_tau 1e-12]
-        set pairs [model_steps slew_model_$pass $trial]
+        set pairs [model_steps slew_model_$pass $trial 0]
         set model_up [expr {1e-6 * [fit::edge_rate $pairs $t_up $t_down]}]
         set model_down [expr {-1e-6 * [fit::edge_rate $pairs $t_down $t_end]}]
         dict set parameters slew_up [expr {[dict get $parameters slew_up] * $target_up / $model_up}]
@@ -116,8 +130,8 @@ measure::main {
     write_card [file join $dir rouse_ladder.model] rouse_ladder_fit $parameters
 
     # SAME STEPS, MODEL AND TRANSISTORS
-    set model [model_steps model_step $parameters]
-    simulate step step $kit
+    set model [model_steps model_step $parameters $range]
+    simulate step step [list {*}$kit @RANGE@ $range]
     set transistors [measure::read_pairs [file join $dir step.txt] 20]
 
     set up_model [measure::settling $model $t_up $t_down]

@@ -1,17 +1,18 @@
-// Behavioural model of the rouse-ladder DAC: ideal R-2R weights, a three-pole buffer in unity-gain feedback and a continuous slew limit.
+// Behavioural model of the rouse-ladder DAC: ideal R-2R weights, a three-pole buffer in feedback with a gain of one or two and a continuous slew limit.
 `include "constants.vams"
 `include "disciplines.vams"
 
-module rouse_ladder(VDD, VSS, VREFH, VREFL, IBIAS, B7, B6, B5, B4, B3, B2, B1, B0, VOUT);
+module rouse_ladder(VDD, VSS, VREFH, VREFL, IBIAS, RANGE, B7, B6, B5, B4, B3, B2, B1, B0, VOUT);
     inout VDD, VSS, VREFH, VREFL, IBIAS, VOUT;
-    input B7, B6, B5, B4, B3, B2, B1, B0;
-    electrical VDD, VSS, VREFH, VREFL, IBIAS, B7, B6, B5, B4, B3, B2, B1, B0, VOUT;
+    input RANGE, B7, B6, B5, B4, B3, B2, B1, B0;
+    electrical VDD, VSS, VREFH, VREFL, IBIAS, RANGE, B7, B6, B5, B4, B3, B2, B1, B0, VOUT;
     electrical ladder_rc, ladder, stage1, pair_rate, pair;
 
     // STATIC TRANSFER
     parameter real gain_error = 0;                      // of the full-scale span
     parameter real offset = 0;                          // V, at code 0
     parameter real threshold_width = 20m from (0:inf);  // V, of each pin's tanh threshold
+    parameter real range_gain = 2 from (1:inf);         // VOUT - VREFL over VLAD - VREFL at RANGE = 1
 
     // DYNAMICS
     parameter real ladder_tau = 3n from (0:inf);        // s, each of the ladder's two poles
@@ -19,15 +20,15 @@ module rouse_ladder(VDD, VSS, VREFH, VREFL, IBIAS, B7, B6, B5, B4, B3, B2, B1, B
     parameter real gbw = 25M from (0:inf);              // Hz, dc_gain times the dominant pole
     parameter real pair_frequency = 100M from (0:inf);  // Hz, natural frequency of the non-dominant pair
     parameter real pair_q = 0.7 from (0:inf);           // under 0.5 the pair is two real poles
-    parameter real slew_up = 27 from (0:inf);           // V/us, rising output
-    parameter real slew_down = 13 from (0:inf);         // V/us, falling output
+    parameter real slew_up = 27 from (0:inf);           // V/us, rising output at RANGE = 0
+    parameter real slew_down = 13 from (0:inf);         // V/us, falling output at RANGE = 0
     parameter real output_resistance = 1 from (0:inf);  // Ohm
 
     // SUPPLY AND BIAS PINS
     parameter real supply_current = 750u from [0:inf);  // A, from VDD
     parameter real bias_resistance = 70k from (0:inf);  // Ohm, IBIAS to VSS
 
-    real half_supply, code, target, error, rate, knee;
+    real half_supply, code, target, gain, feedback, error, rate, knee;
 
     analog begin
         // CODE
@@ -49,17 +50,25 @@ module rouse_ladder(VDD, VSS, VREFH, VREFL, IBIAS, B7, B6, B5, B4, B3, B2, B1, B
         I(ladder_rc, VSS) <+ V(ladder_rc, VSS) - target + ddt(ladder_tau * V(ladder_rc, VSS));
         I(ladder, VSS) <+ V(ladder, VSS) - V(ladder_rc, VSS) + ddt(ladder_tau * V(ladder, VSS));
 
+        // FEEDBACK
+        // The buffer feeds back VOUT at RANGE = 0 and the divider's tap at
+        // RANGE = 1, where one Cm1 plate is switched out. Its gain-bandwidth
+        // and slew rate then scale with the gain, so the closed loop keeps its
+        // bandwidth.
+        gain = 1 + (range_gain - 1) * 0.5 * (1 + tanh((V(RANGE, VSS) - half_supply) / threshold_width));
+        feedback = V(VREFL, VSS) + V(VOUT, VREFL) / gain;
+
         // FIRST STAGE WITH SLEW LIMIT
-        // d(stage1)/dt = 2 pi gbw knee tanh(error / knee) - 2 pi (gbw / dc_gain) stage1,
-        // where knee = slew / (2 pi gbw), so the rate never exceeds the slew rate.
-        // The knee follows the sign of the error and both knees have unit slope
-        // at zero, so the rate stays smooth through zero.
-        error = V(ladder, VSS) - V(VOUT, VSS);
+        // d(stage1)/dt = 2 pi gbw gain knee tanh(error / knee) - 2 pi (gbw / dc_gain) stage1,
+        // where knee = slew / (2 pi gbw), so the rate never exceeds gain times the
+        // slew rate. The knee follows the sign of the error and both knees have
+        // unit slope at zero, so the rate stays smooth through zero.
+        error = V(ladder, VSS) - feedback;
         if (error >= 0)
             knee = slew_up * 1e6 / (`M_TWO_PI * gbw);
         else
             knee = slew_down * 1e6 / (`M_TWO_PI * gbw);
-        rate = knee * tanh(error / knee);
+        rate = gain * knee * tanh(error / knee);
         I(stage1, VSS) <+ ddt(V(stage1, VSS) / (`M_TWO_PI * gbw)) - rate + V(stage1, VSS) / dc_gain;
 
         // NON-DOMINANT POLES

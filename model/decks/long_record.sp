@@ -5,10 +5,11 @@ model long record: 10,000 codes at 300 ns into 20 pF
 .param rref = 2
 
 .include @ROOT@/benches/supplies.inc
+.include @ROOT@/benches/range.inc
 .include @BITS@
 .include @PARAMETERS@
 
-NDAC vdd 0 refh refl ibias b7 b6 b5 b4 b3 b2 b1 b0 vout @MODEL@
+NDAC vdd 0 refh refl ibias range b7 b6 b5 b4 b3 b2 b1 b0 vout @MODEL@
 CLOAD vout 0 {cload}
 
 .control

@@ -1,4 +1,4 @@
-model operating point: whole DAC at codes 0 and 255, supply current at code 128
+model operating point: whole DAC at codes 0 and 255 in both ranges, supply current at code 128
 
 .include @HEADER@
 .include @NETLIST@
@@ -29,6 +29,17 @@ alterparam code = 255
 reset
 op
 echo "vout_code_255 = $&v(vout)"
+
+* END CODES AT RANGE = 1
+alterparam range = 1
+reset
+op
+echo "vout_wide_code_255 = $&v(vout)"
+alterparam code = 0
+reset
+op
+echo "vout_wide_code_0 = $&v(vout)"
+alterparam range = 0
 
 * SUPPLY CURRENT AT MID-SCALE
 * Taken from a transient over its second microsecond, after start-up.

@@ -9,6 +9,7 @@ model step: whole DAC on transistors, full-scale steps into 20 pF
 
 .include @ROOT@/benches/supplies.inc
 .include @ROOT@/benches/range.inc
+.param range = @RANGE@
 .include @ROOT@/model/decks/code_steps.inc
 
 XDAC vdd 0 refh refl ibias range b7 b6 b5 b4 b3 b2 b1 b0 vout rouse_ladder

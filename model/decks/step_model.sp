@@ -5,10 +5,12 @@ model step of the behavioural model: the same full-scale steps into 20 pF
 .param rref = 2
 
 .include @ROOT@/benches/supplies.inc
+.include @ROOT@/benches/range.inc
+.param range = @RANGE@
 .include @ROOT@/model/decks/code_steps.inc
 .include @PARAMETERS@
 
-NDAC vdd 0 refh refl ibias b7 b6 b5 b4 b3 b2 b1 b0 vout rouse_ladder_fit
+NDAC vdd 0 refh refl ibias range b7 b6 b5 b4 b3 b2 b1 b0 vout rouse_ladder_fit
 CLOAD vout 0 {cload}
 
 .control
