@@ -73,12 +73,13 @@ test: build layout model
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # DATASHEET PLOTS
-# Settling is drawn at tt and on the slowest corner of both edges (ss_hot),
-# carry at tt and on the fast, hot corner where its glitch is largest, the
-# model against the transistors at tt and at ff_cold, where the transistors
-# undershoot on the falling edge, and the output noise at tt at both end
-# codes and mid-scale. Two cores leave the machine to the other runs.
+# Settling is drawn in both ranges at tt and on the slowest corner of both
+# edges (ss_hot), carry at tt and on the fast, hot corner where its glitch is
+# largest, the model against the transistors at tt and at ff_cold, where the
+# transistors undershoot on the falling edge, and the output noise at tt at
+# both end codes and mid-scale. Two cores leave the machine to the other runs.
 SETTLE_RUNS := build/plots/settle/spec/settle
+WIDE_RUNS := build/plots/settle_wide/spec/settle
 CARRY_RUNS := build/plots/carry/spec/carry
 NOISE_RUNS := build/plots/noise/spec/noise
 
@@ -86,6 +87,8 @@ plots: layout model
 	rm -rf build/plots
 	$(SIGNOFF) sim signoff/rouse_ladder.toml settle --corner tt,ss_hot --at cload=10p,20p,30p \
 		-j 2 --out build/plots/settle
+	$(SIGNOFF) sim signoff/rouse_ladder.toml settle --corner tt,ss_hot --at cload=10p,30p --at range=1 \
+		-j 2 --out build/plots/settle_wide
 	$(SIGNOFF) sim signoff/rouse_ladder.toml loop --corner ss_hot --at cload=30p --at code=128 \
 		-j 2 --out build/plots/loop_ss_hot
 	$(SIGNOFF) sim signoff/rouse_ladder.toml loop --corner ff_cold --at cload=10p --at code=128 \
@@ -103,6 +106,12 @@ plots: layout model
 	$(GNUPLOT) -c scripts/settle_edge.gp doc/settle_fall.png down \
 		$(SETTLE_RUNS)/tt_cload_10p $(SETTLE_RUNS)/tt_cload_30p \
 		$(SETTLE_RUNS)/ss_hot_cload_10p $(SETTLE_RUNS)/ss_hot_cload_30p
+	$(GNUPLOT) -c scripts/settle_edge.gp doc/settle_wide_rise.png up \
+		$(WIDE_RUNS)/tt_cload_10p_range_1.0 $(WIDE_RUNS)/tt_cload_30p_range_1.0 \
+		$(WIDE_RUNS)/ss_hot_cload_10p_range_1.0 $(WIDE_RUNS)/ss_hot_cload_30p_range_1.0
+	$(GNUPLOT) -c scripts/settle_edge.gp doc/settle_wide_fall.png down \
+		$(WIDE_RUNS)/tt_cload_10p_range_1.0 $(WIDE_RUNS)/tt_cload_30p_range_1.0 \
+		$(WIDE_RUNS)/ss_hot_cload_10p_range_1.0 $(WIDE_RUNS)/ss_hot_cload_30p_range_1.0
 	$(GNUPLOT) -c scripts/loop.gp doc/loop_gain.png \
 		build/plots/loop_ss_hot/spec/loop/ss_hot_cload_30p_code_128.0 \
 		build/plots/loop_ff_cold/spec/loop/ff_cold_cload_10p_code_128.0

@@ -1,7 +1,7 @@
 # No 'set encoding utf8': pngcairo takes the UTF-8 labels as they are, and
 # that line makes gnuplot warn under the C locale that CI runs in.
 
-lsb = 1.5625e-3          # (0.5 V - 0.1 V) / 256
+lsb = 1.5625e-3          # (0.5 V - 0.1 V) / 256, twice that at RANGE = 1
 step_up = 100e-9         # full-scale steps of the settle and model benches
 step_down = 1.1e-6
 step_end = 2.1e-6
@@ -54,15 +54,19 @@ figure(variable, log, name) = \
 last_slash(text, index) = index < 1 ? 0 : (text[index:index] eq "/" ? index : last_slash(text, index - 1))
 folder(run) = run[last_slash(run, strlen(run)) + 1:]
 earlier(a, b) = a == 0 ? b : (b == 0 ? a : (a < b ? a : b))
-first_key(name) = earlier(earlier(earlier(strstrt(name, "_cload_"), strstrt(name, "_carry_")), \
-    earlier(strstrt(name, "_code_"), strstrt(name, "_vdd_"))), strstrt(name, "_rref_"))
+first_key(name) = earlier(earlier(earlier(earlier(strstrt(name, "_cload_"), strstrt(name, "_carry_")), \
+    earlier(strstrt(name, "_code_"), strstrt(name, "_vdd_"))), strstrt(name, "_rref_")), strstrt(name, "_range_"))
 corner(name) = first_key(name) ? name[1:first_key(name) - 1] : name
 after(name, key) = strstrt(name, "_" . key . "_") ? name[strstrt(name, "_" . key . "_") + strlen(key) + 2:] : ""
 field(name, key) = strstrt(after(name, key), "_") ? after(name, key)[1:strstrt(after(name, key), "_") - 1] : after(name, key)
 load_text(name) = field(name, "cload") eq "" ? "" : ", " . field(name, "cload")[1:strlen(field(name, "cload")) - 1] . " pF"
 code_text(name) = field(name, "code") eq "" ? "" : sprintf(", code %g", field(name, "code") + 0)
 supply_text(name) = field(name, "vdd") eq "" ? "" : ", " . field(name, "vdd") . " V"
-run_label(run) = corner(folder(run)) . load_text(folder(run)) . code_text(folder(run)) . supply_text(folder(run))
+wide(name) = field(name, "range") ne "" && field(name, "range") + 0 == 1
+range_text(name) = field(name, "range") eq "" ? "" : sprintf(", RANGE = %d", wide(name))
+run_label(run) = corner(folder(run)) . load_text(folder(run)) . code_text(folder(run)) . supply_text(folder(run)) \
+    . range_text(folder(run))
+run_lsb(run) = wide(folder(run)) ? 2 * lsb : lsb
 
 # OUTPUT
 # Opened only after the data is read, so a plot that stops leaves no PNG.

@@ -14,10 +14,10 @@ eval open_png(png)
 set xlabel "Time (ns)"
 set ylabel "VOUT (V)"
 set xrange [0:step_end * 1e9]
-set yrange [0.05:0.55]
+set yrange [0.05:(wide(folder(run)) ? 0.95 : 0.55)]
 set xtics 250
 set ytics 0.1
 set format y "%.1f"
-set key top right
+if (wide(folder(run))) { set key center right } else { set key top right }
 plot data using ($1 * 1e9):2 with lines linetype 1 \
     title sprintf("%s: settles in %.1f ns rising, %.1f ns falling", run_label(run), up, down)

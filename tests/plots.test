@@ -61,6 +61,18 @@ test plot-loop {the loop plot is drawn from a loop run, with its crossing} -body
     list $status $output [png_size $png]
 } -result {0 {} {800 500}}
 
+# RUN LABELS AND THE LSB OF THE RANGE
+proc label_and_lsb {run} {
+    set script [file join $::root scripts plot.gp]
+    exec -ignorestderr gnuplot -e "load '$script'; print run_label('$run') . sprintf('|%g', run_lsb('$run'))" 2>@1
+}
+
+test plot-label-range {a run folder's RANGE sets its label and its LSB, and a folder without one is RANGE = 0} -body {
+    list [label_and_lsb spec/settle/tt_cload_30p_range_1.0] \
+        [label_and_lsb spec/settle/ss_hot_cload_10p_range_0.0] \
+        [label_and_lsb spec/settle/ss_hot_cload_10p]
+} -result {{tt, 30 pF, RANGE = 1|0.003125} {ss_hot, 10 pF, RANGE = 0|0.0015625} {ss_hot, 10 pF|0.0015625}}
+
 # BROKEN RUNS
 test plot-missing-data {a run without its data file stops the plot and writes no PNG} -body {
     set run [run_folder tt_cload_10p {post.log plot_settle_figures.txt}]
