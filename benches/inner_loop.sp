@@ -24,8 +24,8 @@ XCM1A v1 vout sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 XCM1B p1 vout sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 XCM2A v1 xc sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 XCM2B p2 xc sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-XSC1 v1 narrow p1 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=100 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
-XSC2 v1 narrow p2 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=50 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+XSC1 v1 narrow p1 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+XSC2 v1 narrow p2 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 XHC1 p1 wide 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XHC2 p2 wide 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VPROBE x xc dc 0 ac {1 - inject}

@@ -20,8 +20,8 @@ XCM2B P2 X sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ 0.25 pF
 
 * PLATE SWITCHES
 * V1 idles near 0.6 V, so these are low-threshold devices.
-XSC1 V1 NARROW P1 VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=100 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 $ 24 Ohm at ss_cold, zero with the plate at 4.4 GHz
-XSC2 V1 NARROW P2 VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=50 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ 47 Ohm at ss_cold, zero with the plate at 13 GHz
+XSC1 V1 NARROW P1 VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ 21 Ohm at ss_hot and 18 Ohm at ss_cold with V1 near 0.6 V, zero with the plate at 5 GHz
+XSC2 V1 NARROW P2 VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ 41 Ohm at ss_hot, the worse slow corner, zero with the plate at 15 GHz
 XHC1 P1 WIDE VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ holds the plate, small for its junction on V1
 XHC2 P2 WIDE VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -28,7 +28,7 @@ XRB2 RB FOOT VSS sky130_fd_pr__res_high_po_1p41 l=40 mult=1
 * Equal to the tap's own capacitance (the pair's gate, the switches and the
 * lower resistor), so SENSE to TAP is flat and the tap adds no pole. Bottom
 * plate on SENSE.
-XCT TAP SENSE sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.14 pF against 0.12 pF at the tap on the schematic, before wiring
+XCT TAP SENSE sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5 $ 0.19 pF for the drawn tap (the wiring of FB and TAP adds about 80 fF to the 0.12 pF of the schematic), so the schematic alone is over-compensated
 
 * FEEDBACK SELECT
 * Every node here sits at 0.5 V or below while its switch conducts. The pair
@@ -39,10 +39,6 @@ XST FB WIDE TAP VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 nf=1 ad=1.16 as=1.16 
 * DIVIDER FOOT
 * Open at RANGE = 0, so the divider draws nothing. Its resistance sits in the
 * lower half and sets the gain error, 2 R / (2 R + Rfoot).
-XSF FOOT WIDE VREFL VSS sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ about 20 Ohm at 0.1 V, a gain error of 0.1 %
-
-* WIRE LOAD
-CNARROW NARROW VSS 20f $ estimated wire load
-CWIDE WIDE VSS 20f $ estimated wire load
+XSF FOOT WIDE VREFL VSS sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 40 to 58 Ohm over the corners at 0.1 V, a gain error under 0.15 %
 
 .ends feedback

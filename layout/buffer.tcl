@@ -18,7 +18,7 @@ proc interleave {order first second} {
     return $units
 }
 
-set pair [interleave ABBABAAB {pfet_01v8_lvt 7.5 0.75 2 {A1 VIN TAIL}} {pfet_01v8_lvt 7.5 0.75 2 {A2 VFB TAIL}}]
+set pair [interleave ABBABAAB {pfet_01v8_lvt 7.5 0.75 2 {A1 VIN TAIL}} {pfet_01v8_lvt 7.5 0.75 2 {A2 FB TAIL}}]
 set fold [interleave ABBAABABBBAAABABBAAB {pfet_01v8 10.75 2 1 {D2 VBP VDD}} {pfet_01v8 10.75 2 1 {V1 VBP VDD}}]
 set mirror [interleave ABBAABBAABBAAB {nfet_01v8_lvt 12 1.5 1 {A2 D2 VSS}} {nfet_01v8_lvt 12 1.5 1 {A1 D2 VSS}}]
 set output {}
@@ -52,6 +52,38 @@ set lower [list \
     {VSS {{nfet_01v8_lvt 4 0.5 1 {VDD Y V2}} {nfet_01v8_lvt 4 0.5 10 {V2 V1 VSS}} {nfet_01v8 4 0.5 4 {D11 V2 VSS}}} {}} \
     {VSS {{nfet_01v8_lvt 4 0.5 40 {VOUT V1 VSS}}} output}]
 
+# FEEDBACK BLOCK
+# Right of the Cm1 plates, around a channel of its own: the feedback
+# switches and the divider face it from below, the RANGE decode from above.
+# Devices of 0.15 um have single fingers, since the kit's generator
+# alternates their gate contacts between the ends.
+set below [list \
+    [list VSS [concat [lrepeat 4 {nfet_01v8 5 0.15 1 {FOOT WIDE VREFL}}] \
+        [interleave AB {nfet_01v8_lvt 4 0.15 1 {FB WIDE TAP}} {nfet_01v8_lvt 4 0.15 1 {FB NARROW VFB}}]] {}] \
+    {VSS {} divider}]
+set above [list \
+    {VDD {
+        {pfet_01v8 1.68 0.15 1 {RANGE_N RANGE VDD}}
+        {pfet_01v8 4 0.15 1 {PN RANGE VDD}}
+        {pfet_01v8 4 0.15 1 {NARROW WIDE PN}}
+        {pfet_01v8 4 0.15 1 {PW RANGE_N VDD}}
+        {pfet_01v8 4 0.15 1 {WIDE NARROW PW}}
+    } {}} \
+    {VSS {
+        {nfet_01v8 0.84 0.15 1 {RANGE_N RANGE VSS}}
+        {nfet_01v8 1 0.15 1 {NARROW RANGE VSS}}
+        {nfet_01v8 1 0.15 1 {NARROW WIDE VSS}}
+        {nfet_01v8 1 0.15 1 {WIDE RANGE_N VSS}}
+        {nfet_01v8 1 0.15 1 {WIDE NARROW VSS}}
+    } decode}]
+
+set tapcap 9.5 ;# XCT, w = l in um
+
+# PLATE SWITCHES: {type w l nf {upper gate lower}} in single fingers, the
+# series switches first and the hold switch last
+set gapswitches [concat [lrepeat 24 {nfet_01v8_lvt 5 0.15 1 {V1 NARROW P1}}] {{nfet_01v8 5 0.15 1 {VSS WIDE P1}}}]
+set pocketswitches [concat [lrepeat 12 {nfet_01v8_lvt 5 0.15 1 {V1 NARROW P2}}] {{nfet_01v8 2 0.15 1 {VSS WIDE P2}}}]
+
 # CHANNEL TRACKS, BOTTOM TO TOP: half, net and width
 # The lower row's metal4 stubs land on the lower half and the upper row's
 # metal3 stubs on the upper half, so a stub never passes another net's via
@@ -66,16 +98,26 @@ set tracks {
     {upper VOUT 2.0} {upper VSS 0.4} {upper D2 2.0} {upper V1 2.0}
     {upper VSS 0.4} {upper A1 0.4} {upper A2 0.4} {upper VSS 0.4}
     {upper V2 2.0} {upper Y 2.0} {upper D11 0.4} {upper VBN 0.4} {upper VBP 0.4}
-    {upper TAIL 0.4} {upper VDD 0.4} {upper VIN 0.4} {upper VFB 0.4} {upper VDD 0.4}
+    {upper TAIL 0.4} {upper VDD 0.4} {upper VIN 0.4} {upper FB 0.4} {upper VDD 0.4}
+}
+
+# The feedback block's channel, bottom to top. FB and VFB also have tracks
+# at its top, which run on over the upper Cm1 plate to the main channel.
+set easttracks {
+    {below VREFL 1.0} {below FOOT 0.4} {below TAP 0.4} {below VFB 0.4} {below FB 0.4}
+    {below NARROW 0.4} {below WIDE 0.4}
+    {above NARROW 0.4} {above WIDE 0.4} {above RANGE 0.4} {above RANGE_N 0.4}
+    {above PN 0.4} {above PW 0.4} {above FB 0.4} {above VFB 0.4}
 }
 
 # CAPACITORS: name, w, top plate, bottom plate
 set capacitors {
     {XCY 15 Y VSS}
     {XC2 11.2 V2 VSS}
-    {XCM2 15.7 V1 X}
+    {XCM2A 11.2 V1 X}
+    {XCM2B 11.2 P2 X}
     {XCM1A 27.2 V1 VOUT}
-    {XCM1B 27.2 V1 VOUT}
+    {XCM1B 27.2 P1 VOUT}
 }
 
 # HELPERS
@@ -124,8 +166,8 @@ proc rise {x y1 y2 from to} {
     }
 }
 
-proc stub {net x y layer} {
-    lappend ::stubs [list $net $x $y $layer]
+proc stub {net x y layer half} {
+    lappend ::stubs [list $net $x $y $layer $half]
 }
 
 proc device {type parameters x y} {
@@ -234,7 +276,7 @@ proc unit {row spec left rail} {
         } else {
             stack $position $y m2 $layer
         }
-        stub [set $name] $position $y $layer
+        stub [set $name] $position $y $layer $row
     }
 
     # Gate
@@ -242,9 +284,90 @@ proc unit {row spec left rail} {
         set y [expr {$pad + $toward * 0.65}]
         rect m1 [expr {$gatex - 0.18}] [expr {min($pad, $y)}] [expr {$gatex + 0.18}] [expr {max($pad, $y)}]
         rise $gatex [expr {$y - $toward * 0.6}] $y m1 $layer
-        stub $gate $gatex $y $layer
+        stub $gate $gatex $y $layer $row
     }
     return [expr {$left + $slot}]
+}
+
+# DIVIDER
+# Six strips of one unit in the order dummy, XRT1, XRB1, XRB2, XRT2, dummy,
+# with the divider's ends and tap at the channel. Each half then has one
+# strip of each current direction and the same neighbours. The dummies are
+# tied to the ring at both ends, and the far ends join in pairs: XRB1 with
+# XRB2 on metal1, XRT1 with XRT2 on metal2 across them.
+proc divider {row left} {
+    set top [expr {[dict get $::row $row inner] - 1.0}]
+    set bottom [expr {$top - 44.16}]
+    set x [expr {$left + 0.2}]
+    set centers {}
+    foreach strip {VSS VFB TAP FOOT TAP VSS} {
+        device res_high_po_1p41 {w 1.41 l 40 nx 1 m 1 guard 0} $x $bottom
+        set center [expr {$x + 0.705}]
+        lappend centers $center
+        if {$strip eq "VSS"} {
+            rect m1 [expr {$center - 0.655}] [expr {$top - 1.0}] [expr {$center + 0.655}] [expr {$top + 1.0}]
+            rect m1 [expr {$center - 0.655}] [dict get $::row $row outer] [expr {$center + 0.655}] [expr {$bottom + 1.0}]
+        } else {
+            rise $center [expr {$top - 1.9}] [expr {$top - 0.2}] m1 m4
+            stub $strip $center [expr {$top - 0.2}] m4 $row
+        }
+        set x [expr {$x + 1.89}]
+    }
+    lassign $centers - first second third fourth
+    rect m1 [expr {$second - 0.655}] [expr {$bottom + 0.03}] [expr {$third + 0.655}] [expr {$bottom + 2.135}]
+    foreach center [list $first $fourth] {
+        cuts via1 [expr {$center - 0.3}] [expr {$bottom + 0.3}] [expr {$center + 0.3}] [expr {$bottom + 1.85}]
+    }
+    rect m2 [expr {$first - 0.35}] [expr {$bottom + 0.25}] [expr {$fourth + 0.35}] [expr {$bottom + 1.9}]
+    return [expr {$x - 1.89 + 1.61}]
+}
+
+# PLATE SWITCHES
+# Single fingers side by side in one ring, gates contacted at the top. The
+# upper net's columns join on a metal2 bar along the top of the fingers and
+# the lower net's on one along the bottom, each with via arrays up to metal5.
+# A column on VSS runs down to the ring. NARROW and WIDE cross the ring on
+# metal2 just above the gates. Returns the ring's right edge, the two bars'
+# heights and the NARROW wire's height.
+proc plate_switches {units left bottom} {
+    set diffusion [expr {$bottom + 1.3}]
+    set top [expr {$diffusion + 5.0}]
+    set wire [expr {$top + 0.275}]
+    set bars [dict create upper [expr {$top - 0.4}] lower [expr {$diffusion + 0.4}]]
+    set columns {}
+    set x [expr {$left + $::margin}]
+    foreach spec $units {
+        lassign $spec type w l nf nets
+        lassign $nets upper gate lower
+        device $type [list w $w l $l nf 1 m 1 guard 0 topc 1 botc 0] [expr {$x + 0.135}] [expr {$diffusion - 0.13}]
+        set pad [expr {$diffusion + $w + 0.275}]
+        set y [expr {$wire + 0.8 * [lsearch {NARROW WIDE} $gate]}]
+        rect m1 [expr {$x + 0.165}] [expr {$pad - 0.115}] [expr {$x + 0.835}] [expr {$pad + 0.115}]
+        rect m1 [expr {$x + 0.32}] [expr {$pad - 0.115}] [expr {$x + 0.68}] [expr {$y + 0.13}]
+        via via1 [expr {$x + 0.5}] $y
+        foreach net [list $upper $lower] column [list [expr {$x + 0.28}] [expr {$x + 0.72}]] side {upper lower} {
+            if {$net eq "VSS"} {
+                rect m1 [expr {$column - 0.115}] $bottom [expr {$column + 0.115}] $diffusion
+            } else {
+                via via1 $column [dict get $bars $side]
+                dict lappend columns $side $column
+            }
+        }
+        set x [expr {$x + 1.0}]
+    }
+    dict for {side y} $bars {
+        set x1 [::tcl::mathfunc::min {*}[dict get $columns $side]]
+        set x2 [::tcl::mathfunc::max {*}[dict get $columns $side]]
+        rect m2 [expr {$x1 - 0.18}] [expr {$y - 0.18}] [expr {$x2 + 0.18}] [expr {$y + 0.18}]
+        cuts via2 $x1 [expr {$y - 0.14}] $x2 [expr {$y + 0.14}]
+        cuts via3 $x1 [expr {$y - 0.16}] $x2 [expr {$y + 0.16}]
+        rect m4 [expr {$x1 - 0.2}] [expr {$y - 0.8}] [expr {$x2 + 0.2}] [expr {$y + 0.8}]
+        cuts via4 $x1 [expr {$y - 0.6}] $x2 [expr {$y + 0.6}]
+        rect m5 [expr {$x1 - 0.2}] [expr {$y - 0.8}] [expr {$x2 + 0.2}] [expr {$y + 0.8}]
+    }
+    set right [expr {$x + $::margin}]
+    ring $left $right $bottom [expr {$top + 1.8}] psd psc psub
+    return [list $right [dict get $bars upper] [dict get $bars lower] $wire]
 }
 
 # ROWS
@@ -288,11 +411,12 @@ foreach entry $tracks {
     set previous $width
 }
 set upperinner [expr {$y + $previous / 2.0 + 1.0}]
+set maintracks [llength $tracks]
 set upperdiffusion [expr {$upperinner + 1.8}]
 set upperouter [expr {$upperdiffusion + [tallest $upper] + 1.0}]
 set row [dict create \
-    upper [dict create toward -1 stub m3 diffusion $upperdiffusion inner $upperinner outer $upperouter] \
-    lower [dict create toward 1 stub m4 diffusion $lowerdiffusion inner $lowerinner outer 0]]
+    upper [dict create toward -1 stub m3 diffusion $upperdiffusion inner $upperinner outer $upperouter left 0] \
+    lower [dict create toward 1 stub m4 diffusion $lowerdiffusion inner $lowerinner outer 0 left 0]]
 set stubs {}
 set cells {}
 
@@ -311,7 +435,7 @@ proc draw_row {name groups} {
     set bottom [expr {min($inner, $outer)}]
     set top [expr {max($inner, $outer)}]
     set layer [dict get $::row $name stub]
-    set x 0
+    set x [dict get $::row $name left]
     set spans {}
     foreach group $groups {
         lassign $group rail specs role
@@ -320,11 +444,14 @@ proc draw_row {name groups} {
         }
         set left $x
         set x [expr {$x + $::margin}]
+        if {$role eq "divider"} {
+            set x [divider $name $x]
+        }
         foreach spec $specs {
             set x [unit $name $spec $x [expr {$role eq "follower" ? "-" : $rail}]]
         }
         set x [expr {$x + $::margin}]
-        if {$name eq "upper"} {
+        if {$rail eq "VDD"} {
             ring $left $x $bottom $top nsd nsc nwell
         } elseif {$role eq "follower"} {
             # The follower's own p-well over deep n-well, tied to X
@@ -332,7 +459,7 @@ proc draw_row {name groups} {
             box [um [expr {$left - 1.6}]] [um [expr {$bottom - 1.6}]] [um [expr {$x + 1.6}]] [um [expr {$top + 1.6}]]
             sky130::deep_nwell_draw
             stack [expr {$left + 0.8}] $inner m1 $layer
-            stub $rail [expr {$left + 0.8}] $inner $layer
+            stub $rail [expr {$left + 0.8}] $inner $layer $name
             set ::follower [list [expr {$left - 1.63}] [expr {$bottom - 1.63}] [expr {$x + 1.63}] [expr {$top + 1.63}]]
             set x [expr {$x + 3.0}]
         } else {
@@ -362,20 +489,22 @@ proc reach {half net x} {
     lset ::low $i [expr {min([lindex $::low $i], $x)}]
     lset ::high $i [expr {max([lindex $::high $i], $x)}]
 }
-foreach entry $stubs {
-    lassign $entry net x y layer
-    set half [expr {$layer eq "m3" ? "upper" : "lower"}]
-    set y0 [track $half $net]
-    rect $layer [expr {$x - 0.2}] [expr {min($y, $y0)}] [expr {$x + 0.2}] [expr {max($y, $y0)}]
-    if {[lindex $tracks [index $half $net] 2] > 1} {
-        rise $x [expr {$y0 - 0.7}] [expr {$y0 + 0.7}] m2 $layer
-    } elseif {$layer eq "m3"} {
-        stack $x $y0 m2 m3
-    } else {
-        stack $x $y0 m2 m4
+proc land_stubs {entries} {
+    foreach entry $entries {
+        lassign $entry net x y layer half
+        set y0 [track $half $net]
+        rect $layer [expr {$x - 0.2}] [expr {min($y, $y0)}] [expr {$x + 0.2}] [expr {max($y, $y0)}]
+        if {[lindex $::tracks [index $half $net] 2] > 1} {
+            rise $x [expr {$y0 - 0.7}] [expr {$y0 + 0.7}] m2 $layer
+        } elseif {$layer eq "m3"} {
+            stack $x $y0 m2 m3
+        } else {
+            stack $x $y0 m2 m4
+        }
+        reach $half $net $x
     }
-    reach $half $net $x
 }
+land_stubs $stubs
 
 # FREE COLUMNS
 # Places along the channel where no stub of either row passes, 1.6 um
@@ -415,11 +544,11 @@ proc nearest {from to} {
 # JOINS
 # A metal3 column from a net's lower track up to its upper track, with via
 # arrays at both ends
-proc join {net x} {
+proc join {net x {from lower} {to upper}} {
     lappend ::joins $net $x
-    rect m3 [expr {$x - 0.5}] [track lower $net] [expr {$x + 0.5}] [track upper $net]
-    land lower $net $x
-    land upper $net $x
+    rect m3 [expr {$x - 0.5}] [track $from $net] [expr {$x + 0.5}] [track $to $net]
+    land $from $net $x
+    land $to $net $x
 }
 
 proc land {half net x} {
@@ -497,13 +626,15 @@ foreach net {VBP VBN D11 D2} {
 }
 
 # CAPACITORS
-# Cy, C2 and Cm2 sit in the pocket right of the lower row, under their
-# tracks, and the two Cm1 plates stack beyond the rows at the end of the
-# VOUT and VFB tracks. The V1 plates take V1 from metal5, and a bottom plate
-# on VSS reaches down to the VSS strap on metal3. Other metal3 keeps 1.34 um
-# from a bottom plate (capm.11).
+# Cy, C2 and the two Cm2 plates sit in the pocket right of the lower row,
+# under their tracks, and the two Cm1 plates stack beyond the rows at the
+# end of the VOUT and FB tracks, with the gap between them for their
+# switches. The V1 plates take V1 from metal5, and a bottom plate on VSS
+# reaches down to the VSS strap on metal3. Other metal3 keeps 1.34 um from a
+# plate (capm.11).
 set pocket [expr {[lindex $lowerspans end 1] + 4.0}]
 set stackx [expr {$beyond + 6.0}]
+set upperplate [expr {([track upper VOUT] + [track upper FB]) / 2.0 - 13.8}]
 set place {}
 foreach capacitor $capacitors {
     lassign $capacitor name w topnet bottomnet
@@ -511,11 +642,11 @@ foreach capacitor $capacitors {
     switch -- $name {
         XCM1A {
             set x $stackx
-            set y [expr {([track upper VOUT] + [track upper VFB]) / 2.0 - $height / 2.0}]
+            set y $upperplate
         }
         XCM1B {
             set x $stackx
-            set y [expr {[lindex [dict get $place XCM1A] 1] - 1.5 - $height}]
+            set y 1.1
         }
         default {
             set x $pocket
@@ -545,12 +676,14 @@ foreach {name net} {XCY Y XC2 V2} {
     rect m3 $x1 -0.4 $x2 [expr {$y1 + 0.2}]
 }
 
-# The bottom plate of Cm2 rises on metal3 to the X track
-lassign [plate XCM2] x1 y1 x2 y2
+# The bottom plate of the first Cm2 plate rises on metal3 to the X track,
+# and the second joins it along their lower edges
+lassign [plate XCM2A] x1 y1 x2 y2
 set y [track lower X]
 cuts via2 [expr {$x1 + 0.9}] [expr {$y - 0.6}] [expr {$x1 + 2.1}] [expr {$y + 0.6}]
 rect m3 [expr {$x1 + 0.7}] [expr {$y2 - 0.2}] [expr {$x1 + 2.3}] [expr {$y + 0.8}]
 reach lower X [expr {$x1 + 1.5}]
+rect m3 [expr {$x2 - 0.5}] $y1 [expr {[lindex [plate XCM2B] 0] + 0.5}] [expr {$y1 + 2.0}]
 
 # X, Y and V2 also run on metal3 over their lower tracks from the devices to
 # the pocket, broken wherever another net's join crosses
@@ -584,39 +717,142 @@ foreach net {X Y V2} {
     }
 }
 
-# The Cm1 bottom plates join on metal3 between them. The VOUT bar on the
-# left of the upper plate reaches up to the VFB track, where the two pins
-# meet.
-lassign [plate XCM1A] x1 y1 x2 y2
-set feedback [expr {$x1 - 2.3}]
-set y [track upper VOUT]
-cuts via2 [expr {$x1 - 1.8}] [expr {$y - 0.6}] [expr {$x1 - 0.6}] [expr {$y + 0.6}]
-rect m3 [expr {$x1 - 1.9}] [expr {$y - 0.8}] [expr {$x1 + 0.3}] [expr {[track upper VFB] + 0.4}]
-reach upper VOUT [expr {$x1 - 1.2}]
-reach upper VFB $feedback
-reach upper VIN $feedback
-if {[dict exists $place XCM1B]} {
-    lassign [plate XCM1B] bx1 by1 bx2 by2
-    rect m3 $x1 [expr {$by2 - 0.2}] $x2 [expr {$y1 + 0.2}]
-}
+# PLATE SWITCHES
+# The Cm1 switches stand in the gap between the Cm1 plates, the Cm2 switches
+# on the second Cm2 plate. Each bar meets metal5 over its own plate.
+set gapbottom [expr {$upperplate - 8.5}]
+lassign [plate_switches $gapswitches [expr {$stackx + 1.6}] $gapbottom] gapright gapupper gaplower gapwire
+lassign [plate XCM2B] x1 y1 x2 y2
+set pocketleft [expr {$x1 - 1.0}]
+set pocketbottom [expr {$y2 - 0.3}]
+lassign [plate_switches $pocketswitches $pocketleft $pocketbottom] pocketright pocketupper pocketlower pocketwire
 
-# V1 on metal5, from its upper track over the Cm1 plates, and down to Cm2
-# on a narrow strap to keep it off Y and V2
+# The Cm1 bottom plates join on metal3 down their left side, where VOUT
+# arrives. The VOUT and VFB pins meet beside the end of the FB track, so the
+# feedback is taken at the Cm1 plate. FB and VFB rise from there to their
+# tracks over the upper plate, and VIN runs as far as FB.
+set x1 $stackx
+set y [track upper VOUT]
+set fby [track upper FB]
+cuts via2 [expr {$x1 - 1.8}] [expr {$y - 0.6}] [expr {$x1 - 0.6}] [expr {$y + 0.6}]
+rect m3 [expr {$x1 - 1.9}] 14.9 [expr {$x1 + 0.3}] [expr {$fby + 0.4}]
+reach upper VOUT [expr {$x1 - 1.2}]
+set fbx [expr {$x1 - 4.0}]
+set vfbx [expr {$x1 - 2.9}]
+reach upper FB $fbx
+reach upper VIN $fbx
+rect m2 [expr {$vfbx - 0.2}] [expr {$fby - 0.2}] [expr {$x1 - 2.1}] [expr {$fby + 0.2}]
+
+# V1 on metal5, from its upper track over the upper Cm1 plate down to the
+# gap switches' upper bar, and down narrow straps to Cm2 and to the pocket
+# switches to keep it off Y and V2. The switched plates take their own
+# metal5 up to the lower bars.
 set y [track upper V1]
-set ys [list [expr {$y - 1.0}] [expr {$y + 1.0}]]
-foreach name {XCM1A XCM1B} {
+foreach name {XCM1A XCM1B XCM2A XCM2B} {
     if {[dict exists $place $name]} {
         lassign [plate $name] x1 y1 x2 y2
         cuts via4 [expr {$x1 + 1.5}] [expr {$y1 + 1.5}] [expr {$x2 - 2.9}] [expr {$y2 - 1.5}]
-        lappend ys $y1 $y2
     }
 }
-rect m5 $stackx [::tcl::mathfunc::min {*}$ys] $capsright [::tcl::mathfunc::max {*}$ys]
+rect m5 $stackx [expr {$gapupper - 0.8}] $capsright [expr {$upperplate + 27.6}]
+rect m5 $stackx 1.1 $capsright [expr {$gaplower + 0.8}]
 rect m5 [expr {[lindex [span upper V1] 0] - 1.0}] [expr {$y - 1.0}] [expr {$stackx + 1.0}] [expr {$y + 1.0}]
-lassign [plate XCM2] x1 y1 x2 y2
-cuts via4 [expr {$x1 + 1.5}] [expr {$y1 + 1.5}] [expr {$x2 - 2.9}] [expr {$y2 - 1.5}]
+lassign [plate XCM2A] x1 y1 x2 y2
 rect m5 [expr {$x1 + 1.0}] [expr {$y1 + 1.0}] [expr {$x2 - 2.4}] [expr {$y2 - 1.0}]
 rect m5 [expr {$x1 + 1.0}] [expr {$y1 + 1.0}] [expr {$x1 + 3.0}] $y
+set middle [expr {($pocketleft + $pocketright) / 2.0}]
+rect m5 [expr {$middle - 1.0}] $pocketupper [expr {$middle + 1.0}] $y
+lassign [plate XCM2B] x1 y1 x2 y2
+rect m5 [expr {$x1 + 1.0}] [expr {$y1 + 1.0}] [expr {$x2 - 2.4}] [expr {$pocketlower + 0.8}]
+
+# FEEDBACK BLOCK
+# Its channel stacks down from the RANGE decode, whose rings share the upper
+# row's outer edge and supply strap.
+set eastleft [expr {$capsright + 6.0}]
+set abovediffusion [expr {$upperouter - 1.0 - [tallest $above]}]
+set aboveinner [expr {$abovediffusion - 1.8}]
+set y [expr {$aboveinner - 0.6}]
+set previous 0
+set eastys {}
+foreach entry [lreverse $easttracks] {
+    set width [lindex $entry 2]
+    set y [expr {$y - ($previous + $width) / 2.0 - 0.4}]
+    set eastys [linsert $eastys 0 $y]
+    set previous $width
+}
+set belowinner [expr {$y - $previous / 2.0 - 3.4}]
+foreach entry $easttracks y $eastys {
+    lappend tracks $entry
+    lappend trackys $y
+    lappend low 1e9
+    lappend high -1e9
+}
+dict set row below [dict create toward 1 stub m4 diffusion [expr {$belowinner - 1.8 - [tallest $below]}] \
+    inner $belowinner outer 0 left $eastleft]
+dict set row above [dict create toward -1 stub m3 diffusion $abovediffusion inner $aboveinner \
+    outer $upperouter left $eastleft]
+set first [llength $stubs]
+set belowspans [draw_row below $below]
+set abovespans [draw_row above $above]
+
+# The tap capacitor right of the divider, its top plate (TAP) rising on
+# metal4 and its bottom plate (VFB) on metal3
+set x1 [expr {[lindex $belowspans end 1] + 1.5}]
+set y1 [expr {$belowinner - $tapcap - 0.4}]
+device cap_mim_m3_1 [list w $tapcap l $tapcap] $x1 $y1
+set tapright [expr {$x1 + $tapcap + 1.86}]
+set y [track below TAP]
+foreach kind {via2 via3} {
+    cuts $kind [expr {$x1 + 0.9}] [expr {$y - 0.16}] [expr {$x1 + 2.1}] [expr {$y + 0.16}]
+}
+rect m4 [expr {$x1 + 0.7}] [expr {$y1 + 1.0}] [expr {$x1 + 2.3}] [expr {$y + 0.3}]
+reach below TAP [expr {$x1 + 1.5}]
+set y [track below VFB]
+cuts via2 [expr {$x1 + 4.4}] [expr {$y - 0.14}] [expr {$x1 + 5.6}] [expr {$y + 0.14}]
+rect m3 [expr {$x1 + 4.2}] [expr {$belowinner - 0.2}] [expr {$x1 + 5.8}] [expr {$y + 0.3}]
+reach below VFB [expr {$x1 + 5.0}]
+land_stubs [lrange $stubs $first end]
+
+# FB and VFB join their tracks at the top of the channel left of the block,
+# and these run on over the upper Cm1 plate to the risers beside the pins
+join FB [expr {$capsright + 3.0}] below above
+join VFB [expr {$capsright + 4.6}] below above
+foreach net {FB VFB} x [list $fbx $vfbx] {
+    rect m3 [expr {$x - 0.2}] [expr {$fby - 0.2}] [expr {$x + 0.2}] [expr {[track above $net] + 0.2}]
+    stack $x $fby m2 m3
+    stack $x [track above $net] m2 m3
+    reach above $net $x
+}
+
+# NARROW and WIDE join their two tracks on metal3 columns left of the block,
+# which go on down to the wires over the gap switches. Those run left past
+# the Cm1 plates and down to the wires over the pocket switches.
+foreach net {NARROW WIDE} k {0 1} {
+    set x [expr {$capsright + 0.8 + 0.8 * $k}]
+    set corridor [expr {$fbx - 0.35 + 0.8 * $k}]
+    set gapy [expr {$gapwire + 0.8 * $k}]
+    set pockety [expr {$pocketwire + 0.8 * $k}]
+    rect m3 [expr {$x - 0.2}] [expr {$gapy - 0.2}] [expr {$x + 0.2}] [expr {[track above $net] + 0.2}]
+    foreach y [list $gapy [track below $net] [track above $net]] {
+        stack $x $y m2 m3
+    }
+    reach below $net $x
+    reach above $net $x
+    rect m2 [expr {$corridor - 0.2}] [expr {$gapy - 0.2}] [expr {$x + 0.2}] [expr {$gapy + 0.2}]
+    rect m3 [expr {$corridor - 0.2}] [expr {$pockety - 0.2}] [expr {$corridor + 0.2}] [expr {$gapy + 0.2}]
+    stack $corridor $gapy m2 m3
+    stack $corridor $pockety m2 m3
+    rect m2 [expr {$pocketleft + 1.0}] [expr {$pockety - 0.2}] [expr {$corridor + 0.2}] [expr {$pockety + 0.2}]
+}
+
+# The switch rings reach VSS on metal1, the gap's through the block's first
+# ring and the pocket's down a metal4 column to the VSS strap
+rect m1 [expr {$gapright - 0.5}] [expr {$gapbottom - 0.17}] [expr {$eastleft + 0.3}] [expr {$gapbottom + 0.17}]
+cuts mcon [expr {$eastleft - 0.085}] [expr {$gapbottom - 0.3}] [expr {$eastleft + 0.085}] [expr {$gapbottom + 0.3}]
+set x [expr {$fbx + 1.15}]
+rect m1 [expr {$pocketright - 0.5}] [expr {$pocketbottom - 0.17}] [expr {$x + 0.2}] [expr {$pocketbottom + 0.17}]
+stack $x $pocketbottom m1 m4
+rect m4 [expr {$x - 0.3}] -1.0 [expr {$x + 0.3}] $pocketbottom
 
 # DEEP N-WELL TAP
 # The generator draws the tap ring in local interconnect only. It gets
@@ -643,6 +879,7 @@ if {[llength $follower]} {
 # output devices' rail stops at metal2 and meets the main strap's metal3
 # only through the via array under the supply pin.
 proc strap {spans inner outside west east} {
+    set pin {}
     set y1 [expr {min($inner, $outside)}]
     set y2 [expr {max($inner, $outside)}]
     set c1 [expr {$inner < $outside ? $inner + 0.5 : $outside + 0.5}]
@@ -672,8 +909,18 @@ proc strap {spans inner outside west east} {
     }
     return $pin
 }
-set vddpin [strap $upperspans [expr {$upperouter - 0.115}] [expr {$upperouter + 4.0}] -5.0 0]
-set vsspin [strap $lowerspans 0.115 -4.0 -7.2 $capsright]
+set eastcolumn [expr {max($tapright, [lindex $abovespans end 1]) + 1.5}]
+set vddpin [strap $upperspans [expr {$upperouter - 0.115}] [expr {$upperouter + 4.0}] -5.0 [lindex $abovespans 0 1]]
+set vsspin [strap $lowerspans 0.115 -4.0 -7.2 [expr {$eastcolumn + 0.5}]]
+
+# The feedback block's rings have rails of their own, those of the decode's
+# n-channel ring on top beside the VDD strap, so that ring reaches the VSS
+# strap down a metal4 column at the block's right edge.
+foreach span $abovespans east [list [lindex $abovespans 0 1] [expr {$eastcolumn + 0.5}]] {
+    strap [list $span] [expr {$upperouter - 0.115}] [expr {$upperouter + 4.0}] [lindex $span 0] $east
+}
+strap $belowspans 0.115 -4.0 $eastleft [expr {$eastcolumn + 0.5}]
+rect m4 [expr {$eastcolumn - 0.5}] -3.6 [expr {$eastcolumn + 0.5}] [expr {$upperouter + 3.6}]
 
 # SHIELDS
 # VSS shields are tied to a metal4 column from the VSS strap at x = -2,
@@ -685,7 +932,7 @@ set i 0
 foreach entry $tracks y $trackys {
     set net [lindex $entry 1]
     if {$net in {VSS VDD}} {
-        set reachright [expr {[::tcl::mathfunc::max {*}[lrange $high [expr {$i - 1}] [expr {$i + 1}]]] + 0.6}]
+        set reachright [expr {[::tcl::mathfunc::max {*}[lrange $high [expr {$i - 1}] [expr {min($i + 1, $maintracks - 1)}]]] + 0.6}]
         set tie [expr {$net eq "VSS" ? -2.0 : -4.0}]
         lset low $i [expr {$net eq "VSS" ? -7.1 : -4.3}]
         lset high $i $reachright
@@ -705,37 +952,45 @@ foreach entry $tracks y $trackys x1 $low x2 $high {
     rect m2 [expr {$x1 - 0.3}] [expr {$y - $half}] [expr {$x2 + 0.3}] [expr {$y + $half}]
 }
 
-# One n-well over the whole upper row
+# One n-well over the whole upper row, and one over the decode's
+# p-channel ring
 rect nwell [expr {[lindex $upperspans 0 0] - 0.5}] [expr {$upperinner - 0.5}] \
     [expr {[lindex $upperspans end 1] + 0.5}] [expr {$upperouter + 0.5}]
+rect nwell [expr {[lindex $abovespans 0 0] - 0.5}] [expr {$aboveinner - 0.5}] \
+    [expr {[lindex $abovespans 0 1] + 0.5}] [expr {$upperouter + 0.5}]
 
 # LABELS
 # Ports first, in the order of the subcircuit, then the probed inner nets.
-# VOUT is labelled on the Cm1 plate's bar beside the end of the VFB track.
+# VOUT is labelled on the Cm1 plates' bar and VFB right beside it.
 proc label_at {net layer x1 y1 x2 y2} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
     label $net c $layer
 }
 set number 0
-foreach net {VIN VFB VOUT IBIAS VDD VSS V1 V2 X Y A1 A2 D2 TAIL VBP VBN D11} {
+foreach net {VIN VFB VOUT VREFL RANGE IBIAS VDD VSS V1 V2 X Y A1 A2 D2 TAIL VBP VBN D11 FB TAP} {
     switch -- $net {
         VOUT {
-            lassign [plate XCM1A] x1
-            set y [track upper VFB]
-            label_at VOUT metal3 [expr {$x1 - 1.7}] [expr {$y - 0.2}] [expr {$x1 - 1.3}] [expr {$y + 0.2}]
+            label_at VOUT metal3 [expr {$stackx - 1.7}] [expr {$fby - 0.2}] [expr {$stackx - 1.3}] [expr {$fby + 0.2}]
+        }
+        VFB {
+            label_at VFB metal2 [expr {$stackx - 2.3}] [expr {$fby - 0.2}] [expr {$stackx - 2.1}] [expr {$fby + 0.2}]
         }
         VDD - VSS {
             lassign [set [string tolower $net]pin] x1 y1 x2 y2
             label_at $net metal3 $x1 $y1 $x2 $y2
         }
         default {
-            set half [expr {[index upper $net] >= 0 ? "upper" : "lower"}]
+            foreach half {upper lower below above} {
+                if {[index $half $net] >= 0} {
+                    break
+                }
+            }
             set x [lindex $high [index $half $net]]
             set y [track $half $net]
             label_at $net metal2 $x [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
         }
     }
-    if {$net in {VIN VFB VOUT IBIAS VDD VSS}} {
+    if {$net in {VIN VFB VOUT VREFL RANGE IBIAS VDD VSS}} {
         port make [incr number]
     }
 }

@@ -28,7 +28,7 @@ set figures {
 }
 
 if {[llength $argv] < 2} {
-    fail "usage: tclsh scripts/rc_summary.tcl OUT BENCH:FOLDER:CORNERS:CODES:CLOADS ..."
+    fail "usage: tclsh scripts/rc_summary.tcl OUT BENCH:FOLDER:CORNERS:CODES:CLOADS\[:RANGES\] ..."
 }
 set out [lindex $argv 0]
 set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
@@ -53,14 +53,14 @@ proc read_figures {folder} {
 }
 
 # A run folder's corner and parameters from its name, which is the corner
-# followed by _name_value pairs (tt_cload_30p_code_128.0).
+# followed by _name_value pairs (ss_hot_cload_10p_code_0.0_range_1.0).
 proc parse_run {name corners} {
     foreach corner [lsort -command {apply {{a b} {expr {[string length $b] - [string length $a]}}}} $corners] {
         if {[string first "${corner}_" $name] == 0 || $name eq $corner} {
             set rest [string range $name [string length $corner] end]
             set parameters [dict create]
             foreach {- key value} [regexp -all -inline {_([a-z]+)_([^_]+)} $rest] {
-                if {$key eq "code" && [string is double -strict $value]} {
+                if {$key in {code range} && [string is double -strict $value]} {
                     set value [expr {int(round($value))}]
                 }
                 dict set parameters $key $value
@@ -72,9 +72,9 @@ proc parse_run {name corners} {
 }
 
 # One line a figure of one run, marked against its limit
-proc judge {bench corner code cload other path} {
+proc judge {bench corner code cload range other path} {
     global figures lines missing missed judged
-    set where [format "%-12s %-8s %-5s %-6s %-10s" $bench $corner $code $cload $other]
+    set where [format "%-12s %-8s %-5s %-6s %-5s %-10s" $bench $corner $code $cload $range $other]
     set found [read_figures $path]
     dict for {figure limit} [dict get $figures $bench] {
         lassign $limit sense bound only
@@ -122,25 +122,27 @@ set lines {}
 set missing 0
 set missed 0
 set judged 0
-# A plan is BENCH:FOLDER:CORNERS:CODES:CLOADS, with commas between values
-# and "-" for a parameter that the bench does not sweep. A planned run with
-# no folder, or with no figure, fails once the summary is written, while a
-# missed limit is only marked.
+# A plan is BENCH:FOLDER:CORNERS:CODES:CLOADS, and :RANGES where the runs
+# sweep the output range, with commas between values and "-" for a
+# parameter that the bench does not sweep. A planned run with no folder, or
+# with no figure, fails once the summary is written, while a missed limit is
+# only marked.
 foreach plan [lrange $argv 1 end] {
     set parts [split $plan :]
-    if {[llength $parts] != 5} {
-        fail "plan '$plan' is not BENCH:FOLDER:CORNERS:CODES:CLOADS"
+    if {[llength $parts] ni {5 6}} {
+        fail "plan '$plan' is not BENCH:FOLDER:CORNERS:CODES:CLOADS\[:RANGES\]"
     }
-    lassign $parts bench folder corners codes cloads
+    lassign $parts bench folder corners codes cloads ranges
     if {![dict exists $figures $bench]} {
         fail "no figures known for bench $bench"
     }
     set corners [split $corners ,]
     set codes [expr {$codes eq "-" ? {-} : [split $codes ,]}]
     set cloads [expr {$cloads eq "-" ? {-} : [split $cloads ,]}]
+    set ranges [expr {$ranges in {"" "-"} ? {-} : [split $ranges ,]}]
 
-    # The run folders that signoff left, by corner, code and load, with any
-    # other parameter of the run (such as a row's vdd) beside them
+    # The run folders that signoff left, by corner, code, load and range,
+    # with any other parameter of the run (such as a row's vdd) beside them
     set runs [dict create]
     foreach path [lsort [glob -nocomplain -type d [file join $folder spec $bench *]]] {
         set parsed [parse_run [file tail $path] $corners]
@@ -148,15 +150,17 @@ foreach plan [lrange $argv 1 end] {
         lassign $parsed corner parameters
         set code "-"
         set cload "-"
+        set range "-"
         set other {}
         dict for {key value} $parameters {
             switch -- $key {
                 code {set code $value}
                 cload {set cload $value}
+                range {set range $value}
                 default {lappend other "$key=$value"}
             }
         }
-        dict lappend runs [list $corner $code $cload] [list [join $other ,] $path]
+        dict lappend runs [list $corner $code $cload $range] [list [join $other ,] $path]
     }
 
     # Each planned run must be there; runs beyond the plan (the same point
@@ -164,16 +168,18 @@ foreach plan [lrange $argv 1 end] {
     foreach corner $corners {
         foreach code $codes {
             foreach cload $cloads {
-                set key [list $corner $code $cload]
-                if {![dict exists $runs $key]} {
-                    lappend lines [format "%-12s %-8s %-5s %-6s %-10s MISSING: no run folder under %s" \
-                        $bench $corner $code $cload - $folder/spec/$bench]
-                    incr missing
-                    continue
-                }
-                foreach run [dict get $runs $key] {
-                    lassign $run other path
-                    judge $bench $corner $code $cload [expr {$other eq "" ? "-" : $other}] $path
+                foreach range $ranges {
+                    set key [list $corner $code $cload $range]
+                    if {![dict exists $runs $key]} {
+                        lappend lines [format "%-12s %-8s %-5s %-6s %-5s %-10s MISSING: no run folder under %s" \
+                            $bench $corner $code $cload $range - $folder/spec/$bench]
+                        incr missing
+                        continue
+                    }
+                    foreach run [dict get $runs $key] {
+                        lassign $run other path
+                        judge $bench $corner $code $cload $range [expr {$other eq "" ? "-" : $other}] $path
+                    }
                 }
             }
         }
@@ -181,8 +187,8 @@ foreach plan [lrange $argv 1 end] {
 }
 
 set channel [open $out w]
-puts $channel [format "%-12s %-8s %-5s %-6s %-10s %-14s %12s  %-7s %s" \
-    bench corner code cload other figure value limit mark]
+puts $channel [format "%-12s %-8s %-5s %-6s %-5s %-10s %-14s %12s  %-7s %s" \
+    bench corner code cload range other figure value limit mark]
 foreach line $lines {
     puts $channel $line
 }
