@@ -68,9 +68,22 @@ long-record: model
 	$(TCLSH) model/long_record.tcl model/rouse_ladder_tt.model build/model/long_record
 
 # TESTS AS CI RUNS THEM
+# The DAC's own configuration runs in front, and the others run beside it at
+# the lowest priority, so they take the cores that its runs leave idle. Their
+# output is printed once both are done, and either one failing fails the
+# target.
+MAIN_CONFIG := signoff/rouse_ladder.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+
 test: build layout model
 	$(TCLSH) tests/all.tcl
-	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	status=0; \
+	( side=0; for config in $(SIDE_CONFIGS); do nice -n 19 $(SIGNOFF) run $$config || side=1; done; \
+		exit $$side ) > build/side_configs.log 2>&1 & side_pid=$$!; \
+	$(SIGNOFF) run $(MAIN_CONFIG) || status=1; \
+	wait $$side_pid || status=1; \
+	cat build/side_configs.log; \
+	exit $$status
 
 # DATASHEET PLOTS
 # Settling is drawn in both ranges at tt and on the slowest corner of both
@@ -126,22 +139,22 @@ plots: layout model
 		$(NOISE_RUNS)/tt_code_0.0 $(NOISE_RUNS)/tt_code_128.0 $(NOISE_RUNS)/tt_code_255.0
 
 # RESISTANCE
-# Outside CI: the loop and settling benches at their worst corners, and the
-# static drop along the buffer's supplies at every corner, on a resistance-
-# and-capacitance extraction of the drawn buffer. build/rc/ holds a scratch
-# copy of the configuration with parasitics = "rc" on the buffer, its layout
-# on a copy of the GDS (a layout rebuilt meanwhile does not move under the
-# runs) and the supply drop bench. signoff sim exits 1 when a row misses or
-# a run fails, so the summary checks that every run left its figures and
-# fails on any that did not; any other exit stops the target. Two cores
-# leave the machine to the other runs.
+# Outside CI: the loop and settling benches at their worst corners in both
+# output ranges, and the static drop along the buffer's supplies at every
+# corner, on a resistance-and-capacitance extraction of the drawn buffer.
+# build/rc/ holds a scratch copy of the configuration with parasitics = "rc"
+# on the buffer, its layout on a copy of the GDS (a layout rebuilt meanwhile
+# does not move under the runs) and the supply drop bench. signoff sim exits
+# 1 when a row misses or a run fails, so the summary checks that every run
+# left its figures and fails on any that did not; any other exit stops the
+# target. Two cores leave the machine to the other runs.
 .PHONY: resistance
 RC_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
-RC_LOOP := loop --corner $(RC_CORNERS) --at code=0,128,255 --at cload=10p,30p
+RC_LOOP := loop --corner $(RC_CORNERS) --at code=0,128,255 --at cload=10p,30p --at range=0,1
 # The settle bench has a row at 1.62 V, which would double its runs, so each
 # corner's own supply is given.
-RC_SETTLE_SLOW := settle --corner ss_hot --at vdd=1.62 --at cload=10p,30p
-RC_SETTLE_FAST := settle --corner ff_hot,ff_cold --at vdd=1.98 --at cload=10p,30p
+RC_SETTLE_SLOW := settle --corner ss_hot --at vdd=1.62 --at cload=10p,30p --at range=0,1
+RC_SETTLE_FAST := settle --corner ff_hot,ff_cold --at vdd=1.98 --at cload=10p,30p --at range=0,1
 RC_DROP := supply_drop --corner $(RC_CORNERS) --at code=0,128,255 --at cload=20p
 RC_SIM = start=$$(date +%s); status=0; \
 	$(SIGNOFF) sim build/rc/rouse_ladder_rc.toml $(2) -j 2 --out build/rc/$(1) > build/rc/$(1).log 2>&1 || status=$$?; \
@@ -165,9 +178,9 @@ resistance: layout
 	$(call RC_SIM,settle_fast,$(RC_SETTLE_FAST))
 	$(call RC_SIM,supply_drop,$(RC_DROP))
 	$(TCLSH) scripts/rc_summary.tcl build/rc/summary.txt \
-		loop:build/rc/loop:$(RC_CORNERS):0,128,255:10p,30p \
-		settle:build/rc/settle_slow:ss_hot:-:10p,30p \
-		settle:build/rc/settle_fast:ff_hot,ff_cold:-:10p,30p \
+		loop:build/rc/loop:$(RC_CORNERS):0,128,255:10p,30p:0,1 \
+		settle:build/rc/settle_slow:ss_hot:-:10p,30p:0,1 \
+		settle:build/rc/settle_fast:ff_hot,ff_cold:-:10p,30p:0,1 \
 		supply_drop:build/rc/supply_drop:$(RC_CORNERS):0,128,255:20p
 	@echo "summary: build/rc/summary.txt"
 
@@ -234,6 +247,19 @@ equations: layout model
 crossings: layout
 	$(SIGNOFF) run crossings/crossings.toml -j 2 --out build/crossings
 	$(SIGNOFF) run crossings/headroom.toml -j 2 --out build/crossings_headroom
+
+# SECOND OUTPUT RANGE
+# Outside CI: the rows of RANGE = 1 and the references' 5 Ohm at every
+# corner, which CI runs at tt alone, on the extracted buffer and on the
+# schematic. Both configurations run even when the first fails, so that each
+# leaves its record. Two cores leave the machine to the other runs.
+.PHONY: range
+
+range: layout
+	status=0; \
+	$(SIGNOFF) run range/range.toml -j 2 --out build/range || status=1; \
+	$(SIGNOFF) run range/schematic.toml -j 2 --out build/range_schematic || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -10,6 +10,7 @@ headroom: Vds - Vdsat of the buffer's stacked transistors at one static code
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/range.inc
 .include $ROOT/benches/code.inc
+.csparam selected_range = {range}
 
 XDAC vdd 0 refh refl ibias range b7 b6 b5 b4 b3 b2 b1 b0 vout rouse_ladder
 CLOAD vout 0 {cload}
@@ -48,6 +49,24 @@ echo "fvf_shunt_mv = $&fvf_shunt_mv"
 echo "feedforward_mv = $&feedforward_mv"
 echo "pullup_mv = $&pullup_mv"
 echo "fold_excess_ua = $&fold_excess_ua"
+
+* PLATE SWITCHES
+* On at RANGE = 0 only, each in series with its switched plate at V1. The
+* zero is taken with the plate's own capacitance at the corner.
+if selected_range = 0
+  let cm1_switch_ohm = 1 / @m.xdac.xbuffer.xsc1.msky130_fd_pr__nfet_01v8_lvt[gds]
+  let cm2_switch_ohm = 1 / @m.xdac.xbuffer.xsc2.msky130_fd_pr__nfet_01v8_lvt[gds]
+  let cm1_plate_pf = 1e12 * @c.xdac.xbuffer.xcm1b.c1[capacitance]
+  let cm2_plate_pf = 1e12 * @c.xdac.xbuffer.xcm2b.c1[capacitance]
+  let cm1_switch_zero_ghz = 1e3 / (2 * pi * cm1_switch_ohm * cm1_plate_pf)
+  let cm2_switch_zero_ghz = 1e3 / (2 * pi * cm2_switch_ohm * cm2_plate_pf)
+  echo "cm1_switch_ohm = $&cm1_switch_ohm"
+  echo "cm2_switch_ohm = $&cm2_switch_ohm"
+  echo "cm1_plate_pf = $&cm1_plate_pf"
+  echo "cm2_plate_pf = $&cm2_plate_pf"
+  echo "cm1_switch_zero_ghz = $&cm1_switch_zero_ghz"
+  echo "cm2_switch_zero_ghz = $&cm2_switch_zero_ghz"
+end
 quit 0
 .endc
 

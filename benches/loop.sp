@@ -11,6 +11,7 @@ loop: unity-gain follower loop gain of the buffer, Tian probe at VOUT
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/range.inc
 .include $ROOT/benches/code.inc
+.csparam selected_range = {range}
 
 * DAC WITH THE LOOP OPENED AT VOUT
 XLADDER b7 b6 b5 b4 b3 b2 b1 b0 refh refl vlad vdd 0 ladder
@@ -21,6 +22,10 @@ CLOAD vout 0 {cload}
 
 .control
 set num_threads=1
+if not (selected_range = 0 or selected_range = 1)
+  echo "loop: range is neither 0 nor 1"
+  quit 1
+end
 save v(vout) v(vfb) v(vlad) i(vprobe) v(xbuffer.v1) v(xbuffer.v2) v(xbuffer.x) v(xbuffer.y)
 op
 print v(vout) v(vlad) v(xbuffer.v1) v(xbuffer.v2) v(xbuffer.x) v(xbuffer.y)
@@ -102,6 +107,46 @@ echo "fvf_gain_db = $&fvf_gain_db"
 echo "loop_gain_db = $&gain_db"
 echo "stage2_db = $&stage2_db"
 echo "stage2_deg = $&stage2_deg"
+if selected_range = 0
+  quit 0
+end
+
+* RANGE = 0 AT THE SAME CODE AND LOAD
+* Both probe runs again with the RANGE pin low, for the first crossing alone.
+alterparam range = 0
+alterparam inject = 0
+reset
+ac dec 40 1k 2g
+let tv = -v(vout) / v(vfb)
+alterparam inject = 1
+reset
+ac dec 40 1k 2g
+let ia = -i(vprobe)
+let ti = ia / (1 - ia)
+let t = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
+let narrow_db = db(t)
+let f = real(frequency)
+let n = length(f)
+let narrow_ugf = 0
+let k = 1
+while k < n
+  let a = narrow_db[k - 1]
+  let b = narrow_db[k]
+  if (a >= 0 and b < 0) or (a < 0 and b >= 0)
+    let w = a / (a - b)
+    let narrow_ugf = f[k - 1] * (f[k] / f[k - 1]) ^ w
+    break
+  end
+  let k = k + 1
+end
+if narrow_ugf = 0
+  echo "loop: no unity-gain crossing at RANGE = 0"
+  quit 1
+end
+let narrow_ugf_mhz = narrow_ugf / 1e6
+let ugf_ratio = ac2.ugf / narrow_ugf
+echo "narrow_ugf_mhz = $&narrow_ugf_mhz"
+echo "ugf_ratio = $&ugf_ratio"
 quit 0
 .endc
 

@@ -6,12 +6,15 @@ noise: output noise of the whole DAC at one static code, with a check that the l
 .param code = 128
 .param cload = 20p
 .param rref = 2
-.param lsb = 1.5625m
-.csparam lsb = {lsb}
 
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/range.inc
 .include $ROOT/benches/code.inc
+
+* LSB OF THE RANGE IN USE
+.param lsb = {1.5625m * (1 + range)}
+.csparam lsb = {lsb}
+.csparam selected_range = {range}
 
 XDAC vdd 0 refh refl ibias range b7 b6 b5 b4 b3 b2 b1 b0 vout rouse_ladder
 CLOAD vout 0 {cload}
@@ -26,13 +29,18 @@ XRESISTOR resistor_top 0 0 sky130_fd_pr__res_high_po_5p73 l=70.5 mult=1
 .control
 set num_threads=1
 set wr_singlescale
+if not (selected_range = 0 or selected_range = 1)
+  echo "noise: range is neither 0 nor 1"
+  quit 1
+end
 
 * A save list that leaves out the noise vectors makes .noise abort with
 * 'Too many iterations without convergence', so every vector is kept.
 op
-let tracking_mv = 1e3 * abs(v(vout) - v(xdac.vlad))
+let expected_v = v(refl) + (1 + selected_range) * (v(xdac.vlad) - v(refl))
+let tracking_mv = 1e3 * abs(v(vout) - expected_v)
 if not (tracking_mv <= 2)
-  echo "noise: VOUT is $&tracking_mv mV off VLAD"
+  echo "noise: VOUT is $&tracking_mv mV off its ideal level from VLAD"
   quit 1
 end
 let resistor_ohm = v(resistor_top) / 1u
@@ -44,7 +52,9 @@ end
 
 * DAC OUTPUT NOISE
 * VREFL's source carries the AC input that .noise asks for. Its gain to VOUT
-* is at least 1/256 at every code, so the input-referred noise stays finite.
+* is at least 1/256 at every code at RANGE = 0, but 1 - code / 128 at RANGE = 1,
+* which vanishes at mid-scale. Only the output noise is read, and it does not
+* depend on that gain.
 alter @vrefls[acmag] = 1
 noise v(vout) vrefls dec 30 1k 100meg
 setplot op1

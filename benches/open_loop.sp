@@ -1,33 +1,40 @@
-open_loop: open-loop gain of the buffer at mid-scale output, DC servo on the feedback input
+open_loop: open-loop gain of the buffer at mid-scale output, DC servo on the sense input
 
 .include $ROOT/ip/buffer.spice
 
 .param cload = 20p
+.param range = 0
 
 VDDS vdd 0 {vdd}
 VBIAS bias_supply 0 1.8
 IBIAS bias_supply ibias 10u
 
-* RANGE 0, DIVIDER FOOT OPEN
+* RANGE
+* At RANGE = 1 the divider loads the sense input down to VREFL.
 VREFLS refl 0 0.1
-VRANGES range 0 0
+VRANGES range 0 {range * vdd}
 
 * INPUT AND SERVO
-* The servo's pole sits near 0.2 uHz, so the loop is closed at DC and open from 1 Hz up.
+* The servo resonates near 0.2 mHz, so the loop is closed at DC and open from
+* 1 Hz up. An inductor, not a resistor, carries the divider's current at
+* RANGE = 1 without a drop.
 VIN vin 0 0.3 ac 1
 XBUFFER vin vfb vout refl range ibias vdd 0 buffer
-RSERVO vout vfb 1e6
+LSERVO vout vfb 1e6
 CSERVO vfb 0 1
 CLOAD vout 0 {cload}
+
+.csparam range_pin = {range}
 
 .control
 set num_threads=1
 save v(vout) v(vin)
 op
-let error_mv = 1e3 * (v(vout) - 0.3)
+let expected = 0.1 + (1 + range_pin) * 0.2
+let error_mv = 1e3 * (v(vout) - expected)
 echo "servo_error_mv = $&error_mv"
 if abs(error_mv) > 1
-  echo "open_loop: output is not at 0.3 V, the operating point is wrong"
+  echo "open_loop: output is not at mid-scale, the operating point is wrong"
   quit 1
 end
 

@@ -22,6 +22,7 @@ RREFL refl_source refl {rref}
 * RANGE
 * Static, so it rises with the supply.
 .param range = 0
+.csparam selected_range = {range}
 VRANGES range_source 0 pwl(0 0 1u {range * vdd})
 RRANGE range_source range 1k
 
@@ -41,6 +42,10 @@ CLOAD vout 0 {cload}
 
 .control
 set num_threads=1
+if not (selected_range = 0 or selected_range = 1)
+  echo "startup: range is neither 0 nor 1"
+  quit 1
+end
 save v(vout)
 tran 1n 6u uic
 
@@ -50,7 +55,8 @@ if vout_end > 1e29
   echo "startup: the output was not measured"
   quit 1
 end
-let lsb = 0.4 / 256
+* Mid-scale is 0.3 V at RANGE = 0 and 0.5 V at RANGE = 1
+let lsb = (1 + selected_range) * 0.4 / 256
 let startup_error_lsb = abs(vout_end - (0.1 + 128 * lsb)) / lsb
 echo "vout_end_v = $&vout_end"
 echo "startup_error_lsb = $&startup_error_lsb"

@@ -1,6 +1,8 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 measure::main {
+    measure::range_from_environment
+
     lassign [measure::step_arguments carry.tcl $argv] path t_up t_down t_end
 
     set pairs [measure::read_pairs $path 20]

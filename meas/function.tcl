@@ -1,6 +1,8 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 measure::main {
+    measure::range_from_environment
+
     if {$argc != 2} {
         error "usage: function.tcl FILE SEQUENCE"
     }

@@ -2,15 +2,49 @@ package require Tcl 8.6
 package provide measure 1.0
 
 namespace eval measure {
-    variable vzero 0.1         ;# output at code 0, V
-    variable lsb 1.5625e-3     ;# (0.5 V - 0.1 V) / 256
+    variable vzero 0.1             ;# output at code 0, V
+    variable narrow_lsb 1.5625e-3  ;# (0.5 V - 0.1 V) / 256, RANGE = 0
+    variable range 0
+    variable lsb $narrow_lsb       ;# of the range in use
     variable codes 256
     variable midscale 128
 
     # Decimal numbers only, so hex, nan and inf are refused
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
-    namespace export read_pairs linearity settling overshoot carry function_error ideal
+    namespace export read_pairs linearity settling overshoot carry function_error ideal \
+        set_range range_from_environment
+}
+
+# OUTPUT RANGE
+# RANGE = 1 doubles the ladder's swing about VREFL, so the code-0 level stays
+# and the LSB doubles.
+
+proc measure::set_range {value} {
+    variable number
+    variable narrow_lsb
+    variable range
+    variable lsb
+
+    if {![regexp $number $value] || ($value != 0 && $value != 1)} {
+        error "range: expected 0 or 1, found \"$value\""
+    }
+    set range [expr {$value == 0 ? 0 : 1}]
+    set lsb [expr {$narrow_lsb * (1 + $range)}]
+    return $range
+}
+
+# signoff gives a run's range as SIGNOFF_RANGE ("1.0"). A run without one is
+# at the decks' default, RANGE = 0.
+proc measure::range_from_environment {} {
+    global env
+    if {![info exists env(SIGNOFF_RANGE)]} {
+        return [set_range 0]
+    }
+    if {[catch {set_range $env(SIGNOFF_RANGE)} range]} {
+        error "SIGNOFF_RANGE: $range"
+    }
+    return $range
 }
 
 # READER
@@ -144,7 +178,9 @@ proc measure::linearity {pairs} {
     }
 
     set offset [expr {([lindex $volts $midscale] - [ideal $midscale]) * 1e3}]
-    return [dict create inl_lsb $inl dnl_lsb $dnl offset_mv $offset]
+    variable lsb
+    set gain_error [expr {100.0 * ($step / $lsb - 1.0)}]
+    return [dict create inl_lsb $inl dnl_lsb $dnl offset_mv $offset gain_error_pct $gain_error]
 }
 
 # SETTLING

@@ -86,11 +86,15 @@ measure::main {
     simulate loop loop $kit
     set loop [fit::loop [fit::read_rows [file join $dir loop.txt] 4 20]]
 
-    # SLEW
-    simulate slew slew $kit
-    set pairs [measure::read_pairs [file join $dir slew.txt] 20]
-    set slew_up [fit::edge_rate $pairs $t_up $slew_down_at]
-    set slew_down [expr {-[fit::edge_rate $pairs $slew_down_at $t_end]}]
+    # SLEW IN EACH RANGE
+    # At RANGE = 1 half of Cm1 is switched out, but the output's own limits
+    # do not double, so each range has its own slew rates.
+    foreach {suffix range_pin} {{} 0 _wide 1} {
+        simulate slew slew$suffix [list {*}$kit @RANGE@ $range_pin @OUTPUT@ slew$suffix.txt]
+        set pairs [measure::read_pairs [file join $dir slew$suffix.txt] 20]
+        set slew_up$suffix [fit::edge_rate $pairs $t_up $slew_down_at]
+        set slew_down$suffix [expr {-[fit::edge_rate $pairs $slew_down_at $t_end]}]
+    }
 
     # LADDER POLE
     simulate ladder ladder $kit
@@ -109,23 +113,32 @@ measure::main {
         pair_q [dict get $loop pair_q] \
         slew_up [expr {$slew_up * 1e-6}] \
         slew_down [expr {$slew_down * 1e-6}] \
+        slew_up_wide [expr {$slew_up_wide * 1e-6}] \
+        slew_down_wide [expr {$slew_down_wide * 1e-6}] \
         supply_current [dict get $op supply_amps] \
         bias_resistance [expr {[dict get $op ibias_volts] / 10e-6}]]
 
     # SLEW MATCH
     # The tanh reaches its full rate only for a large error, so the model's
     # 20 to 80 % edge is slower than its slew parameter. Each pass scales the
-    # parameter by the ratio of the transistors' edge to the model's, with the
-    # ladder pole made negligible as the slew deck's input step is.
-    set target_up [dict get $parameters slew_up]
-    set target_down [dict get $parameters slew_down]
+    # parameters by the ratio of the transistors' edge to the model's, in
+    # each range, with the ladder pole made negligible as the slew deck's
+    # input step is.
+    set targets {}
+    foreach key {slew_up slew_down slew_up_wide slew_down_wide} {
+        dict set targets $key [dict get $parameters $key]
+    }
+    set matched {}
     for {set pass 1} {$pass <= $slew_passes} {incr pass} {
         set trial [dict replace $parameters ladder_tau 1e-12]
-        set pairs [model_steps slew_model_$pass $trial 0]
-        set model_up [expr {1e-6 * [fit::edge_rate $pairs $t_up $t_down]}]
-        set model_down [expr {-1e-6 * [fit::edge_rate $pairs $t_down $t_end]}]
-        dict set parameters slew_up [expr {[dict get $parameters slew_up] * $target_up / $model_up}]
-        dict set parameters slew_down [expr {[dict get $parameters slew_down] * $target_down / $model_down}]
+        foreach {suffix range_pin} {{} 0 _wide 1} {
+            set pairs [model_steps slew_model${suffix}_$pass $trial $range_pin]
+            dict set matched slew_up$suffix [expr {1e-6 * [fit::edge_rate $pairs $t_up $t_down]}]
+            dict set matched slew_down$suffix [expr {-1e-6 * [fit::edge_rate $pairs $t_down $t_end]}]
+        }
+        dict for {key target} $targets {
+            dict set parameters $key [expr {[dict get $parameters $key] * $target / [dict get $matched $key]}]
+        }
     }
     write_card [file join $dir rouse_ladder.model] rouse_ladder_fit $parameters
 
@@ -145,10 +158,10 @@ measure::main {
     measure::report ugf_mhz [expr {[dict get $loop ugf] / 1e6}]
     measure::report pm_deg [dict get $loop phase_margin]
     measure::report phase_fit_rms_deg [dict get $loop phase_rms]
-    measure::report slew_up_edge_v_per_us $target_up
-    measure::report slew_down_edge_v_per_us $target_down
-    measure::report slew_up_match_pct [expr {100 * ($model_up / $target_up - 1)}]
-    measure::report slew_down_match_pct [expr {100 * ($model_down / $target_down - 1)}]
+    dict for {key target} $targets {
+        measure::report ${key}_edge_v_per_us $target
+        measure::report ${key}_match_pct [expr {100 * ([dict get $matched $key] / $target - 1)}]
+    }
     measure::report up_ns_model $up_model
     measure::report up_ns_transistors $up_transistors
     measure::report down_ns_model $down_model

@@ -22,13 +22,15 @@ module rouse_ladder(VDD, VSS, VREFH, VREFL, IBIAS, RANGE, B7, B6, B5, B4, B3, B2
     parameter real pair_q = 0.7 from (0:inf);           // under 0.5 the pair is two real poles
     parameter real slew_up = 27 from (0:inf);           // V/us, rising output at RANGE = 0
     parameter real slew_down = 13 from (0:inf);         // V/us, falling output at RANGE = 0
+    parameter real slew_up_wide = 54 from (0:inf);      // V/us, rising output at RANGE = 1
+    parameter real slew_down_wide = 26 from (0:inf);    // V/us, falling output at RANGE = 1
     parameter real output_resistance = 1 from (0:inf);  // Ohm
 
     // SUPPLY AND BIAS PINS
     parameter real supply_current = 750u from [0:inf);  // A, from VDD
     parameter real bias_resistance = 70k from (0:inf);  // Ohm, IBIAS to VSS
 
-    real half_supply, code, target, gain, feedback, error, rate, knee;
+    real half_supply, code, target, wide, gain, feedback, error, slew_rate, rate, knee;
 
     analog begin
         // CODE
@@ -53,21 +55,22 @@ module rouse_ladder(VDD, VSS, VREFH, VREFL, IBIAS, RANGE, B7, B6, B5, B4, B3, B2
         // FEEDBACK
         // The buffer feeds back VOUT at RANGE = 0 and the divider's tap at
         // RANGE = 1, where one Cm1 plate is switched out. Its gain-bandwidth
-        // and slew rate then scale with the gain, so the closed loop keeps its
-        // bandwidth.
-        gain = 1 + (range_gain - 1) * 0.5 * (1 + tanh((V(RANGE, VSS) - half_supply) / threshold_width));
+        // then scales with the gain, so the closed loop keeps its bandwidth.
+        wide = 0.5 * (1 + tanh((V(RANGE, VSS) - half_supply) / threshold_width));
+        gain = 1 + (range_gain - 1) * wide;
         feedback = V(VREFL, VSS) + V(VOUT, VREFL) / gain;
 
         // FIRST STAGE WITH SLEW LIMIT
         // d(stage1)/dt = 2 pi gbw gain knee tanh(error / knee) - 2 pi (gbw / dc_gain) stage1,
-        // where knee = slew / (2 pi gbw), so the rate never exceeds gain times the
-        // slew rate. The knee follows the sign of the error and both knees have
-        // unit slope at zero, so the rate stays smooth through zero.
+        // where knee = slew / (2 pi gbw gain), so the rate never exceeds the slew
+        // rate of the range. The knee follows the sign of the error and both
+        // knees have unit slope at zero, so the rate stays smooth through zero.
         error = V(ladder, VSS) - feedback;
         if (error >= 0)
-            knee = slew_up * 1e6 / (`M_TWO_PI * gbw);
+            slew_rate = slew_up + (slew_up_wide - slew_up) * wide;
         else
-            knee = slew_down * 1e6 / (`M_TWO_PI * gbw);
+            slew_rate = slew_down + (slew_down_wide - slew_down) * wide;
+        knee = slew_rate * 1e6 / (`M_TWO_PI * gbw * gain);
         rate = gain * knee * tanh(error / knee);
         I(stage1, VSS) <+ ddt(V(stage1, VSS) / (`M_TWO_PI * gbw)) - rate + V(stage1, VSS) / dc_gain;
 

@@ -38,6 +38,16 @@ proc run {script args} {
     return [list 0 $output]
 }
 
+# The same with SIGNOFF_RANGE set as signoff sets it
+proc run_at_range {range script args} {
+    set ::env(SIGNOFF_RANGE) $range
+    try {
+        return [run $script {*}$args]
+    } finally {
+        unset ::env(SIGNOFF_RANGE)
+    }
+}
+
 set lsb 1.5625e-3
 
 # SYNTHETIC WAVEFORMS
@@ -377,6 +387,145 @@ test function-2.3 {code out of range} -body {
     measure::function_error {{0 0.1} {1e-6 0.1}} {{0.5e-6 256}}
 } -returnCodes error -match glob -result {function_error: code 256 at 0.5e-6 s is not an integer*}
 
+# OUTPUT RANGE
+# Each test leaves the measurement at RANGE = 0, where the others expect it.
+
+set step_wide [measure::read_pairs [case step_wide.txt]]
+
+test range-1.1 {LSB and ideal transfer at each range} -body {
+    measure::set_range 0
+    set narrow [list $measure::lsb [measure::ideal 0] [measure::ideal 255]]
+    measure::set_range 1
+    set wide [list $measure::lsb [measure::ideal 0] [measure::ideal 255]]
+    list $narrow $wide
+} -cleanup {
+    measure::set_range 0
+} -result {{0.0015625 0.1 0.4984375} {0.003125 0.1 0.896875}}
+
+test range-1.2 {full-scale steps of RANGE = 1 settle to 3.125 mV} -body {
+    measure::set_range 1
+    list [near [expr {10 * log(255)}] [measure::settling $step_wide 100e-9 400e-9] 0.1] \
+        [near [expr {15 * log(255)}] [measure::settling $step_wide 400e-9 700e-9] 0.1]
+} -cleanup {
+    measure::set_range 0
+} -result {ok ok}
+
+test range-1.3 {the same steps to 1.5625 mV take tau ln 2 longer} -body {
+    list [near [expr {10 * log(510)}] [measure::settling $step_wide 100e-9 400e-9] 0.1] \
+        [near [expr {15 * log(510)}] [measure::settling $step_wide 400e-9 700e-9] 0.1]
+} -result {ok ok}
+
+test range-1.4 {offset of RANGE = 1 is taken from 0.5 V at mid-scale} -body {
+    measure::set_range 1
+    set figures [linearity_of offset_wide.txt]
+    list [near 2.0 [figure offset_mv $figures] 1e-6] [near 0 [figure inl_lsb $figures] 1e-9]
+} -cleanup {
+    measure::set_range 0
+} -result {ok ok}
+
+test range-1.6 {gain error of the end codes against the LSB of each range} -body {
+    measure::set_range 1
+    set wide [figure gain_error_pct [linearity_of gain_wide.txt]]
+    measure::set_range 0
+    set narrow [figure gain_error_pct [linearity_of gain_wide.txt]]
+    measure::set_range 1
+    set again [figure gain_error_pct [linearity_of gain_wide.txt]]
+    list [near 1.0 $wide 1e-6] [near 102.0 $narrow 1e-6] [near 1.0 $again 1e-6] \
+        [near 0 [figure gain_error_pct [linearity_of offset_wide.txt]] 1e-6]
+} -cleanup {
+    measure::set_range 0
+} -result {ok ok ok ok}
+
+test range-1.5 {carry glitch and function error in LSB of RANGE = 1} -body {
+    measure::set_range 1
+    set glitch [figure glitch_lsb [carry_of carry_triangle.txt]]
+    set pairs [list [list 0 0.1] [list 1e-6 [expr {0.1 + 255 * 2 * $lsb + 3e-3}]]]
+    list [near 5 $glitch 1e-6] [near 0.96 [measure::function_error $pairs {{1e-6 255}}] 1e-6]
+} -cleanup {
+    measure::set_range 0
+} -result {ok ok}
+
+test range-2.1 {RANGE = 1, then RANGE = 0} -body {
+    measure::set_range 1
+    set wide [measure::settling $step_wide 100e-9 400e-9]
+    measure::set_range 0
+    set narrow [measure::settling $step_wide 100e-9 400e-9]
+    list [near [expr {10 * log(255)}] $wide 0.1] [near [expr {10 * log(510)}] $narrow 0.1] \
+        [near 2.0 [figure offset_mv [linearity_of offset_plus.txt]] 1e-6]
+} -cleanup {
+    measure::set_range 0
+} -result {ok ok ok}
+
+test range-2.2 {RANGE = 0, then RANGE = 1} -body {
+    measure::set_range 0
+    set narrow [measure::settling $step_wide 100e-9 400e-9]
+    measure::set_range 1
+    set wide [measure::settling $step_wide 100e-9 400e-9]
+    list [near [expr {10 * log(510)}] $narrow 0.1] [near [expr {10 * log(255)}] $wide 0.1] \
+        [near 2.0 [figure offset_mv [linearity_of offset_wide.txt]] 1e-6]
+} -cleanup {
+    measure::set_range 0
+} -result {ok ok ok}
+
+test range-3.1 {values other than 0 or 1 are refused and change nothing} -body {
+    measure::set_range 1
+    set refused {}
+    foreach value {2 0.5 -1 1.0x {} nan 0x1 one { 1}} {
+        if {[catch {measure::set_range $value}]} {
+            lappend refused $value
+        }
+    }
+    list [llength $refused] $measure::lsb $measure::range
+} -cleanup {
+    measure::set_range 0
+} -result {9 0.003125 1}
+
+test range-3.2 {0 and 1 as signoff writes them, or as integers} -body {
+    lmap value {0 1 0.0 1.0 1e0} {measure::set_range $value}
+} -cleanup {
+    measure::set_range 0
+} -result {0 1 0 1 1}
+
+test range-4.1 {settle script at the range that signoff gives} -body {
+    lassign [run_at_range 1.0 settle.tcl [case step_wide.txt] 100e-9 400e-9 700e-9] status output
+    regexp {^up_ns = (\S+)\ndown_ns = (\S+)\n} $output -> up down
+    list $status [near [expr {10 * log(255)}] $up 0.1] [near [expr {15 * log(255)}] $down 0.1]
+} -result {0 ok ok}
+
+test range-4.2 {settle script without a range is at RANGE = 0} -body {
+    lassign [run settle.tcl [case step_wide.txt] 100e-9 400e-9 700e-9] status output
+    regexp {^up_ns = (\S+)\ndown_ns = (\S+)\n} $output -> up down
+    list $status [near [expr {10 * log(510)}] $up 0.1] [near [expr {15 * log(510)}] $down 0.1]
+} -result {0 ok ok}
+
+test range-4.3 {linearity script at RANGE = 1 and RANGE = 0} -body {
+    set wide [run_at_range 1.0 linearity.tcl [case offset_wide.txt]]
+    set narrow [run_at_range 0.0 linearity.tcl [case offset_wide.txt]]
+    list [lindex $wide 0] [lindex [split [lindex $wide 1] \n] end] \
+        [lindex $narrow 0] [lindex [split [lindex $narrow 1] \n] end]
+} -result {0 {offset_mv = 2} 0 {offset_mv = 202}}
+
+test range-4.4 {garbled SIGNOFF_RANGE fails every script} -body {
+    set results {}
+    foreach {script arguments} [list \
+            settle.tcl [list [case step_wide.txt] 100e-9 400e-9 700e-9] \
+            linearity.tcl [list [case offset_wide.txt]] \
+            carry.tcl [list [case carry_clean.txt] 100e-9 500e-9 900e-9] \
+            function.tcl [list [case function.txt] [case sequence.txt]]] {
+        lassign [run_at_range 1.5 $script {*}$arguments] status output
+        lappend results $status [string match {*SIGNOFF_RANGE: range: expected 0 or 1, found "1.5"*} $output]
+    }
+    set results
+} -result {1 1 1 1 1 1 1 1}
+
+# The function case holds RANGE = 0's levels, so at RANGE = 1 its code 255
+# sits 0.4 V below the ideal output, 128.125 LSB with its own 1.25 LSB error.
+test range-4.5 {carry and function scripts at RANGE = 1} -body {
+    lassign [run_at_range 1.0 carry.tcl [case carry_triangle.txt] 100e-9 500e-9 900e-9] status output
+    regexp {^glitch_lsb = (\S+)\n} $output -> glitch
+    list $status [near 5 $glitch 1e-4] [run_at_range 1.0 function.tcl [case function.txt] [case sequence.txt]]
+} -result {0 ok {0 {error_lsb = 128.125}}}
+
 # SCRIPTS
 
 test script-1.1 {linearity script on a missing file} -body {
@@ -388,7 +537,7 @@ test script-1.2 {linearity script prints exactly its figures} -body {
     lassign [run linearity.tcl [case offset_minus.txt]] status output
     list $status [regexp -all -line {^[a-z_]+ = [-+0-9.eE]+$} $output] \
         [llength [split $output \n]] [lindex [split $output \n] end]
-} -result {0 3 3 {offset_mv = -2}}
+} -result {0 4 4 {offset_mv = -2}}
 
 test script-1.3 {settle script prints rising and falling times} -body {
     lassign [run settle.tcl [case step.txt] 100e-9 400e-9 700e-9] status output

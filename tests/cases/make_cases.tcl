@@ -67,6 +67,20 @@ write_pairs dnl_steps_mirror.txt [steps {60 -0.4 120 -0.3 180 0.7}]
 write_pairs offset_plus.txt [ramp {} 2e-3]
 write_pairs offset_minus.txt [ramp {} -2e-3]
 
+# Ideal transfer of RANGE = 1 (3.125 mV a code) with the output 2 mV high
+set pairs {}
+for {set k 0} {$k < 256} {incr k} {
+    lappend pairs [list $k [expr {0.1 + $k * 2 * $lsb + 2e-3}]]
+}
+write_pairs offset_wide.txt $pairs
+
+# RANGE = 1 with the end codes 1 % too far apart
+set pairs {}
+for {set k 0} {$k < 256} {incr k} {
+    lappend pairs [list $k [expr {0.1 + $k * 2 * $lsb * 1.01}]]
+}
+write_pairs gain_wide.txt $pairs
+
 write_pairs short_ramp.txt [lrange [ramp] 0 254]
 
 set pairs [ramp]
@@ -75,15 +89,17 @@ write_pairs wrong_code.txt $pairs
 
 # SETTLING
 
-# Rising step at 100 ns with tau 10 ns, falling step with tau 15 ns
-proc full_scale_steps {times fall} {
-    set amplitude [expr {255 * $::lsb}]
+# Rising step at 100 ns with tau 10 ns, falling step with tau 15 ns. A gain
+# of 2 gives the steps of RANGE = 1, twice as tall from the same code-0 level.
+proc full_scale_steps {times fall {gain 1}} {
+    set amplitude [expr {255 * $::lsb * $gain}]
+    set top [expr {[ideal 0] + $amplitude}]
     set pairs {}
     foreach t $times {
         if {$t < 100e-9} {
             set v [ideal 0]
         } elseif {$t < $fall} {
-            set v [expr {[ideal 255] - $amplitude * exp(-($t - 100e-9) / 10e-9)}]
+            set v [expr {$top - $amplitude * exp(-($t - 100e-9) / 10e-9)}]
         } else {
             set v [expr {[ideal 0] + $amplitude * exp(-($t - $fall) / 15e-9)}]
         }
@@ -96,6 +112,7 @@ for {set i 0} {$i <= 1400} {incr i} {
     lappend times [expr {$i * 0.5e-9}]
 }
 write_pairs step.txt [full_scale_steps $times 400e-9]
+write_pairs step_wide.txt [full_scale_steps $times 400e-9 2]
 
 # CARRY
 

@@ -1,8 +1,10 @@
 # rouse-ladder
 
-rouse-ladder is an 8-bit R-2R voltage DAC with a three-stage buffer on SKY130. It sets the decision threshold of a limiting amplifier and the offset-cancellation level of a TIA in an optical-link receive path. Adaptation loops rewrite the code every few hundred nanoseconds, and the output drives 10 to 30 pF of routing and decoupling, so the buffer settles a full-scale step into 20 pF within 150 ns and stays stable over that load range.
+rouse-ladder is an 8-bit R-2R voltage DAC with a three-stage buffer on SKY130. It sets the decision threshold of a limiting amplifier and the offset-cancellation level of a TIA in an optical-link receive path. Adaptation loops rewrite the code every few hundred nanoseconds, and the output drives 10 to 30 pF of routing and decoupling, so the buffer settles a full-scale step into 20 pF within 150 ns and stays stable over that load range. A static pin RANGE selects the output range: 0.1 to 0.5 V (1.5625 mV a step) at RANGE = 0, and 0.1 to 0.9 V (3.125 mV a step) at RANGE = 1, where the buffer has a gain of two.
 
 The buffer is a reversed nested Miller (RNMC) amplifier. Cm1 runs from the output to the first-stage output V1. Cm2 runs from V1 to the output X of a flipped voltage follower (FVF) that copies the second-stage output V2, which breaks the forward path through Cm2 and moves the right-half-plane zero of plain RNMC out of the way. A feedforward device from V1 to the output makes the last stage push-pull. A 0.25 pF capacitor on V2 keeps the inner Miller loop (V1, V2, X and back through Cm2) off the FVF's own resonance, and a catch from VDD to V2, gated by the FVF's node Y, holds V2 up on a large falling step.
+
+At RANGE = 1 the pair's feedback input takes the tap of a divider from VOUT to VREFL (two equal halves of res_high_po, about 19 kOhm each, with a MIM across the upper half so that the tap adds no pole) in place of VOUT, and one of the two Cm1 plates and one of the two Cm2 plates are switched out at V1 and held at VSS. The feedback factor halves and so does Cm1, so the unity-gain frequency, the pole placement and the inner loop carry over, and the slew rate doubles for the doubled swing. At RANGE = 0 the divider's foot is open and draws nothing.
 
 ```
  B7..B0 --> ladder --VLAD--> stage1 --V1--+--> stage2 --V2--+--> stage3 --+--> VOUT -- 10..30 pF
@@ -10,11 +12,25 @@ The buffer is a reversed nested Miller (RNMC) amplifier. Cm1 runs from the outpu
  VREFL -->   nfet switches,   pair, folded |     PMOS load)  |    mirror,   |
              break-before-    cascode)     |                 v    push-pull)|
              make drivers)       ^         +--- Cm2 <--X--- fvf             |
+                                 |         |    (two plates, one switched)  |
                                  |         +--- Cm1 <-----------------------+
+                                 |         |    (two plates, one switched)  |
                                  |         +--------------> feedforward ----+
-                                 +----------------- VOUT (unity-gain feedback)
+                                 FB                                         |
+                                 +-- RANGE = 0: VOUT ------------------------+
+                                 +-- RANGE = 1: tap of VOUT..VREFL divider --+
+ RANGE --> decode (break-before-make) --> feedback select, divider foot, plate switches
  IBIAS (10 uA) --> bias --VBN, VBP--> current sources and cascodes
 ```
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V, ground |
+| VREFH, VREFL | input | 0.5 V and 0.1 V references, each driven through at most 5 Ohm; VREFL also takes the divider's current at RANGE = 1 |
+| IBIAS | input | 10 uA sunk into the IP |
+| RANGE | input | static CMOS level: 0 for VOUT = VREFL + code x 1.5625 mV, 1 for VOUT = VREFL + code x 3.125 mV |
+| B7..B0 | input | static code bus, CMOS levels, B7 is the MSB |
+| VOUT | output | 0.1 to 0.5 V (RANGE = 0) or 0.1 to 0.9 V (RANGE = 1) into 10 to 30 pF |
 
 ## Results
 
