@@ -2,8 +2,8 @@ rouse-ladder datasheet
 ======================
 
 rouse-ladder is an 8-bit voltage DAC for SKY130. An R-2R ladder of
-res_high_po between two references feeds a unity-gain buffer that drives
-10 to 30 pF. The buffer is a three-stage amplifier with reversed nested
+res_high_po between two references feeds a buffer with a gain of one or two
+(the RANGE pin) that drives 10 to 30 pF. The buffer is a three-stage amplifier with reversed nested
 Miller compensation. A flipped voltage follower (FVF) sits in the inner
 compensation loop, and a feedforward device from the first stage makes the
 output push-pull. It sets decision thresholds and offset-cancellation levels
@@ -44,16 +44,23 @@ Ports
        need local decoupling.
    * - VREFL
      - input
-     - 0.1 V reference, same driver requirement as VREFH
+     - 0.1 V reference, same driver requirement as VREFH. At RANGE = 1 it
+       also sinks the output divider's current, (VOUT - VREFL) / 38.8 kOhm,
+       at most 21 uA at full scale.
    * - IBIAS
      - input
      - 10 uA sunk into the IP
+   * - RANGE
+     - input
+     - static, CMOS levels: 0 selects a gain of one, 1 a gain of two
    * - B7..B0
      - input
      - static code bus, CMOS levels, B7 is the MSB
    * - VOUT
      - output
-     - VREFL + code x 1.5625 mV, 0.100 to 0.498 V, into 10 to 30 pF
+     - VREFL + code x 1.5625 mV, 0.100 to 0.498 V, at RANGE = 0, and
+       VREFL + code x 3.125 mV, 0.100 to 0.897 V, at RANGE = 1, into 10 to
+       30 pF
 
 Operating conditions
 --------------------
@@ -72,7 +79,7 @@ Operating conditions
    * - Reference source resistance
      - at most 5 Ohm at DC
    * - 1 LSB
-     - 1.5625 mV
+     - 1.5625 mV at RANGE = 0, 3.125 mV at RANGE = 1
 
 Electrical characteristics
 --------------------------
@@ -278,6 +285,16 @@ model with its card fitted in the same run.
    The same for the falling step (code 255 to 0). Into 30 pF the output
    undershoots, off this scale, before it settles.
 
+.. figure:: settle_wide_rise.png
+
+   Approach of the rising full-scale step at RANGE = 1 (0.1 to 0.9 V) to
+   its final value, with the band of 1 LSB of the range (3.125 mV), at tt
+   and ss_hot into 10 and 30 pF.
+
+.. figure:: settle_wide_fall.png
+
+   The same for the falling step at RANGE = 1 (0.9 to 0.1 V).
+
 .. figure:: loop_gain.png
 
    Loop gain and phase of the unity-gain follower at code 128 (Tian probe at
@@ -361,11 +378,17 @@ It is continuous in time and its equations are these.
 - The ladder's target is VREFL + offset + (1 + gain_error) (VREFH - VREFL)
   code / 256, reached through two equal poles of ladder_tau, which stand
   for the drivers' dead time and the ladder's RC together.
+- RANGE passes the same threshold, w = (1 + tanh((V(RANGE) - VDD/2) /
+  threshold_width)) / 2, and sets the gain g = 1 + (range_gain - 1) w. The
+  buffer feeds back VREFL + (VOUT - VREFL) / g, as the divider's tap does.
 - The first stage integrates
-  d(stage1)/dt = 2 pi gbw k tanh(e / k) - 2 pi (gbw / dc_gain) stage1,
-  with e = VLAD - VOUT and k = slew / (2 pi gbw). The rate is gbw times the
-  error for small errors and never exceeds the slew rate. k takes slew_up
-  for a rising output and slew_down for a falling one.
+  d(stage1)/dt = 2 pi gbw g k tanh(e / k) - 2 pi (gbw / dc_gain) stage1,
+  with e = VLAD - VREFL - (VOUT - VREFL) / g and k = slew / (2 pi gbw g).
+  The closed loop keeps its bandwidth gbw in either range, as the switched
+  Cm1 plate keeps it, and the rate never exceeds the slew rate. The slew
+  rate is slew_up for a rising output and slew_down for a falling one at
+  RANGE = 0, slew_up_wide and slew_down_wide at RANGE = 1, weighted by w
+  between them.
 - The two non-dominant poles are a pair, 1 / (1 + s / (pair_q w0) +
   s^2 / w0^2) with w0 = 2 pi pair_frequency, which is two real poles for
   pair_q under 0.5.
@@ -385,15 +408,19 @@ schematic ladder:
      - Source
    * - gain_error, offset
      - operating points of the whole DAC at codes 0 and 255
+   * - range_gain
+     - the span from code 0 to 255 at RANGE = 1 over that at RANGE = 0,
+       from the same operating points
    * - dc_gain, gbw, pair_frequency, pair_q
      - loop gain at code 128 into 20 pF from 0.1 Hz (Tian probe). dc_gain is
        the gain at 0.1 Hz, the pair is fitted to the phase from a quarter to
        three times the unity-gain frequency, and gbw places the unity-gain
        crossing where the loop's is.
-   * - slew_up, slew_down
-     - 20 to 80 % edges of the buffer alone as a follower into 20 pF, stepped
-       from 0.1 to 0.5 V and back through 4 kOhm. Three runs of the model
-       itself then scale each rate until the model's edge matches.
+   * - slew_up, slew_down, slew_up_wide, slew_down_wide
+     - 20 to 80 % edges of the buffer alone into 20 pF, its input stepped
+       from 0.1 to 0.5 V and back through 4 kOhm, at RANGE = 0 and at
+       RANGE = 1 (output 0.1 to 0.9 V). Three runs of the model itself in
+       each range then scale each rate until the model's edge matches.
    * - ladder_tau
      - the ladder and its drivers alone on the same code steps, from the
        settling time of VLAD to 1 LSB
@@ -401,8 +428,9 @@ schematic ladder:
      - a transient at code 128 and the IBIAS pin voltage
 
 It then runs the model and the transistors on the same full-scale steps into
-20 pF and prints both settling times and up_error_pct and down_error_pct,
-the model's settling time against the transistors', signed. It writes the
+20 pF, at the run's RANGE, and prints both settling times and up_error_pct
+and down_error_pct, the model's settling time against the transistors',
+signed, to 1 LSB of the range. It writes the
 fitted card to ``rouse_ladder.model`` in its run folder and keeps nothing
 else. ``model/rouse_ladder_tt.model`` is the fitted card at tt for users
 who have no corner data, written by ``make model-defaults``, which says so
@@ -850,6 +878,20 @@ at tt from the runs named above.
      - V1 sets its idle current without a bias of its own. At this gm it
        enters the small-signal transfer function (see `Where the published
        analysis does not apply`_)
+   * - Second output range
+     - none
+     - a RANGE pin: the pair's feedback input takes the tap of a divider
+       from VOUT to VREFL (two halves of 19.4 kOhm of res_high_po with a
+       0.19 pF MIM across the upper one), and one plate of Cm1 (1.5 pF) and
+       one of Cm2 (0.25 pF) are switched out at V1 by LVT switches of 120
+       and 60 um and held at VSS. A cross-coupled NOR decode keeps the two
+       sets of switches from conducting together
+     - a gain of two with the feedback factor halved would halve the
+       unity-gain frequency and double the settling time. Halving Cm1 and
+       Cm2 with it keeps beta gm1 / Cm1 and Cm1 / Cm2, so the crossing, the
+       inner loop and the settling carry over and the slew rate doubles for
+       the doubled swing. The switches sit at V1 so that their resistance
+       adds only a zero above 4 GHz, and a held plate never floats
    * - Small-signal analysis
      - Eq. 3.3 with C1 and C2 neglected and the FVF as rFVF
      - C2 kept, the FVF stiff and with its own loop, gmff kept, and the

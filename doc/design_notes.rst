@@ -600,3 +600,78 @@ The tail follows the input, so the tap sees only about 0.12 pF. The MIM is
 now 0.14 pF, a little above the tap's own capacitance so that any error
 leaves a lead rather than a pole, and the two ranges' unity-gain frequencies
 agree within 4.5 % (schematic, tt, ss_hot and ff_cold, 10 and 30 pF).
+
+Estimated wire loads in a drawn block
+-------------------------------------
+
+The first feedback block carried 20 fF of estimated wire load on each of its
+two gate lines, as the ladder's drivers do. LVS of the drawn buffer then
+failed on them, since an ideal capacitor in a drawn cell's schematic cannot
+be drawn. The drawn blocks take their wiring from the extraction, so the two
+capacitors went.
+
+Extracted tap drooped
+---------------------
+
+With the 0.14 pF tap capacitor of the schematic, the drawn divider's gain
+from VFB to the pair's gate fell from 0.50 at DC to 0.444 at 300 MHz (-11 %,
+tt), because FB now runs the whole length of the channel from the pair to
+the feedback block and carries 71 fF of wiring. A 10 x 10 um capacitor rose
+12.9 % at ss_hot. At 9.5 x 9.5 um (0.19 pF) the response stays within +8 %
+up to 300 MHz at every corner tried and never falls below its DC value, and
+the schematic alone is now over-compensated by 19 to 25 %, a lead of 4 to
+6 deg at 30 MHz (loop bench on the layout of the working tree after
+6a4d0e4, tt, ss_hot and ff_cold).
+
+Plate switch above 50 Ohm at ss_hot
+-----------------------------------
+
+The plate switches were first sized at ss_cold, where V1 sits highest, to
+24 and 47 Ohm at 100 and 50 um. The review of the built plan showed that
+ss_hot is worse, because the lower mobility outweighs the lower V1: the
+50 um switch read 49.7 Ohm there at V1 = 0.59 V (a scratch run of the
+device alone). The switches are now 120 and 60 um, and the rows hold both
+at every corner and at both end codes.
+
+Half-width divider is a gain error
+----------------------------------
+
+The first planted fault of the divider, its upper half drawn at half its
+width, was to be caught by the INL row at RANGE = 1. It makes a gain near
+three, which the endpoint fit removes: on the schematic the INL stayed at
+0.13 LSB at tt while the mid-scale output moved by 207 mV, and LVS of the
+buffer alone flags the width. The gain error at RANGE = 1 now has its own
+row, ``gain_wide``, which the fault trips.
+
+Model at RANGE = 1 on the falling step
+--------------------------------------
+
+The model's RANGE = 1 dynamics were first its RANGE = 0 fit with the
+gain-bandwidth and slew rates scaled by the gain, as the switched Cm1 plate
+scales them. On the falling full-scale step it then settled 24.6 % sooner
+than the transistors at ff_cold and 16.3 % sooner at ff_hot (model bench on
+the working tree after 0c08cc6). The slew rates of RANGE = 1 are now fitted
+on their own from the buffer's slew bench at that range, which left
+-23.8 % and -15.2 %, since the fitted rates came out close to twice those of
+RANGE = 0. The transistors undershoot by 53 mV at ff_cold and ring near
+90 MHz while the FVF comes back into its window, the large-signal event of
+the overshoot stretch row, and the model has no such state. The row stands
+on the pending list at the fast corners.
+
+Parameter named as a node
+-------------------------
+
+The first RANGE = 1 loop bench passed the range to its control block as a
+``.csparam`` named ``range``, the name of the RANGE pin's net. In the
+analyses' plots that name then read the node's voltage, not the parameter.
+The decks now pass it under another name.
+
+Kick of the switched plates
+---------------------------
+
+When RANGE rises, the switched Cm1 plate moves from V1 (about 0.6 V) to VSS,
+and when it falls the plate comes back from VSS to V1, so VOUT jumps by up
+to 0.3 V for about 20 ns at code 0 (range change bench, tt, 20 pF). Holding
+the plate near V1's level would shrink the kick. The settling of the mode
+change holds, so the hold stays at VSS, the quietest node, and the
+datasheet states the kick.

@@ -683,7 +683,11 @@ steps into 5 and 50 pF. No row failed.
      - The inner loop bench, the outer loop and settling at 10, 20 and
        30 pF on the schematic at RANGE = 1, with the limits of RANGE = 0
        and the real switches in them.
-     - Not built. Pending under ``second-range``.
+     - Rows ``inner_loop_margin_wide`` and ``phase_margin_schematic_wide``
+       of ``signoff/schematic.toml`` at every corner, 10, 20 and 30 pF and
+       codes 0, 128 and 255, with the plate switches and their junctions in
+       the schematic; settling at RANGE = 1 on the schematic at tt there and
+       at every corner in ``make range``.
    * - W2
      - The offset stretch row is met by 0.2 mV (-9.78 mV at mean minus
        3 sigma over 50 samples at tt), since each fold source now carries
@@ -718,7 +722,10 @@ until its part lands.
      - serious
      - At RANGE = 1 one plate of Cm1 and half of Cm2 are switched out at
        V1, and a capacitor sits across the divider's upper resistor.
-     - Not built. Pending under ``second-range``.
+     - Rows ``phase_margin_wide``, ``ugf_wide`` and ``ugf_ratio_wide`` of
+       ``signoff/range.toml`` at every corner; ``settle_up_wide`` and
+       ``settle_down_wide`` at tt there and at every corner in
+       ``make range``.
    * - N2
      - 10-bit ladder with 2R = 8 kOhm: the references' 5 Ohm gives up to
        0.76 LSB10 of INL with one reference and 0.49 LSB10 with both.
@@ -738,7 +745,8 @@ until its part lands.
        VOUT moves by the buffer's own offset when RANGE toggles.
      - serious
      - The row holds the move beyond that sample's own offset to 2 LSB.
-     - Not built. Pending under ``second-range``.
+     - Row ``range_change_offset`` of ``signoff/range.toml``, 10 fixed-seed
+       samples at tt.
    * - N5
      - A DC sweep cannot pass a code through the 10-bit member's LOAD
        flip-flops, and a transient sweep with mismatch would take days.
@@ -757,3 +765,91 @@ until its part lands.
        series resistors.
      - Rows ``inl`` and ``dnl`` at 8 bits. At 10 bits not built, pending
        under ``ten-bit-member``.
+
+Review of the second range as built
+-----------------------------------
+
+The plan for the built second range (the feedback block, the switched
+plates with their sizes and the planned rows) was given to a fresh reader
+with the specification alone. The reader worked it by hand and in scratch
+runs of the kit's devices, without the project's netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17-1
+     - CI already took 29 of its 30 minutes, and the rows of RANGE = 1
+       add about 200 runs of the whole DAC.
+     - serious
+     - The new rows live in ``signoff/range.toml``, which ``make test``
+       runs beside the DAC's own configuration at the lowest priority. Its
+       loop rows run at every corner, the others at tt, and ``make range``
+       runs the rest at every corner outside CI.
+     - The CI run's wall time in the README; ``make range``.
+   * - R17-2
+     - With a RANGE edge of 3 ns or slower, both gate lines of the
+       break-before-make decode pass 0.3 V together, so V1 drains to VSS
+       through a plate switch and its hold switch for the length of the
+       overlap.
+     - minor
+     - None. RANGE is a static pin, and the cross-coupled decode settles
+       in one state, so the overlap lasts only while the edge passes. A
+       scratch run of the decode with the Cm1 plate and hold switches, 10 us
+       ramps up and down at five corners, drew at most 0.6 pC from V1 over
+       the whole ramp. The port table asks for CMOS levels.
+     - Rows ``range_change_up`` and ``range_change_down`` (0.2 ns edges);
+       the scratch run only for slow edges.
+   * - R17-3
+     - A UGF row relative to RANGE = 0 alone would pass at 13.6 MHz, and
+       the DC gain row has no RANGE = 1 case.
+     - minor
+     - Rows for the absolute UGF (at least 15 MHz) and the open-loop gain
+       at 0.5 V (at least 75 dB) at RANGE = 1. The tap capacitor is sized
+       on the extracted tap.
+     - Rows ``ugf_wide`` and ``dc_gain_wide`` at every corner.
+   * - R17-4
+     - The Cm2 plate switch of 50 um reaches 50 Ohm at ss_hot with V1 at
+       0.59 V, worse than at ss_cold.
+     - minor
+     - Plate switches of 120 and 60 um, with the row at every corner and
+       both end codes.
+     - Rows ``cm1_plate_switch``, ``cm2_plate_switch``, ``cm1_plate_zero``
+       and ``cm2_plate_zero`` of ``signoff/headroom.toml``.
+   * - R17-5
+     - The code-0 mode-change row gave no time for its reading, while the
+       switched plates kick VOUT by about 100 mV for some 20 ns.
+     - minor
+     - Levels read 990 ns after each edge, and the kick printed as the
+       range change bench's overshoot.
+     - Row ``range_change_offset``.
+   * - R17-6
+     - The plan's figures came from three corners, and no crossing corner
+       was run at RANGE = 1.
+     - minor
+     - Every row at RANGE = 1 runs at the five corners in CI or in
+       ``make range``. The crossing corners are not run at RANGE = 1 yet.
+     - ``make range``; the crossings stand on the pending list.
+   * - R17-7
+     - The model had no source for its RANGE = 1 slew rates.
+     - minor
+     - The model bench fits the slew rates of each range from the buffer's
+       slew bench at that range, and the range gain from the operating
+       point at both ranges.
+     - Rows ``model_up_wide`` and ``model_down_wide`` at tt, every corner
+       in ``make range``, where the falling row misses at the fast corners
+       (pending).
+   * - R17-8
+     - The kit's res_high_po model has no dependence on the body voltage,
+       and the divider's halves sit 0.2 to 0.4 V apart over the substrate,
+       so no simulation can show a code-dependent ratio.
+     - minor
+     - Both halves are drawn alike in one matched array with dummies. The
+       datasheet states that the divider's nonlinearity is not simulated.
+     - None by simulation.
+

@@ -114,20 +114,21 @@ sudo apt-get install -y make tcl ngspice gnuplot-nox && make main   # full-scale
 .ci/run                                                             # installs what the tests use, then runs make test as CI does
 ```
 
-On 8 cores a clean clone of commit c079881 passed `.ci/run` in 1733 s with an empty HOME and gnuplot not yet installed, nearly all of it the sign-off runs: 1235 s for the rows of the DAC's configuration and 310 s for its planted faults. At commit 8bc3d5d, before the noise rows and the inner loop bench, the same command took 488 s. The machine of this run was slower: one ngspice run of the noise deck at tt, code 128, took 13.0 s on it against about 7.7 s in an earlier session's runs of the same deck. Either way the margin under 30 minutes is small for further rows. `make test` checks that the generated files match their generators, builds the layout and the model, runs the tcltest suite and runs `signoff run` on each configuration in `signoff/`. `make main` and `make plots` (the datasheet's plots) draw with gnuplot. `make layout-plot` draws `doc/buffer_layout.png` with `$PYTHON_EXE`'s `klayout` module. `make model` compiles the Verilog-A model into `build/model/rouse_ladder.osdi` for the generic x86-64 CPU. `make long-record` steps the model through 10,000 codes (results in the datasheet), and `make model-defaults` refits the default card `model/rouse_ladder_tt.model` at tt. `make crossings` runs the shortest bench of each block at the crossing corners that the supply, temperature and passive ranges allow, outside CI, with its output under `build/crossings` and `build/crossings_headroom` (results in `doc/crossings.rst`). `make resistance` runs the loop and settling benches at their worst corners and the static supply drop on a resistance-and-capacitance extraction of the buffer, outside CI, with a summary in `build/rc/summary.txt` (results in `doc/buffer_layout.rst`). `make mim-overlap` reruns the loop bench on a copy of the extraction without the metal3 to metal4 capacitance that Magic counts over each MIM plate (results in `build/mim/compare.txt`). `make equations` evaluates the datasheet's design equations on the operating point at tt and ss_hot and prints each derived figure beside the loop, inner loop and model benches' own (results in `build/equations/equations.txt` and the datasheet).
+On 8 cores a clean clone of commit c079881 passed `.ci/run` in 1733 s with an empty HOME and gnuplot not yet installed, nearly all of it the sign-off runs: 1235 s for the rows of the DAC's configuration and 310 s for its planted faults. At commit 8bc3d5d, before the noise rows and the inner loop bench, the same command took 488 s. The machine of this run was slower: one ngspice run of the noise deck at tt, code 128, took 13.0 s on it against about 7.7 s in an earlier session's runs of the same deck. Either way the margin under 30 minutes is small for further rows. `make test` checks that the generated files match their generators, builds the layout and the model, runs the tcltest suite and runs `signoff run` on each configuration in `signoff/`. `make main` and `make plots` (the datasheet's plots) draw with gnuplot. `make layout-plot` draws `doc/buffer_layout.png` with `$PYTHON_EXE`'s `klayout` module. `make model` compiles the Verilog-A model into `build/model/rouse_ladder.osdi` for the generic x86-64 CPU. `make long-record` steps the model through 10,000 codes (results in the datasheet), and `make model-defaults` refits the default card `model/rouse_ladder_tt.model` at tt. `make crossings` runs the shortest bench of each block at the crossing corners that the supply, temperature and passive ranges allow, outside CI, with its output under `build/crossings` and `build/crossings_headroom` (results in `doc/crossings.rst`). `make resistance` runs the loop and settling benches at their worst corners and the static supply drop on a resistance-and-capacitance extraction of the buffer, outside CI, with a summary in `build/rc/summary.txt` (results in `doc/buffer_layout.rst`). `make mim-overlap` reruns the loop bench on a copy of the extraction without the metal3 to metal4 capacitance that Magic counts over each MIM plate (results in `build/mim/compare.txt`). `make equations` evaluates the datasheet's design equations on the operating point at tt and ss_hot and prints each derived figure beside the loop, inner loop and model benches' own (results in `build/equations/equations.txt` and the datasheet). `make range` runs, outside CI, the rows of the second range that CI runs at tt alone, at every corner, from `range/range.toml` and `range/schematic.toml`, with its output under `build/range` and `build/range_schematic`.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
-| `ip/` | one hand-written SPICE subcircuit a block: `ladder`, `bias`, `stage1`, `stage2`, `fvf`, `stage3`, joined by `buffer` and `rouse_ladder` |
+| `ip/` | one hand-written SPICE subcircuit a block: `ladder`, `bias`, `stage1`, `stage2`, `fvf`, `stage3`, `feedback` (the second range's divider, switches and decode), joined by `buffer` and `rouse_ladder` |
 | `model/` | the Verilog-A model of the whole DAC, the model bench that fits it to the transistors at each corner (`bench.tcl`, `fit.tcl`, decks in `decks/`), the long record and the generated default card at tt |
 | `layout/` | the Magic script that draws the buffer core (`make layout`, into `build/layout/`) |
 | `benches/` | ngspice testbenches, one per bench of the configurations in `signoff/` and `analysis/` |
 | `meas/` | INL, DNL, offset, settling, overshoot, carry-glitch and function-error measurements in Tcl |
-| `tests/` | tcltest cases of the measurements, the supply-drop measurement, the model's fits, the plots and the design equations; their inputs are in `tests/cases/`, written by `make_cases.tcl`, and the planted faults (two in circuits, one in the layout) are patches in `tests/faults/` |
+| `tests/` | tcltest cases of the measurements, the supply-drop measurement, the model's fits, the plots and the design equations; their inputs are in `tests/cases/`, written by `make_cases.tcl`, and the planted faults (two in circuits, two in the layout) are patches in `tests/faults/` |
 | `scripts/` | the datasheet's plots drawn from sign-off run folders (gnuplot), the layout picture (KLayout's Python module), the design equations of `make equations`, and the supply-drop measurement, summary and MIM-overlap steps of `make resistance` and `make mim-overlap` |
-| `signoff/` | sign-off configurations (`rouse_ladder.toml` for the DAC with its model bench and two planted circuit faults, `buffer.toml` for the drawn buffer with its DRC, LVS and planted layout fault, `headroom.toml` for the headroom rows on the schematic, `schematic.toml` for the buffer's inner and outer loops and settling on its schematic with no wiring), the specification's locked limits and the pending list |
+| `signoff/` | sign-off configurations (`rouse_ladder.toml` for the DAC with its model bench and two planted circuit faults, `range.toml` for the rows of the second range and of the references' 5 Ohm with its planted divider fault, `buffer.toml` for the drawn buffer with its DRC, LVS and planted layout fault, `headroom.toml` for the headroom and plate switch rows on the schematic, `schematic.toml` for the buffer's inner and outer loops and settling on its schematic with no wiring, in both ranges), the specification's locked limits and the pending list |
 | `analysis/` | configurations of benches that have no row, kept out of `signoff/` so that CI does not run them: supply rejection of the whole DAC (`psrr.toml`) and the buffer's operating point by schematic device name (`operating_point.toml`) |
 | `crossings/` | configurations of the crossing corners (the DAC and its headroom), kept out of `signoff/` so that CI does not run them |
+| `range/` | configurations of the second range's rows at every corner (`make range`), kept out of `signoff/` so that CI does not run them |
 | `doc/` | datasheet, design review table, design notes and the buffer's layout |
