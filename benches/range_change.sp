@@ -1,4 +1,4 @@
-range_change: RANGE raised at 100 ns and lowered at 1.1 us at a static code, whole DAC
+range_change: RANGE raised at 100 ns and lowered at 600 ns at a static code, whole DAC
 
 .include $ROOT/ip/buffer.spice
 .include $ROOT/ip/rouse_ladder.spice
@@ -13,7 +13,7 @@ range_change: RANGE raised at 100 ns and lowered at 1.1 us at a static code, who
 * RANGE PIN
 * Driven here, not from range.inc, so the deck has no range parameter and the
 * settling measurement keeps the LSB of RANGE = 0 on both edges.
-VRANGES range_source 0 pwl(0 0 99.9n 0 100.1n {vdd} 1099.9n {vdd} 1100.1n 0)
+VRANGES range_source 0 pwl(0 0 99.9n 0 100.1n {vdd} 599.9n {vdd} 600.1n 0)
 RRANGE range_source range 1k
 
 XDAC vdd 0 refh refl ibias range b7 b6 b5 b4 b3 b2 b1 b0 vout rouse_ladder
@@ -22,7 +22,7 @@ CLOAD vout 0 {cload}
 .control
 set num_threads=1
 save v(vout) v(xdac.vlad) v(refl)
-tran 0.1n 2.1u 0 0.5n
+tran 0.1n 1.1u 0 0.5n
 wrdata range_change.txt v(vout)
 
 * LEVELS AT THE END OF EACH RANGE
@@ -32,11 +32,11 @@ let vlad_wide = 1e30
 let refl_wide = 1e30
 let vout_narrow = 1e30
 let vlad_narrow = 1e30
-meas tran vout_wide find v(vout) at=1.09u
-meas tran vlad_wide find v(xdac.vlad) at=1.09u
-meas tran refl_wide find v(refl) at=1.09u
-meas tran vout_narrow find v(vout) at=2.09u
-meas tran vlad_narrow find v(xdac.vlad) at=2.09u
+meas tran vout_wide find v(vout) at=590n
+meas tran vlad_wide find v(xdac.vlad) at=590n
+meas tran refl_wide find v(refl) at=590n
+meas tran vout_narrow find v(vout) at=1.09u
+meas tran vlad_narrow find v(xdac.vlad) at=1.09u
 if vout_wide > 1 or vlad_wide > 1 or refl_wide > 1 or vout_narrow > 1 or vlad_narrow > 1
   echo "range_change: a level was not measured"
   quit 1

@@ -1,4 +1,4 @@
-settle: full-scale steps of the whole DAC, code 0 to 255 at 100 ns and back at 1.1 us
+settle: full-scale steps of the whole DAC, code 0 to 255 at 100 ns and back at 600 ns
 
 .include $ROOT/ip/buffer.spice
 .include $ROOT/ip/rouse_ladder.spice
@@ -11,7 +11,7 @@ settle: full-scale steps of the whole DAC, code 0 to 255 at 100 ns and back at 1
 
 * CODE BUS
 * Every bit switches together, so one source feeds all eight pins.
-VBITS bits 0 pwl(0 0 99.9n 0 100.1n {vdd} 1099.9n {vdd} 1100.1n 0)
+VBITS bits 0 pwl(0 0 99.9n 0 100.1n {vdd} 599.9n {vdd} 600.1n 0)
 RB7 bits b7 1k
 RB6 bits b6 1k
 RB5 bits b5 1k
@@ -27,7 +27,7 @@ CLOAD vout 0 {cload}
 .control
 set num_threads=1
 save v(vout)
-tran 0.1n 2.1u 0 0.5n
+tran 0.1n 1.1u 0 0.5n
 wrdata settle.txt v(vout)
 quit 0
 .endc

@@ -675,3 +675,25 @@ to 0.3 V for about 20 ns at code 0 (range change bench, tt, 20 pF). Holding
 the plate near V1's level would shrink the kick. The settling of the mode
 change holds, so the hold stays at VSS, the quietest node, and the
 datasheet states the kick.
+
+CI past its 30 minutes with the second range
+---------------------------------------------
+
+The first clean-clone run of ``.ci/run`` with the second range held every
+RANGE = 1 row at tt in CI, 50 mismatch samples of the DNL at RANGE = 1
+among them, and ran the configurations other than the DAC's own beside it
+at the lowest priority (commit a548d8a). The DAC's own rows alone took
+1453 s, because its runs use every core: their run times add up to about
+11,500 s, 4,100 s of them the linearity sweeps, whose one run at ff_cold
+takes 776 s. The side configurations then got few cycles, and at 30
+minutes ``signoff/range.toml`` had finished 60 of its runs, so the run was
+stopped. The linearity sweep needs about 120 Newton iterations a code at tt
+and 1,150 at ff_cold, and neither itl2, the tolerances, gmin, the solver
+nor the sweep's warm bridge changed that (scratch runs of 6 and 20 codes).
+CI now holds the loop rows of RANGE = 1 at every corner and the settling,
+gain, mode change and model rows at tt, and ``make range`` runs the rest.
+The settle, carry and range change benches also end sooner: each edge now
+has 500 ns (settle, range change) or 250 ns (carry) to settle before the
+next, in place of 1 us and 400 ns. On the present circuit the carry glitch
+came out the same to five digits (tt and ff_hot, 30 pF, bit 7) and the
+settling times within 0.6 ns (tt and ss_hot, 30 pF, both ranges).

@@ -2,12 +2,15 @@
 # that line makes gnuplot warn under the C locale that CI runs in.
 
 lsb = 1.5625e-3          # (0.5 V - 0.1 V) / 256, twice that at RANGE = 1
-step_up = 100e-9         # full-scale steps of the settle and model benches
+step_up = 100e-9         # full-scale steps of the model bench
 step_down = 1.1e-6
 step_end = 2.1e-6
+settle_up = 100e-9       # full-scale steps of the settle bench
+settle_down = 600e-9
+settle_end = 1.1e-6
 carry_up = 100e-9        # code 127 to 128 and back in the carry bench
-carry_down = 500e-9
-carry_end = 900e-9
+carry_down = 350e-9
+carry_end = 600e-9
 
 # STYLE
 set linetype 1 linecolor rgb "#1f4e9c" linewidth 2

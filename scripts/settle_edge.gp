@@ -4,8 +4,8 @@ if (ARGC < 3 || (ARG2 ne "up" && ARG2 ne "down")) {
     exit error "usage: gnuplot -c settle_edge.gp PNG up|down RUN..."
 }
 png = ARG1
-t_step = ARG2 eq "up" ? step_up : step_down
-t_end = ARG2 eq "up" ? step_down : step_end
+t_step = ARG2 eq "up" ? settle_up : settle_down
+t_end = ARG2 eq "up" ? settle_down : settle_end
 count = ARGC - 2
 array runs[count]
 do for [i = 1:count] { runs[i] = ARGV[i + 2] }

@@ -13,7 +13,7 @@ eval figure("down", run . "/post.log", "down_ns")
 eval open_png(png)
 set xlabel "Time (ns)"
 set ylabel "VOUT (V)"
-set xrange [0:step_end * 1e9]
+set xrange [0:settle_end * 1e9]
 set yrange [0.05:(wide(folder(run)) ? 0.95 : 0.55)]
 set xtics 250
 set ytics 0.1

@@ -237,20 +237,20 @@ nodes supply_nodes_no_pieces.txt $others
 nodes supply_nodes_garbled.txt [concat $others {xdac.xbuffer.vdd__label5xn2 1.98e+0x}]
 
 # PLOTS
-# A settle run's output: full-scale steps at 100 ns and 1.1 us with time
+# A settle run's output: full-scale steps at 100 and 600 ns with time
 # constants of 10 and 15 ns, sampled every 0.5 ns for 200 ns after each step
 # and every 50 ns elsewhere, and the settling times that its measurement
 # prints, tau ln(255) to 1 LSB.
 set times {}
-foreach {start stop step} {0 100e-9 50e-9 100e-9 300e-9 0.5e-9 300e-9 1.1e-6 50e-9
-        1.1e-6 1.3e-6 0.5e-9 1.3e-6 2.1e-6 50e-9} {
+foreach {start stop step} {0 100e-9 50e-9 100e-9 300e-9 0.5e-9 300e-9 600e-9 50e-9
+        600e-9 800e-9 0.5e-9 800e-9 1.1e-6 50e-9} {
     set count [expr {round(($stop - $start) / $step)}]
     for {set i 0} {$i < $count} {incr i} {
         lappend times [expr {$start + $i * $step}]
     }
 }
-lappend times 2.1e-6
-write_pairs plot_settle.txt [full_scale_steps $times 1.1e-6]
+lappend times 1.1e-6
+write_pairs plot_settle.txt [full_scale_steps $times 600e-9]
 write_text plot_settle_figures.txt [format "up_ns = %.6g\ndown_ns = %.6g\n" \
     [expr {10 * log(255)}] [expr {15 * log(255)}]]
 
