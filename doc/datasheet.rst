@@ -261,6 +261,44 @@ layer shield nothing. Every extracted figure therefore sees the plates about
 removed, and the resistance record in the buffer layout notes gives the
 margins with the wiring's resistance (at least 65.9 deg).
 
+Second output range
+~~~~~~~~~~~~~~~~~~~
+
+At RANGE = 1 the buffer takes the tap of a divider from VOUT to VREFL in
+place of VOUT, and one plate of Cm1 and one of Cm2 are switched out at V1,
+so VOUT = VREFL + 2 (VLAD - VREFL) with the loop's crossing and settling
+nearly as at RANGE = 0. Figures are in LSB of the range (3.125 mV). CI runs
+the loop rows at every corner and the others at tt in ``signoff/range.toml``
+(the same CI run as above), and ``make range`` runs the rest at every
+corner, outside CI (@RANGE_RUN_DS@).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 11 11 11 21
+
+   * - Parameter
+     - Conditions
+     - Typical
+     - Worst
+     - Limit
+     - View
+@DS_ROWS@
+
+At code 0 a change of RANGE moves VOUT by the buffer's own offset, since the
+output is VREFL + Vos / beta, so the code-0 level differs between the ranges
+by the offset of the part (about 3.3 mV sigma at tt). The offset at
+mid-scale is twice that of RANGE = 0 in volts: 3 sigma of 23.7 mV over 50
+samples at tt (a run of the linearity bench at RANGE = 1 on the schematic,
+working tree after 6a4d0e4, outside the configurations). When RANGE changes,
+the switched plates move between V1 and VSS and kick VOUT by up to about
+0.3 V for some 20 ns, inside the settling row. The divider's gain error is
+set by the foot switch (about 0.1 %) and the match of its two halves
+(1.42 mV or 0.45 LSB of the range at code 255, one sigma, from 20 samples of
+the range change bench on the schematic, working tree after 6a4d0e4). The kit's res_high_po model has no dependence on the voltage between
+a resistor and the substrate, and the divider's halves sit 0.2 to 0.4 V
+apart, so any ratio error that it would make over the codes is not
+simulated.
+
 Typical performance
 -------------------
 

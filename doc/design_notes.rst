@@ -690,8 +690,13 @@ minutes ``signoff/range.toml`` had finished 60 of its runs, so the run was
 stopped. The linearity sweep needs about 120 Newton iterations a code at tt
 and 1,150 at ff_cold, and neither itl2, the tolerances, gmin, the solver
 nor the sweep's warm bridge changed that (scratch runs of 6 and 20 codes).
-CI now holds the loop rows of RANGE = 1 at every corner and the settling,
-gain, mode change and model rows at tt, and ``make range`` runs the rest.
+A second run (commit 31b067a) with the loop rows of RANGE = 1 at every
+corner, the schematic's inner and outer loops at RANGE = 1 at every corner
+and the settling, gain, mode change and model rows at tt beside the DAC's
+own was also going past 30 minutes. CI now holds the loop rows of the
+extracted buffer and the schematic's inner loop at RANGE = 1 at every corner
+and the settling, gain and mode change rows at tt, and ``make range`` runs
+the rest.
 The settle, carry and range change benches also end sooner: each edge now
 has 500 ns (settle, range change) or 250 ns (carry) to settle before the
 next, in place of 1 us and 400 ns. On the present circuit the carry glitch

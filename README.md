@@ -95,6 +95,35 @@ The other rows of the project's own, from the same runs:
 | INL with 50 Ohm references (stretch, expected to miss) | at most 1 LSB | 2.55 LSB, missed | ff_hot | extracted buffer, schematic ladder |
 | Integrated output noise, 1 kHz to 100 MHz, codes 0, 128 and 255, 20 pF (`.noise` at a static code) | at most 0.25 LSB (0.39 mV rms) | 0.165 LSB (258 uV rms) | ff_hot, code 128 | extracted buffer, schematic ladder |
 
+
+### Second output range
+
+At RANGE = 1 the DAC's figures are in LSB of that range (3.125 mV). The rows below are the project's own and come from the same CI run: `signoff/range.toml` on the extracted buffer, `signoff/schematic.toml` on the schematic and `signoff/headroom.toml`. CI holds the loop rows at every corner and the others at tt, since the DAC's own configuration already takes most of CI's 30 minutes (the pending list says which rows run only outside CI).
+
+| Row | Limit | Worst figure | Where | View |
+|---|---|---|---|---|
+| Loop unity-gain frequency, 20 pF, code 128 | at least 15 MHz | @UGFW@ | @UGFW_AT@ | extracted buffer, schematic ladder |
+| Unity-gain frequency over that of RANGE = 0, same corner and load | 0.8 to 1.2 | @RATIO@ | @RATIO_AT@ | extracted buffer, schematic ladder |
+| Phase margin, 10 and 30 pF, codes 0, 128 and 255 | at least 55 deg | @PMW@ | @PMW_AT@ | extracted buffer, schematic ladder |
+| FVF peaking, 10 and 30 pF, codes 0, 128 and 255 | at most 3 dB | @FVFW@ | @FVFW_AT@ | extracted buffer, schematic ladder |
+| Open-loop DC gain at 0.5 V | at least 75 dB | @DCW@ | @DCW_AT@ | extracted buffer |
+| Inner Miller loop margin, 10 to 30 pF, codes 0, 128 and 255 | at least 45 deg | @INNW@ | @INNW_AT@ | schematic, no wiring |
+| Outer loop phase margin, 10 to 30 pF, codes 0, 128 and 255 | at least 55 deg | @PMSW@ | @PMSW_AT@ | schematic, no wiring |
+| Settling to 1 LSB of the range, code 0 to 255, 10, 20 and 30 pF, tt | at most 150 ns | @SUW@ | @SUW_AT@ | extracted buffer, schematic ladder |
+| Settling to 1 LSB of the range, code 255 to 0, 10, 20 and 30 pF, tt | at most 150 ns | @SDW@ | @SDW_AT@ | extracted buffer, schematic ladder |
+| Gain error of the end codes, tt | within 1 % | @GAINW@ | tt | extracted buffer, schematic ladder |
+| Mode change at code 255 (0.5 to 0.9 V), 10 and 30 pF, tt, to 1.5625 mV | at most 150 ns | @RCU@ | @RCU_AT@ | extracted buffer, schematic ladder |
+| Mode change back (0.9 to 0.5 V), 10 and 30 pF, tt, to 1.5625 mV | at most 150 ns | @RCD@ | @RCD_AT@ | extracted buffer, schematic ladder |
+| Move at code 0 beyond the sample's own offset, 10 samples, tt | within 2 LSB of RANGE = 0 | @RCO@ | tt | extracted buffer, schematic ladder |
+| Model against transistors, rising and falling settling time, 20 pF, tt | within 15 % | @MODW@ | tt | Verilog-A model against extracted buffer, schematic ladder |
+| Pull-up Vsd - Vdsat at 0.9 V (code 255) | at least 50 mV | @PULL@ | @PULL_AT@ | schematic |
+| Cm1 and Cm2 plate switches, on resistance, codes 0 and 255 | at most 50 Ohm | @SW@ | @SW_AT@ | schematic |
+| Zero of each plate switch with its plate | at least 4 GHz | @ZERO@ | @ZERO_AT@ | schematic |
+
+The planted fault of `signoff/range.toml`, the divider's upper half drawn at half its width, was caught by the gain row in the same run. At code 0 a change of RANGE moves VOUT by the buffer's own offset, since VOUT = VREFL + Vos / beta, and the switched plates kick VOUT by up to about 0.3 V for some 20 ns while the range changes. The datasheet gives both.
+
+`make range` runs the rows that CI cannot afford, and those that CI holds at tt, at every corner, from `range/range.toml` (extracted buffer) and `range/schematic.toml`. @RANGE_RUN@
+
 The sign-off extracts capacitance only, so the layout is drawn to the resistance budgets of the drawn core, and `make resistance` records, outside CI, the loop and settling benches at their worst corners and the static supply drop on a resistance-and-capacitance extraction. Its run at commit 121a91e (the same circuit and layout as 8bc3d5d) met all 102 of its figures: at least 65.9 deg of phase margin and at most 2.52 dB of FVF peaking over every corner, codes 0, 128 and 255 and 10 and 30 pF, settling within 60.7 ns, and at most 2.0 mV of drop on VDD and 2.6 mV on VSS from the pin to any device source. The buffer layout notes give every figure. Magic's extraction counts the metal3 to metal4 capacitance over each MIM plate on top of the MIM device, which flatters the phase margin by 0.3 to 1.1 deg. `make mim-overlap` removes it from a copy of the extraction, and the worst margin is then 65.2 deg (ff_cold, 30 pF, code 0, on the layout of 121a91e). This stays on the pending list as a row of the tool.
 
 The model bench fits the Verilog-A model to the transistors at each corner and steps both. The rising edges agree within 2 %. The falling edges agree within 12.1 %, because the transistors fall through a large-signal event that the model leaves out: on a long falling step stage 2 still pulls V2 below the FVF's window before the catch on V2 holds it, so the transistors undershoot and recover. The datasheet gives the model's equations, fitted parameters and the long record that it makes.
