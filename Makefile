@@ -249,9 +249,9 @@ crossings: layout
 	$(SIGNOFF) run crossings/headroom.toml -j 2 --out build/crossings_headroom
 
 # SECOND OUTPUT RANGE
-# Outside CI: the rows of RANGE = 1 and the references' 5 Ohm at every
-# corner, which CI runs at tt alone, on the extracted buffer and on the
-# schematic. Both configurations run even when the first fails, so that each
+# Outside CI, which cannot afford them: the rows of RANGE = 1 and the
+# references' 5 Ohm, on the extracted buffer and on the schematic, with the
+# planted divider fault. Both configurations run even when the first fails, so that each
 # leaves its record. Two cores leave the machine to the other runs.
 .PHONY: range
 

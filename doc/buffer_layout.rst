@@ -17,7 +17,7 @@ each budget is met.
 .. figure:: buffer_layout.png
 
    The drawn buffer, 344.0 x 85.5 um. Made by ``make layout-plot`` from
-   ``layout/buffer.tcl`` in the working tree after commit 6a4d0e4.
+   ``layout/buffer.tcl`` at commit 36d3693.
 
 Floorplan
 ---------
@@ -310,10 +310,8 @@ a net are named ``NET__...``.
 Results
 -------
 
-``signoff run signoff/buffer.toml`` on the working tree after commit 6a4d0e4
-passed every check, in a copy whose ``ip/feedback.spice`` had its two
-estimated wire loads (CNARROW, CWIDE) taken out, since LVS refuses ideal
-capacitors in a drawn cell's schematic:
+``signoff run signoff/buffer.toml`` in the clean-clone CI run at commit
+@CI@ passed every check:
 
 .. list-table::
    :header-rows: 1
@@ -333,8 +331,12 @@ capacitors in a drawn cell's schematic:
    * - Planted fault (upper via of each track join left out)
      - caught by LVS
 
-The planted Cm1 fault now leaves out the always-connected plate XCM1A, in
-the schematic and the layout alike. On a patched copy of the same tree the
+The figures below, up to the resistance record, come from runs on the
+working tree after commit 6a4d0e4, whose plate switches were still 100 and
+50 um wide (now 120 and 60 um) and whose decode still carried two estimated
+wire loads; the CI run's loop figures on the present drawing are in the
+README. The planted Cm1 fault now leaves out the always-connected plate
+XCM1A, in the schematic and the layout alike. On a patched copy of that tree the
 layout still matched, and the loop bench gave 24.2 deg of phase margin at
 ff_cold, 30 pF, code 128 (28.8 MHz and 65.5 deg without the fault, UGF
 50.4 MHz with it), while the model bench at tt gave a rising-edge error of

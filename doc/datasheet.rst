@@ -302,9 +302,10 @@ simulated.
 Typical performance
 -------------------
 
-The curves below were drawn by gnuplot in ``make plots`` at commit 4a49eb0
-from the data files of ``signoff sim`` runs of the project's benches, on the
-extracted buffer and the schematic ladder. The model plot also shows the
+The curves below were drawn by gnuplot in ``make plots`` from the data
+files of ``signoff sim`` runs of the project's benches, on the extracted
+buffer and the schematic ladder: the two settling plots at RANGE = 1 at
+commit @PLOTS@, the others at commit 4a49eb0, before the second range. The model plot also shows the
 model with its card fitted in the same run.
 
 .. figure:: settle_tt.png
@@ -362,9 +363,9 @@ half of it to keep the ladder's ratios, so each major carry steps.
 
 .. figure:: buffer_layout.png
 
-   The drawn buffer core, 24,252 um2 (area from ``signoff run
-   signoff/buffer.toml`` at commit c079881, picture from ``make layout-plot``
-   at commit 681b687, the same layout). Its floorplan and matching are
+   The drawn buffer core with the second range, 29,397 um2 (area from
+   ``signoff run signoff/buffer.toml`` in the CI run at commit 2c63198,
+   picture from ``make layout-plot`` at commit 36d3693, the same layout). Its floorplan and matching are
    described in the buffer layout notes.
 
 Output noise
@@ -584,9 +585,12 @@ at tt and ss_hot and prints each derived figure beside the bench figure
 that checks it at the same corner and load: the loop bench on the
 schematic (``signoff/schematic.toml``) and on the extracted buffer, the
 inner loop bench, and the model bench's edges and settling times. The
-figures here come from ``make equations`` at commit 4a49eb0. The derived
-figures use the schematic's capacitances, so the schematic bench checks the
-equations and the extracted bench adds the wiring.
+figures here come from ``make equations`` at commit 4a49eb0, the buffer
+before the second range. It was not run again after the range's plate
+switches and split Cm2 went in, which at RANGE = 0 add the switches'
+junctions on V1 and a series resistance of about 20 Ohm to one Cm1 plate.
+The derived figures use the schematic's capacitances, so the schematic bench
+checks the equations and the extracted bench adds the wiring.
 
 The notation follows *Analysis and Design of CMOS Multistage Amplifiers*
 (Chapter 3, Section 3.2.2). gm1 is one input device, gm2 the stage-2
