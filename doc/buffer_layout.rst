@@ -311,7 +311,7 @@ Results
 -------
 
 ``signoff run signoff/buffer.toml`` in the clean-clone CI run at commit
-@CI@ passed every check:
+2c63198 passed every check:
 
 .. list-table::
    :header-rows: 1
@@ -321,13 +321,14 @@ Results
    * - DRC, KLayout and Magic decks
      - no violation
    * - LVS
-     - match, 56 devices and 8 ports
+     - match, 8 ports
    * - Area of the cell
      - 29,397 um2 (344.0 x 85.5 um)
    * - Extracted wiring capacitance
-     - 2,145 fF
+     - 2,145 fF (on the working tree after 6a4d0e4, before the plate
+       switches were widened)
    * - Open-loop DC gain at 0.3 V, tt / ss_hot / ff_cold
-     - 112.4 / 109.3 / 114.2 dB (at least 75 dB)
+     - 112.6 / 109.5 / 114.3 dB (at least 75 dB)
    * - Planted fault (upper via of each track join left out)
      - caught by LVS
 

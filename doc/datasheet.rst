@@ -85,7 +85,7 @@ Electrical characteristics
 --------------------------
 
 The figures come from one run of ``signoff run signoff/rouse_ladder.toml``
-at commit c079881 (the run of ``.ci/run`` on a clean clone), except where
+at commit 2c63198 (the run of ``.ci/run`` on a clean clone), except where
 the View column names another run. Typical is tt at 1.8 V and 27 C. Worst is
 over tt, ss_hot, ss_cold, ff_cold and ff_hot, and mismatch figures are over
 50 fixed-seed samples at tt. A limit marked "ours" is a row of the project's
@@ -124,56 +124,56 @@ own, and "goal" is a stretch row, printed but not binding.
      - typical without mismatch, worst at mean plus and minus 3 sigma of
        50 samples
      - -0.12 mV
-     - -9.78 mV
+     - -10.73 mV, missed
      - 10 mV (goal)
      - extracted buffer, schematic ladder (typical from ``make plots`` at
        4a49eb0)
    * - Settling to 1 LSB, code 0 to 255
      - 20 pF
-     - 46.1 ns
-     - 58.9 ns
+     - 45.9 ns
+     - 58.6 ns
      - 150 ns
      - extracted buffer, schematic ladder
    * - Settling to 1 LSB, code 255 to 0
      - 20 pF
-     - 40.3 ns
-     - 57.1 ns
+     - 41.0 ns
+     - 57.3 ns
      - 150 ns
      - extracted buffer, schematic ladder
    * - Settling to 1 LSB, code 0 to 255
      - 10 and 30 pF
-     - 47.5 ns
-     - 60.5 ns
+     - 47.3 ns
+     - 60.2 ns
      - 150 ns (ours)
      - extracted buffer, schematic ladder
    * - Settling to 1 LSB, code 255 to 0
      - 10 and 30 pF
-     - 53.1 ns
-     - 60.0 ns
+     - 55.1 ns
+     - 61.3 ns
      - 150 ns (ours)
      - extracted buffer, schematic ladder
    * - Overshoot after a full-scale step
      - 10 and 30 pF
-     - 19.6 LSB
-     - 26.9 LSB, missed
+     - 22.7 LSB
+     - 30.0 LSB, missed
      - 4 LSB (goal)
      - extracted buffer, schematic ladder
    * - Loop unity-gain frequency
      - 20 pF, code 128
-     - 21.9 MHz
+     - 22.0 MHz
      - 17.3 MHz
      - 15 MHz
      - extracted buffer, schematic ladder
    * - Phase margin
      - 10 to 30 pF, codes 0, 128 and 255
-     - 69.8 deg
-     - 66.3 deg
+     - 68.9 deg
+     - 65.3 deg
      - 55 deg
      - extracted buffer, schematic ladder
    * - Inner loop phase margin
      - 10 to 30 pF, codes 0, 128 and 255, schematic with no wiring
-     - 69.4 deg
-     - 64.5 deg
+     - 68.2 deg
+     - 63.2 deg
      - 45 deg (ours)
      - schematic (``signoff run signoff/schematic.toml``)
    * - Phase margin without the MIM overlap
@@ -197,20 +197,20 @@ own, and "goal" is a stretch row, printed but not binding.
      - extracted buffer, schematic ladder
    * - Carry glitch beyond the two codes
      - 127 to 128 and back, 10 and 30 pF
-     - 0.36 LSB
-     - 0.61 LSB
+     - 0.39 LSB
+     - 0.62 LSB
      - 2 LSB (ours)
      - extracted buffer, schematic ladder
    * - Carry glitch beyond the two codes
      - bits 6 and 5, 10 and 30 pF
-     - 0.69 LSB
-     - 0.78 LSB
+     - 0.72 LSB
+     - 0.82 LSB
      - 2 LSB (ours)
      - extracted buffer, schematic ladder
    * - Integrated output noise, 1 kHz to 100 MHz
      - codes 0, 128 and 255, 20 pF, ``.noise`` at a static code
-     - 0.136 LSB (212 uV rms)
-     - 0.165 LSB (258 uV rms)
+     - 0.142 LSB (222 uV rms)
+     - 0.174 LSB (271 uV rms)
      - 0.25 LSB (ours)
      - extracted buffer, schematic ladder
    * - Output noise density
@@ -227,14 +227,14 @@ own, and "goal" is a stretch row, printed but not binding.
      - extracted buffer, schematic ladder (``make plots`` at 4a49eb0)
    * - Model against transistors, rising settling time
      - 20 pF
-     - -1.0 %
-     - -1.7 %
+     - -0.5 %
+     - +1.6 %
      - 15 %
      - model and transistors
    * - Model against transistors, falling settling time
      - 20 pF
-     - +11.5 %
-     - +12.1 %
+     - +9.9 %
+     - -13.5 %
      - 15 %
      - model and transistors
    * - Worst error before each step, 10,000 codes
@@ -267,10 +267,14 @@ Second output range
 At RANGE = 1 the buffer takes the tap of a divider from VOUT to VREFL in
 place of VOUT, and one plate of Cm1 and one of Cm2 are switched out at V1,
 so VOUT = VREFL + 2 (VLAD - VREFL) with the loop's crossing and settling
-nearly as at RANGE = 0. Figures are in LSB of the range (3.125 mV). CI runs
-the loop rows at every corner and the others at tt in ``signoff/range.toml``
-(the same CI run as above), and ``make range`` runs the rest at every
-corner, outside CI (@RANGE_RUN_DS@).
+nearly as at RANGE = 0. Figures are in LSB of the range (3.125 mV). The figures
+below come from the CI run at 2c63198, which held these rows in
+``signoff/range.toml`` and ``signoff/schematic.toml`` (the loop rows at
+every corner, the others at tt) and took 1,919 s, past CI's 30 minutes.
+From 6b0b30c on they run outside CI in ``make range``, at every corner, with
+the rows that no CI run has held (INL, DNL, noise, power, start-up and the
+model at RANGE = 1). ``make range`` was not run at 6b0b30c, and the README
+gives the figures of the earlier runs of those rows.
 
 .. list-table::
    :header-rows: 1
@@ -282,7 +286,84 @@ corner, outside CI (@RANGE_RUN_DS@).
      - Worst
      - Limit
      - View
-@DS_ROWS@
+   * - Loop unity-gain frequency
+     - 20 pF, code 128
+     - 21.9 MHz
+     - 17.4 MHz
+     - 15 MHz (ours)
+     - extracted buffer, schematic ladder
+   * - Unity-gain frequency over that of RANGE = 0
+     - 20 pF, code 128, same corner
+     - 0.996
+     - 0.983 to 1.016
+     - 0.8 to 1.2 (ours)
+     - extracted buffer, schematic ladder
+   * - Phase margin
+     - 10 and 30 pF, codes 0, 128 and 255
+     - 70.3 deg
+     - 66.2 deg
+     - 55 deg (ours)
+     - extracted buffer, schematic ladder
+   * - FVF peaking
+     - 10 and 30 pF, codes 0, 128 and 255
+     - 1.88 dB
+     - 2.02 dB
+     - 3 dB (ours)
+     - extracted buffer, schematic ladder
+   * - Inner loop phase margin
+     - 10 to 30 pF, codes 0, 128 and 255
+     - 65.9 deg
+     - 61.4 deg
+     - 45 deg (ours)
+     - schematic
+   * - Open-loop DC gain
+     - output at 0.5 V
+     - 113.8 dB
+     - 110.9 dB
+     - 75 dB (ours)
+     - extracted buffer
+   * - Settling to 1 LSB of the range, code 0 to 255
+     - 10, 20 and 30 pF
+     - 50.7 ns
+     -
+     - 150 ns (ours)
+     - extracted buffer, schematic ladder, tt only
+   * - Settling to 1 LSB of the range, code 255 to 0
+     - 10, 20 and 30 pF
+     - 60.6 ns
+     -
+     - 150 ns (ours)
+     - extracted buffer, schematic ladder, tt only
+   * - Gain error of the end codes
+     - 2 Ohm references
+     - -0.139 %
+     -
+     - 1 % (ours)
+     - extracted buffer, schematic ladder
+   * - Mode change at code 255, to 1.5625 mV
+     - RANGE raised and lowered, 10 and 30 pF
+     - 42.5 and 66.3 ns
+     -
+     - 150 ns (ours)
+     - extracted buffer, schematic ladder, tt only
+   * - Move at code 0 beyond the offset
+     - 10 mismatch samples
+     - 0.044 LSB of RANGE = 0
+     -
+     - 2 LSB (ours)
+     - extracted buffer, schematic ladder
+   * - Pull-up Vsd - Vdsat at 0.9 V
+     - code 255
+     - 699 mV
+     - 496 mV
+     - 50 mV (ours)
+     - schematic
+   * - Plate switch resistance, Cm1 and Cm2
+     - RANGE = 0, codes 0 and 255
+     - 9.1 and 18.1 Ohm
+     - 19.2 and 38.3 Ohm
+     - 50 Ohm (ours)
+     - schematic
 
 At code 0 a change of RANGE moves VOUT by the buffer's own offset, since the
 output is VREFL + Vos / beta, so the code-0 level differs between the ranges
@@ -305,7 +386,7 @@ Typical performance
 The curves below were drawn by gnuplot in ``make plots`` from the data
 files of ``signoff sim`` runs of the project's benches, on the extracted
 buffer and the schematic ladder: the two settling plots at RANGE = 1 at
-commit @PLOTS@, the others at commit 4a49eb0, before the second range. The model plot also shows the
+commit 6b0b30c (the plots target's own commands in the clone of that CI run), the others at commit 4a49eb0, before the second range. The model plot also shows the
 model with its card fitted in the same run.
 
 .. figure:: settle_tt.png
@@ -376,11 +457,12 @@ its follower loop with the extracted buffer and 20 pF. The references and
 the bias are ideal bench sources. The bench first checks that a lone
 res_high_po unit of the ladder makes exactly the 4kTR noise of its
 resistance, so that the ladder's noise is counted. Integrated from 1 kHz to
-100 MHz it is 212 uV rms (0.136 LSB) at tt and code 128, and at most
-258 uV rms (0.165 LSB, ff_hot, code 128) over the five corners and codes
+100 MHz it is 222 uV rms (0.142 LSB) at tt and code 128, and at most
+271 uV rms (0.174 LSB, ff_hot, code 128) over the five corners and codes
 0, 128 and 255, against our own row of 0.25 LSB (``signoff run
-signoff/rouse_ladder.toml`` at commit c079881). The density is 210
-nV/sqrt(Hz) at 1 kHz and 27.7 nV/sqrt(Hz) at 1 MHz (tt, code 128). The density
+signoff/rouse_ladder.toml`` at commit 2c63198). Before the second range
+(``make plots`` at 4a49eb0) the density was 210 nV/sqrt(Hz) at 1 kHz and
+27.7 nV/sqrt(Hz) at 1 MHz (tt, code 128). The density
 falls by less than a factor of two from 1 MHz to 100 MHz (see the plot),
 so the top decade holds most of the integral, which therefore depends on
 the band's upper limit.
@@ -476,8 +558,10 @@ who have no corner data, written by ``make model-defaults``, which says so
 in its header.
 
 The model bench's results at each corner, from the run of ``signoff run
-signoff/rouse_ladder.toml`` at commit c079881 (transistors: extracted
-buffer and schematic ladder):
+signoff/rouse_ladder.toml`` at commit c079881, before the second range
+(transistors: extracted buffer and schematic ladder). In the CI run at
+2c63198 the rising errors lay within -1.3 to +1.6 % and the falling errors
+within -13.5 % (ff_cold) to +13.1 % (ss_cold):
 
 .. list-table::
    :header-rows: 1

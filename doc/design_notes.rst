@@ -690,15 +690,16 @@ minutes ``signoff/range.toml`` had finished 60 of its runs, so the run was
 stopped. The linearity sweep needs about 120 Newton iterations a code at tt
 and 1,150 at ff_cold, and neither itl2, the tolerances, gmin, the solver
 nor the sweep's warm bridge changed that (scratch runs of 6 and 20 codes).
-A second run (commit 31b067a) with the loop rows of RANGE = 1 at every
-corner, the schematic's inner and outer loops at RANGE = 1 at every corner
-and the settling, gain, mode change and model rows at tt beside the DAC's
-own was also going past 30 minutes. CI now holds the loop rows of the
-extracted buffer and the schematic's inner loop at RANGE = 1 at every corner
-and the settling, gain and mode change rows at tt, and ``make range`` runs
-the rest.
-The settle, carry and range change benches also end sooner: each edge now
-has 500 ns (settle, range change) or 250 ns (carry) to settle before the
-next, in place of 1 us and 400 ns. On the present circuit the carry glitch
-came out the same to five digits (tt and ff_hot, 30 pF, bit 7) and the
-settling times within 0.6 ns (tt and ss_hot, 30 pF, both ranges).
+A run at commit 31b067a, with fewer rows of RANGE = 1, was stopped at 20
+minutes, when its side configurations had barely started. The settle,
+carry and range change benches then ended sooner (39c2e6d, whose run was
+stopped at 23 minutes for the same reason): each edge now has 500 ns
+(settle, range change) or 250 ns (carry) to settle before the next, in
+place of 1 us and 400 ns. On the present circuit the carry glitch came out
+the same to five digits (tt and ff_hot, 30 pF, bit 7) and the settling
+times within 0.6 ns (tt and ss_hot, 30 pF, both ranges). A run at commit
+2c63198, with the loop rows of RANGE = 1 and the schematic's inner loop at
+every corner and the settling, gain and mode change rows at tt, passed in
+1,919 s, still past 30 minutes. The rows of the second range now run in
+``make range`` outside CI, and CI keeps the pull-up headroom and plate
+switch rows, which are operating points.

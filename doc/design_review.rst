@@ -683,11 +683,12 @@ steps into 5 and 50 pF. No row failed.
      - The inner loop bench, the outer loop and settling at 10, 20 and
        30 pF on the schematic at RANGE = 1, with the limits of RANGE = 0
        and the real switches in them.
-     - Rows ``inner_loop_margin_wide`` and ``phase_margin_schematic_wide``
-       of ``signoff/schematic.toml`` at every corner, 10, 20 and 30 pF and
-       codes 0, 128 and 255, with the plate switches and their junctions in
-       the schematic; settling at RANGE = 1 on the schematic at tt there and
-       at every corner in ``make range``.
+     - Rows ``inner_loop_margin_wide``, ``phase_margin_schematic_wide`` and
+       settling at RANGE = 1 of ``range/schematic.toml`` (``make range``,
+       outside CI) at every corner, 10, 20 and 30 pF and codes 0, 128 and
+       255, with the plate switches and their junctions in the schematic.
+       The inner loop row passed at every corner in the CI run at 2c63198
+       (61.4 deg at worst).
    * - W2
      - The offset stretch row is met by 0.2 mV (-9.78 mV at mean minus
        3 sigma over 50 samples at tt), since each fold source now carries
@@ -722,10 +723,10 @@ until its part lands.
      - serious
      - At RANGE = 1 one plate of Cm1 and half of Cm2 are switched out at
        V1, and a capacitor sits across the divider's upper resistor.
-     - Rows ``phase_margin_wide``, ``ugf_wide`` and ``ugf_ratio_wide`` of
-       ``signoff/range.toml`` at every corner; ``settle_up_wide`` and
-       ``settle_down_wide`` at tt there and at every corner in
-       ``make range``.
+     - Rows ``phase_margin_wide``, ``ugf_wide``, ``ugf_ratio_wide``,
+       ``settle_up_wide`` and ``settle_down_wide`` of ``range/range.toml``
+       (``make range``, outside CI) at every corner; the CI run at 2c63198
+       held the loop rows at every corner and settling at tt, and passed.
    * - N2
      - 10-bit ladder with 2R = 8 kOhm: the references' 5 Ohm gives up to
        0.76 LSB10 of INL with one reference and 0.49 LSB10 with both.
@@ -745,8 +746,8 @@ until its part lands.
        VOUT moves by the buffer's own offset when RANGE toggles.
      - serious
      - The row holds the move beyond that sample's own offset to 2 LSB.
-     - Row ``range_change_offset`` of ``signoff/range.toml``, 10 fixed-seed
-       samples at tt.
+     - Row ``range_change_offset`` of ``range/range.toml``, 10 fixed-seed
+       samples at tt (0.044 LSB at worst in the CI run at 2c63198).
    * - N5
      - A DC sweep cannot pass a code through the 10-bit member's LOAD
        flip-flops, and a transient sweep with mismatch would take days.
@@ -787,11 +788,14 @@ runs of the kit's devices, without the project's netlists.
      - CI already took 29 of its 30 minutes, and the rows of RANGE = 1
        add about 200 runs of the whole DAC.
      - serious
-     - The new rows live in ``signoff/range.toml``, which ``make test``
-       runs beside the DAC's own configuration at the lowest priority. Its
-       loop rows run at every corner, the others at tt, and ``make range``
-       runs the rest at every corner outside CI.
-     - The CI run's wall time in the README; ``make range``.
+     - Three clean-clone runs with part of the new rows in CI went past 30
+       minutes (1,919 s with the loop rows at every corner and the rest at
+       tt). The rows of the second range run in ``make range`` outside CI,
+       and CI keeps the pull-up headroom and plate switch rows. The settle,
+       carry and range change benches were shortened, with the same
+       figures.
+     - The CI run's wall time in the README; ``make range``; pending row
+       ``range-outside-ci``.
    * - R17-2
      - With a RANGE edge of 3 ns or slower, both gate lines of the
        break-before-make decode pass 0.3 V together, so V1 drains to VSS
@@ -812,7 +816,9 @@ runs of the kit's devices, without the project's netlists.
      - Rows for the absolute UGF (at least 15 MHz) and the open-loop gain
        at 0.5 V (at least 75 dB) at RANGE = 1. The tap capacitor is sized
        on the extracted tap.
-     - Rows ``ugf_wide`` and ``dc_gain_wide`` at every corner.
+     - Rows ``ugf_wide`` and ``dc_gain_wide`` of ``range/range.toml`` at
+       every corner (17.4 MHz and 110.9 dB at worst in the CI run at
+       2c63198).
    * - R17-4
      - The Cm2 plate switch of 50 um reaches 50 Ohm at ss_hot with V1 at
        0.59 V, worse than at ss_cold.
@@ -841,8 +847,8 @@ runs of the kit's devices, without the project's netlists.
      - The model bench fits the slew rates of each range from the buffer's
        slew bench at that range, and the range gain from the operating
        point at both ranges.
-     - Rows ``model_up_wide`` and ``model_down_wide`` at tt, every corner
-       in ``make range``, where the falling row misses at the fast corners
+     - Rows ``model_up_wide`` and ``model_down_wide`` of
+       ``range/range.toml``; the falling row misses at the fast corners
        (pending).
    * - R17-8
      - The kit's res_high_po model has no dependence on the body voltage,

@@ -34,38 +34,38 @@ At RANGE = 1 the pair's feedback input takes the tap of a divider from VOUT to V
 
 ## Results
 
-All figures come from one run of each configuration at commit c079881, made by `.ci/run` on a clean clone: `signoff run signoff/rouse_ladder.toml` over the five corners of the specification with 50 fixed-seed mismatch samples at tt, and `signoff run` of `signoff/buffer.toml`, `signoff/headroom.toml` and `signoff/schematic.toml`. The buffer core is drawn and every bench that holds it simulates its extraction (capacitance only). The ladder and its drivers are schematic with estimated wire loads. signoff calls a figure "met on the schematic" whenever any block of the run is schematic, so the View column below says which parts were extracted. The last lines were `SIGNOFF PASS` for all four configurations.
+All figures come from one run of each configuration at commit 2c63198, made by `.ci/run` on a clean clone: `signoff run signoff/rouse_ladder.toml` over the five corners of the specification with 50 fixed-seed mismatch samples at tt, and `signoff run` of `signoff/buffer.toml`, `signoff/headroom.toml`, `signoff/schematic.toml` and `signoff/range.toml`, the configuration that then held the second range's rows. The buffer core is drawn and every bench that holds it simulates its extraction (capacitance only). The ladder and its drivers are schematic with estimated wire loads. signoff calls a figure "met on the schematic" whenever any block of the run is schematic, so the View column below says which parts were extracted. The last lines were `SIGNOFF PASS` for all five configurations.
 
 | Row | Limit | Worst figure | Where | View |
 |---|---|---|---|---|
 | Loop unity-gain frequency, 20 pF, code 128 | at least 15 MHz | 17.3 MHz | ss_hot | extracted buffer, schematic ladder |
-| Phase margin, 10 to 30 pF, code 128 | at least 55 deg | 66.4 deg | ff_cold, 30 pF | extracted buffer, schematic ladder |
-| Phase margin at codes 0 and 255, 10 and 30 pF | at least 55 deg | 66.3 deg | ff_cold, 30 pF, code 0 | extracted buffer, schematic ladder |
-| FVF peaking up to 10 x UGF, 20 pF | at most 3 dB | 2.36 dB | ff_cold, code 128 | extracted buffer, schematic ladder |
-| Open-loop DC gain at 0.3 V | at least 75 dB | 109.3 dB | ss_hot | extracted buffer |
-| Open-loop DC gain at 0.3 V, buffer alone | at least 75 dB | 109.3 dB | ss_hot | extracted buffer (`buffer` configuration) |
-| Settling, code 0 to 255, 20 pF, 1 LSB | at most 150 ns | 58.9 ns | ss_hot | extracted buffer, schematic ladder |
-| Settling, code 255 to 0, 20 pF, 1 LSB | at most 150 ns | 57.1 ns | ss_hot | extracted buffer, schematic ladder |
-| Settling within 100 ns, both steps (stretch) | at most 100 ns | 58.9 ns | ss_hot | extracted buffer, schematic ladder |
+| Phase margin, 10 to 30 pF, code 128 | at least 55 deg | 65.4 deg | ff_cold, 30 pF | extracted buffer, schematic ladder |
+| Phase margin at codes 0 and 255, 10 and 30 pF | at least 55 deg | 65.3 deg | ff_cold, 30 pF, code 0 | extracted buffer, schematic ladder |
+| FVF peaking up to 10 x UGF, 20 pF | at most 3 dB | 2.42 dB | ff_cold, code 128 | extracted buffer, schematic ladder |
+| Open-loop DC gain at 0.3 V | at least 75 dB | 109.5 dB | ss_hot | extracted buffer |
+| Open-loop DC gain at 0.3 V, buffer alone | at least 75 dB | 109.5 dB | ss_hot | extracted buffer (`buffer` configuration) |
+| Settling, code 0 to 255, 20 pF, 1 LSB | at most 150 ns | 58.6 ns | ss_hot | extracted buffer, schematic ladder |
+| Settling, code 255 to 0, 20 pF, 1 LSB | at most 150 ns | 57.3 ns | ss_hot | extracted buffer, schematic ladder |
+| Settling within 100 ns, both steps (stretch) | at most 100 ns | 58.6 ns | ss_hot | extracted buffer, schematic ladder |
 | INL after endpoint fit | at most 1 LSB | 0.234 LSB | ff_hot | extracted buffer, schematic ladder |
 | DNL, mean plus 3 sigma over 50 samples | at most 0.9 LSB | 0.490 LSB | tt | extracted buffer, schematic ladder |
-| Offset at code 128, mean plus and minus 3 sigma (stretch) | within 10 mV | -9.78 mV | tt | extracted buffer, schematic ladder |
+| Offset at code 128, mean plus and minus 3 sigma (stretch) | within 10 mV | -10.73 mV, missed | tt | extracted buffer, schematic ladder |
 | Function error, code sequence into 20 pF, typical | at most 2 LSB | 0.147 LSB | tt | extracted buffer, schematic ladder |
-| Function error, code sequence into 20 pF | at most 4 LSB | 0.160 LSB | ff_hot | extracted buffer, schematic ladder |
+| Function error, code sequence into 20 pF | at most 4 LSB | 0.161 LSB | ff_hot | extracted buffer, schematic ladder |
 | Power from 1.8 V at code 128 | at most 2.1 mW | 1.67 mW | tt | extracted buffer, schematic ladder |
-| Model against transistors, rising settling time, 20 pF | within 15 % | -1.7 % | ss_cold | Verilog-A model against extracted buffer, schematic ladder |
-| Model against transistors, falling settling time, 20 pF | within 15 % | +12.1 % (-11.5 % at ff_cold) | ss_cold | Verilog-A model against extracted buffer, schematic ladder |
+| Model against transistors, rising settling time, 20 pF | within 15 % | +1.6 % | ff_cold | Verilog-A model against extracted buffer, schematic ladder |
+| Model against transistors, falling settling time, 20 pF | within 15 % | -13.5 % (+13.1 % at ss_cold) | ff_cold | Verilog-A model against extracted buffer, schematic ladder |
 
-The open-loop bench holds the buffer alone, and the DAC's configuration lists the buffer with its layout, so its `dc_gain` row also runs on the extraction. The specification asks for that row on the schematic, and the extraction adds only capacitance, so its DC operating point and gain are the schematic's. In the same run of `signoff/buffer.toml` the buffer has zero DRC violations in KLayout and Magic, an LVS match and an area of 24,252 um2 (283.8 x 85.5 um), with 1,870 fF of extracted wiring capacitance.
+The open-loop bench holds the buffer alone, and the DAC's configuration lists the buffer with its layout, so its `dc_gain` row also runs on the extraction. The specification asks for that row on the schematic, and the extraction adds only capacitance, so its DC operating point and gain are the schematic's. In the same run of `signoff/buffer.toml` the buffer, with the second range's parts, has zero DRC violations in KLayout and Magic, an LVS match and an area of 29,397 um2 (344.0 x 85.5 um).
 
 The buffer must also be stable on its own schematic, with no wiring at all, so that its margins are not lent by the layout. `signoff/schematic.toml` lists no layout, and its rows are the project's own:
 
 | Row | Limit | Worst figure | Where | View |
 |---|---|---|---|---|
-| Inner Miller loop margin (V1, V2, X, Cm2), 10 to 30 pF, codes 0, 128 and 255 | at least 45 deg | 64.5 deg | ff_cold, 30 pF, code 128 | schematic, no wiring |
-| Outer loop phase margin, 10 to 30 pF, codes 0, 128 and 255 | at least 55 deg | 68.5 deg | ff_cold, 30 pF, code 0 | schematic, no wiring |
-| Settling, code 0 to 255, 10, 20 and 30 pF | at most 150 ns | 59.5 ns | ss_hot, 10 pF | schematic, no wiring |
-| Settling, code 255 to 0, 10, 20 and 30 pF | at most 150 ns | 59.3 ns | ss_hot, 10 pF | schematic, no wiring |
+| Inner Miller loop margin (V1, V2, X, Cm2), 10 to 30 pF, codes 0, 128 and 255 | at least 45 deg | 63.2 deg | ff_cold, 30 pF, code 128 | schematic, no wiring |
+| Outer loop phase margin, 10 to 30 pF, codes 0, 128 and 255 | at least 55 deg | 67.8 deg | ff_cold, 30 pF, code 0 | schematic, no wiring |
+| Settling, code 0 to 255, 10, 20 and 30 pF | at most 150 ns | 59.2 ns | ss_hot, 10 pF | schematic, no wiring |
+| Settling, code 255 to 0, 10, 20 and 30 pF | at most 150 ns | 59.1 ns | ss_hot, 10 pF | schematic, no wiring |
 
 The other rows of the project's own, from the same runs:
 
@@ -80,55 +80,53 @@ The other rows of the project's own, from the same runs:
 | Vds - Vdsat of the feedforward device at code 255 | at least 50 mV | 382 mV | ss_hot | schematic |
 | Fold source current above the whole tail current | at least 0 uA | 26.9 uA | ff_cold, code 0 | schematic |
 | FVF gain from V2 to X at low frequency | at least -0.5 dB | -0.127 dB | ff_hot, code 255 | extracted buffer, schematic ladder |
-| Settling, code 0 to 255, 10 and 30 pF | at most 150 ns | 60.5 ns | ss_hot, 10 pF | extracted buffer, schematic ladder |
-| Settling, code 255 to 0, 10 and 30 pF | at most 150 ns | 60.0 ns | ss_hot, 10 pF | extracted buffer, schematic ladder |
-| Overshoot after either full-scale step, 10 and 30 pF (stretch) | at most 4 LSB | 26.9 LSB, missed | ff_cold, 30 pF | extracted buffer, schematic ladder |
-| Settling, code 255 to 0, fast corners at 1.62 V | at most 150 ns | 43.8 ns | ff_hot | extracted buffer, schematic ladder |
+| Settling, code 0 to 255, 10 and 30 pF | at most 150 ns | 60.2 ns | ss_hot, 10 pF | extracted buffer, schematic ladder |
+| Settling, code 255 to 0, 10 and 30 pF | at most 150 ns | 61.3 ns | ss_hot, 30 pF | extracted buffer, schematic ladder |
+| Overshoot after either full-scale step, 10 and 30 pF (stretch) | at most 4 LSB | 30.0 LSB, missed | ff_cold, 30 pF | extracted buffer, schematic ladder |
+| Settling, code 255 to 0, fast corners at 1.62 V | at most 150 ns | 46.2 ns | ff_hot | extracted buffer, schematic ladder |
 | INL at ff_hot and 1.62 V | at most 1 LSB | 0.244 LSB | ff_hot | extracted buffer, schematic ladder |
 | Output error after a supply ramp | at most 2 LSB | 0.149 LSB | ss_hot | extracted buffer, schematic ladder |
 | Peak reference current on code steps | at most 20 mA | 14.0 mA | ff_cold | schematic ladder |
 | Reference charge per code step | at most 3 pC | 2.68 pC | ss_hot | schematic ladder |
 | Highest voltage both switch gates of a bit reach together | at most 200 mV | 12 mV | ff_hot | schematic ladder |
-| Mid-scale carry glitch, 127 to 128 and back, 10 and 30 pF | at most 2 LSB | 0.61 LSB | ff_hot, 30 pF | extracted buffer, schematic ladder |
-| Carry glitch of bits 6 and 5, 10 and 30 pF | at most 2 LSB | 0.78 LSB | ss_cold, bit 5, 30 pF | extracted buffer, schematic ladder |
-| Mid-scale carry glitch, ff_hot at 1.62 V | at most 2 LSB | 0.84 LSB | ff_hot, 30 pF | extracted buffer, schematic ladder |
+| Mid-scale carry glitch, 127 to 128 and back, 10 and 30 pF | at most 2 LSB | 0.62 LSB | ff_hot, 10 pF | extracted buffer, schematic ladder |
+| Carry glitch of bits 6 and 5, 10 and 30 pF | at most 2 LSB | 0.82 LSB | ss_cold, bit 5, 30 pF | extracted buffer, schematic ladder |
+| Mid-scale carry glitch, ff_hot at 1.62 V | at most 2 LSB | 0.85 LSB | ff_hot, 30 pF | extracted buffer, schematic ladder |
 | INL with 50 Ohm references (stretch, expected to miss) | at most 1 LSB | 2.55 LSB, missed | ff_hot | extracted buffer, schematic ladder |
-| Integrated output noise, 1 kHz to 100 MHz, codes 0, 128 and 255, 20 pF (`.noise` at a static code) | at most 0.25 LSB (0.39 mV rms) | 0.165 LSB (258 uV rms) | ff_hot, code 128 | extracted buffer, schematic ladder |
+| Integrated output noise, 1 kHz to 100 MHz, codes 0, 128 and 255, 20 pF (`.noise` at a static code) | at most 0.25 LSB (0.39 mV rms) | 0.174 LSB (271 uV rms) | ff_hot, code 128 | extracted buffer, schematic ladder |
 
 
 ### Second output range
 
-At RANGE = 1 the DAC's figures are in LSB of that range (3.125 mV). The rows below are the project's own and come from the same CI run: `signoff/range.toml` on the extracted buffer, `signoff/schematic.toml` on the schematic and `signoff/headroom.toml`. CI holds the loop rows at every corner and the others at tt, since the DAC's own configuration already takes most of CI's 30 minutes (the pending list says which rows run only outside CI).
+At RANGE = 1 the DAC's figures are in LSB of that range (3.125 mV). The rows below are the project's own. They come from the same CI run at 2c63198, which held them in `signoff/range.toml` (extracted buffer) and `signoff/schematic.toml`, with the loop rows at every corner and the others at tt; that run took 1,919 s, past CI's 30 minutes, so from commit 6b0b30c on these rows run outside CI in `make range` (`range/range.toml` and `range/schematic.toml`), and only the headroom and plate switch rows of `signoff/headroom.toml` stay in CI. The pending list says so.
 
 | Row | Limit | Worst figure | Where | View |
 |---|---|---|---|---|
-| Loop unity-gain frequency, 20 pF, code 128 | at least 15 MHz | @UGFW@ | @UGFW_AT@ | extracted buffer, schematic ladder |
-| Unity-gain frequency over that of RANGE = 0, same corner and load | 0.8 to 1.2 | @RATIO@ | @RATIO_AT@ | extracted buffer, schematic ladder |
-| Phase margin, 10 and 30 pF, codes 0, 128 and 255 | at least 55 deg | @PMW@ | @PMW_AT@ | extracted buffer, schematic ladder |
-| FVF peaking, 10 and 30 pF, codes 0, 128 and 255 | at most 3 dB | @FVFW@ | @FVFW_AT@ | extracted buffer, schematic ladder |
-| Open-loop DC gain at 0.5 V | at least 75 dB | @DCW@ | @DCW_AT@ | extracted buffer |
-| Inner Miller loop margin, 10 to 30 pF, codes 0, 128 and 255 | at least 45 deg | @INNW@ | @INNW_AT@ | schematic, no wiring |
-| Outer loop phase margin, 10 to 30 pF, codes 0, 128 and 255 | at least 55 deg | @PMSW@ | @PMSW_AT@ | schematic, no wiring |
-| Settling to 1 LSB of the range, code 0 to 255, 10, 20 and 30 pF, tt | at most 150 ns | @SUW@ | @SUW_AT@ | extracted buffer, schematic ladder |
-| Settling to 1 LSB of the range, code 255 to 0, 10, 20 and 30 pF, tt | at most 150 ns | @SDW@ | @SDW_AT@ | extracted buffer, schematic ladder |
-| Gain error of the end codes, tt | within 1 % | @GAINW@ | tt | extracted buffer, schematic ladder |
-| Mode change at code 255 (0.5 to 0.9 V), 10 and 30 pF, tt, to 1.5625 mV | at most 150 ns | @RCU@ | @RCU_AT@ | extracted buffer, schematic ladder |
-| Mode change back (0.9 to 0.5 V), 10 and 30 pF, tt, to 1.5625 mV | at most 150 ns | @RCD@ | @RCD_AT@ | extracted buffer, schematic ladder |
-| Move at code 0 beyond the sample's own offset, 10 samples, tt | within 2 LSB of RANGE = 0 | @RCO@ | tt | extracted buffer, schematic ladder |
-| Model against transistors, rising and falling settling time, 20 pF, tt | within 15 % | @MODW@ | tt | Verilog-A model against extracted buffer, schematic ladder |
-| Pull-up Vsd - Vdsat at 0.9 V (code 255) | at least 50 mV | @PULL@ | @PULL_AT@ | schematic |
-| Cm1 and Cm2 plate switches, on resistance, codes 0 and 255 | at most 50 Ohm | @SW@ | @SW_AT@ | schematic |
-| Zero of each plate switch with its plate | at least 4 GHz | @ZERO@ | @ZERO_AT@ | schematic |
+| Loop unity-gain frequency, 20 pF, code 128 | at least 15 MHz | 17.4 MHz | ss_hot | extracted buffer, schematic ladder |
+| Unity-gain frequency over that of RANGE = 0, same corner and load | 0.8 to 1.2 | 0.983 to 1.016 | ff_hot, ss_cold | extracted buffer, schematic ladder |
+| Phase margin, 10 and 30 pF, codes 0, 128 and 255 | at least 55 deg | 66.2 deg | ff_cold, 30 pF, code 128 | extracted buffer, schematic ladder |
+| FVF peaking, 10 and 30 pF, codes 0, 128 and 255 | at most 3 dB | 2.02 dB | ff_cold, 30 pF, code 128 | extracted buffer, schematic ladder |
+| Open-loop DC gain at 0.5 V | at least 75 dB | 110.9 dB | ss_hot | extracted buffer |
+| Inner Miller loop margin, 10 to 30 pF, codes 0, 128 and 255 | at least 45 deg | 61.4 deg | ff_cold, 30 pF, code 128 | schematic, no wiring |
+| Settling to 1 LSB of the range, code 0 to 255, 10, 20 and 30 pF, tt | at most 150 ns | 50.7 ns | tt, 10 pF | extracted buffer, schematic ladder |
+| Settling to 1 LSB of the range, code 255 to 0, 10, 20 and 30 pF, tt | at most 150 ns | 60.6 ns | tt, 30 pF | extracted buffer, schematic ladder |
+| Gain error of the end codes, tt | within 1 % | -0.139 % | tt | extracted buffer, schematic ladder |
+| Mode change at code 255 (0.5 to 0.9 V), 10 and 30 pF, tt, to 1.5625 mV | at most 150 ns | 42.5 ns | tt, 10 pF | extracted buffer, schematic ladder |
+| Mode change back (0.9 to 0.5 V), 10 and 30 pF, tt, to 1.5625 mV | at most 150 ns | 66.3 ns | tt, 30 pF | extracted buffer, schematic ladder |
+| Move at code 0 beyond the sample's own offset, 10 samples, tt | within 2 LSB of RANGE = 0 | 0.044 LSB | tt | extracted buffer, schematic ladder |
+| Pull-up Vsd - Vdsat at 0.9 V (code 255) | at least 50 mV | 496 mV | ss_hot (533 mV at ss_cold) | schematic |
+| Cm1 and Cm2 plate switches, on resistance, codes 0 and 255 | at most 50 Ohm | 19.2 and 38.3 Ohm | ss_hot, code 0 | schematic |
+| Zero of each plate switch with its plate | at least 4 GHz | 4.95 and 14.2 GHz | ss_hot, code 0 | schematic |
 
-The planted fault of `signoff/range.toml`, the divider's upper half drawn at half its width, was caught by the gain row in the same run. At code 0 a change of RANGE moves VOUT by the buffer's own offset, since VOUT = VREFL + Vos / beta, and the switched plates kick VOUT by up to about 0.3 V for some 20 ns while the range changes. The datasheet gives both.
+The planted fault of `signoff/range.toml`, the divider's upper half drawn at half its width, was caught by the gain row in the same run; it now sits in `range/range.toml`. At code 0 a change of RANGE moves VOUT by the buffer's own offset, since VOUT = VREFL + Vos / beta, and the switched plates kick VOUT by up to about 0.3 V for some 20 ns while the range changes. The datasheet gives both.
 
-`make range` runs the rows that CI cannot afford, and those that CI holds at tt, at every corner, from `range/range.toml` (extracted buffer) and `range/schematic.toml`. @RANGE_RUN@
+The other rows of the second range have not yet run on the present drawing as a whole: `make range` was not run at 6b0b30c. Earlier runs outside the configurations, on the working tree before the plate switches were widened from 100 and 50 um, gave these at every corner on the schematic: outer loop margin at least 71.7 deg and inner at least 61.4 deg, settling within 67.3 ns, INL at most 0.255 LSB with the references at 2 and 5 Ohm, DNL of 0.469 LSB at mean plus 3 sigma of 50 samples at tt, noise at most 0.152 LSB, start-up within 0.331 LSB, the mode change within 68.8 ns, and 1.74 mW at tt. The model bench on the extracted buffer met its 15 % on the falling step at RANGE = 1 at tt (-7.2 %) but not at ff_cold (-23.8 %) or ff_hot (-15.2 %), which stays on the pending list.
 
 The sign-off extracts capacitance only, so the layout is drawn to the resistance budgets of the drawn core, and `make resistance` records, outside CI, the loop and settling benches at their worst corners and the static supply drop on a resistance-and-capacitance extraction. Its run at commit 121a91e (the same circuit and layout as 8bc3d5d) met all 102 of its figures: at least 65.9 deg of phase margin and at most 2.52 dB of FVF peaking over every corner, codes 0, 128 and 255 and 10 and 30 pF, settling within 60.7 ns, and at most 2.0 mV of drop on VDD and 2.6 mV on VSS from the pin to any device source. The buffer layout notes give every figure. Magic's extraction counts the metal3 to metal4 capacitance over each MIM plate on top of the MIM device, which flatters the phase margin by 0.3 to 1.1 deg. `make mim-overlap` removes it from a copy of the extraction, and the worst margin is then 65.2 deg (ff_cold, 30 pF, code 0, on the layout of 121a91e). This stays on the pending list as a row of the tool.
 
-The model bench fits the Verilog-A model to the transistors at each corner and steps both. The rising edges agree within 2 %. The falling edges agree within 12.1 %, because the transistors fall through a large-signal event that the model leaves out: on a long falling step stage 2 still pulls V2 below the FVF's window before the catch on V2 holds it, so the transistors undershoot and recover. The datasheet gives the model's equations, fitted parameters and the long record that it makes.
+The model bench fits the Verilog-A model to the transistors at each corner and steps both. The rising edges agree within 2 %. The falling edges agree within 13.5 %, because the transistors fall through a large-signal event that the model leaves out: on a long falling step stage 2 still pulls V2 below the FVF's window before the catch on V2 holds it, so the transistors undershoot and recover. The datasheet gives the model's equations, fitted parameters and the long record that it makes.
 
-The three planted faults of `signoff/rouse_ladder.toml` were caught in the same run: Cm1 with one of its two plates (schematic and layout alike) by `phase_margin` and by `model_up`, and the 2R leg of bit 2 drawn as one unit by `inl`. The missing via of the layout fault in `signoff/buffer.toml` was caught by LVS.
+The three planted faults of `signoff/rouse_ladder.toml` were caught in the same run: Cm1 with its always-connected plate left out (schematic and layout alike) by `phase_margin` and by `model_up`, and the 2R leg of bit 2 drawn as one unit by `inl`. The missing via of the layout fault in `signoff/buffer.toml` was caught by LVS.
 
 The headroom rows read each device's Vdsat by its schematic name, which the extraction renumbers, so they run on the schematic in `signoff/headroom.toml`. The overshoot misses at 30 pF for the reason given above, and the design notes record what was tried. The crossing corners, run outside CI by `make crossings` at 8bc3d5d, all met (the overshoot stretch row aside), are in `doc/crossings.rst`.
 
@@ -143,7 +141,7 @@ sudo apt-get install -y make tcl ngspice gnuplot-nox && make main   # full-scale
 .ci/run                                                             # installs what the tests use, then runs make test as CI does
 ```
 
-On 8 cores a clean clone of commit c079881 passed `.ci/run` in 1733 s with an empty HOME and gnuplot not yet installed, nearly all of it the sign-off runs: 1235 s for the rows of the DAC's configuration and 310 s for its planted faults. At commit 8bc3d5d, before the noise rows and the inner loop bench, the same command took 488 s. The machine of this run was slower: one ngspice run of the noise deck at tt, code 128, took 13.0 s on it against about 7.7 s in an earlier session's runs of the same deck. Either way the margin under 30 minutes is small for further rows. `make test` checks that the generated files match their generators, builds the layout and the model, runs the tcltest suite and runs `signoff run` on each configuration in `signoff/`. `make main` and `make plots` (the datasheet's plots) draw with gnuplot. `make layout-plot` draws `doc/buffer_layout.png` with `$PYTHON_EXE`'s `klayout` module. `make model` compiles the Verilog-A model into `build/model/rouse_ladder.osdi` for the generic x86-64 CPU. `make long-record` steps the model through 10,000 codes (results in the datasheet), and `make model-defaults` refits the default card `model/rouse_ladder_tt.model` at tt. `make crossings` runs the shortest bench of each block at the crossing corners that the supply, temperature and passive ranges allow, outside CI, with its output under `build/crossings` and `build/crossings_headroom` (results in `doc/crossings.rst`). `make resistance` runs the loop and settling benches at their worst corners and the static supply drop on a resistance-and-capacitance extraction of the buffer, outside CI, with a summary in `build/rc/summary.txt` (results in `doc/buffer_layout.rst`). `make mim-overlap` reruns the loop bench on a copy of the extraction without the metal3 to metal4 capacitance that Magic counts over each MIM plate (results in `build/mim/compare.txt`). `make equations` evaluates the datasheet's design equations on the operating point at tt and ss_hot and prints each derived figure beside the loop, inner loop and model benches' own (results in `build/equations/equations.txt` and the datasheet). `make range` runs, outside CI, the rows of the second range that CI runs at tt alone, at every corner, from `range/range.toml` and `range/schematic.toml`, with its output under `build/range` and `build/range_schematic`.
+On 8 cores a clean clone of commit 6b0b30c passed `.ci/run` in 1877 s with an empty HOME and gnuplot not yet installed, 77 s past the 30 minutes that CI is given: 1312 s for the rows of the DAC's configuration and 552 s for its planted faults, with the other configurations beside them, which slowed the faults from about 290 s. The pending list holds this. There is no room in CI for more, so the rows of the second range run outside CI (see above), and the settle, carry and range change benches now give each edge 500 ns or 250 ns in place of 1 us or 400 ns, with the same figures (design notes). `make test` checks that the generated files match their generators, builds the layout and the model, runs the tcltest suite and runs `signoff run` on each configuration in `signoff/`, the DAC's own in front and the others beside it at the lowest priority. `make main` and `make plots` (the datasheet's plots) draw with gnuplot. `make layout-plot` draws `doc/buffer_layout.png` with `$PYTHON_EXE`'s `klayout` module. `make model` compiles the Verilog-A model into `build/model/rouse_ladder.osdi` for the generic x86-64 CPU. `make long-record` steps the model through 10,000 codes (results in the datasheet), and `make model-defaults` refits the default card `model/rouse_ladder_tt.model` at tt. `make crossings` runs the shortest bench of each block at the crossing corners that the supply, temperature and passive ranges allow, outside CI, with its output under `build/crossings` and `build/crossings_headroom` (results in `doc/crossings.rst`). `make resistance` runs the loop and settling benches at their worst corners and the static supply drop on a resistance-and-capacitance extraction of the buffer, outside CI, with a summary in `build/rc/summary.txt` (results in `doc/buffer_layout.rst`). `make mim-overlap` reruns the loop bench on a copy of the extraction without the metal3 to metal4 capacitance that Magic counts over each MIM plate (results in `build/mim/compare.txt`). `make equations` evaluates the datasheet's design equations on the operating point at tt and ss_hot and prints each derived figure beside the loop, inner loop and model benches' own (results in `build/equations/equations.txt` and the datasheet). `make range` runs, outside CI, the rows of the second range that CI runs at tt alone, at every corner, from `range/range.toml` and `range/schematic.toml`, with its output under `build/range` and `build/range_schematic`.
 
 ## Layout of the project
 
