@@ -210,7 +210,7 @@ rows of ``signoff/schematic.toml``) are not repeated here.
      - 25.3
      - 25.5
      - 9.4
-   * - inl
+   * - inl, 2 Ohm references
      - at most 1 LSB
      - 0.150
      - 0.244

@@ -108,7 +108,7 @@ own, and "goal" is a stretch row, printed but not binding.
      -
      -
    * - INL after endpoint fit
-     - all 256 codes
+     - all 256 codes, 2 Ohm references
      - 0.178 LSB
      - 0.234 LSB
      - 1 LSB
@@ -248,9 +248,10 @@ The typical phase margin is the lowest over the loads and codes at tt, at
 30 pF and code 128. The typical settling times at 10 and 30 pF are the
 slower of the two loads at tt. The falling step into 30 pF undershoots
 because stage 2 still pulls V2 below the FVF's window before the catch on
-V2 holds it, and it still settles within 60 ns. With 50 Ohm on each
-reference the INL reaches 2.55 LSB at ff_hot, which is why the port table
-asks for at most 5 Ohm.
+V2 holds it, and it still settles within 60 ns. The INL figures above are
+made with 2 Ohm on each reference. With 5 Ohm on each reference, as the port table
+allows, the INL exceeds them. With 50 Ohm on each reference the INL reaches
+2.55 LSB at ff_hot, which is why the port table asks for at most 5 Ohm.
 
 Magic's capacitance extraction, which the sign-off uses, counts the metal3
 to metal4 capacitance over each MIM top plate on top of the MIM device
@@ -424,7 +425,7 @@ model with its card fitted in the same run.
 .. figure:: linearity_tt.png
 
    INL after endpoint fit and DNL over all 256 codes at tt, without
-   mismatch.
+   mismatch, with 2 Ohm references.
 
 The steps of the INL at codes 64, 128 and 192 come from the switches. Every
 leg carries the same on-resistance, but the series resistors would need
@@ -622,10 +623,9 @@ the tanh reaches its full rate only for a large error.
 
 The rising edges agree within 2 %. The falling edges agree less well,
 because the transistors fall through a large-signal event that the model
-leaves out. With the fold above the tail the fold cascodes stay on, and
-both edges slew at the tail current. But stage 2 sits on the feedforward
-device's gate, and to sink the load's slewing current it pulls V2 below the
-FVF's window. The follower lets go, the catch on V2 holds it near 0.55 V,
+leaves out. With the fold above the tail the fold cascodes stay on during
+either edge. But stage 2 sits on the feedforward device's gate, and to sink
+the load's slewing current it pulls V2 below the FVF's window. The follower lets go, the catch on V2 holds it near 0.55 V,
 and the pull-up stays off until V2 comes back. On the fast corners the
 output then undershoots and rings, so the model is early. On tt and ss_cold
 the transistors reach the 1 LSB band before the model, whose tanh rounds the
@@ -687,8 +687,8 @@ Unity-gain frequency and slew rate
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The binding row is the loop's unity-gain frequency, at least 15 MHz with
-20 pF at every corner. Settling needs less. A full-scale step slews at
-SR = I_tail / Cm1 until the error falls to the pair's linear range
+20 pF at every corner. Settling needs less. A rising full-scale step slews
+at SR = I_tail / Cm1 until the error falls to the pair's linear range
 V_lin = I_tail / gm1, and then settles with the loop's time constant, so
 
     t_settle = t_ladder + (0.4 V - V_lin) / SR + ln(V_lin / 1 LSB) / (2 pi f_u)
@@ -704,9 +704,11 @@ linear range is 167 mV at ss_hot, and 150 ns needs only f_u above 5.6 MHz
 - gm1 = 2 pi f_u Cm1 = 0.380 mS at ss_hot. The LVT pair at L = 0.75 um
   gives gm/Id = 12.0 /V there, so the tail needs 63.6 uA. We take seven
   half units of the bias, 70 uA (66.9 uA at ss_hot).
-- SR = 4 pi f_u / (gm/Id) = 18.9 V/us at the target. With the drawn tail it
-  is 19.9 V/us at ss_hot and 22.7 V/us at tt, for both edges, because the
-  fold carries more than the whole tail.
+- SR = 4 pi f_u / (gm/Id) = 18.9 V/us at the target. With the drawn tail
+  it is 19.9 V/us at ss_hot and 22.7 V/us at tt, and a full-scale step of
+  the DAC slews at it on the rising edge only: the falling edge slews more
+  slowly. The fold carries more than the whole tail, so a slewing pair cuts
+  off no fold cascode on either edge.
 
 Output transconductance
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -943,7 +945,8 @@ at tt from the runs named above.
    * - Load and bandwidth
      - 100 pF, GBW 20 MHz, 64 deg, slew rate 10 V/us, 3.8 mW
      - 10 to 30 pF, UGF 21.9 MHz with 20 pF, at least 66 deg, slew rate
-       I_tail / Cm1 = 22.7 V/us, 1.67 mW
+       I_tail / Cm1 = 22.7 V/us on the rising edge and slower on the
+       falling edge, 1.67 mW
      - the decoupled threshold lines of the receive path, and a full-scale
        step within 150 ns
    * - Compensation
@@ -960,7 +963,8 @@ at tt from the runs named above.
      - the tail keeps its headroom at code 255 on the slow, cold corner and
        the pair its own at code 0 on the fast corners at 1.62 V. The fold
        carries more than the whole tail, so a slewing pair never cuts off a
-       cascode and both edges slew at I_tail / Cm1
+       cascode. The rising edge slews at I_tail / Cm1 and the falling edge
+       more slowly
    * - First-stage lengths
      - 0.35 um pair and mirror
      - pair at 0.75 um, fold mirror at 1.5 um, fold sources at 2 um

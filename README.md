@@ -47,7 +47,7 @@ All figures come from one run of each configuration at commit 2c63198, made by `
 | Settling, code 0 to 255, 20 pF, 1 LSB | at most 150 ns | 58.6 ns | ss_hot | extracted buffer, schematic ladder |
 | Settling, code 255 to 0, 20 pF, 1 LSB | at most 150 ns | 57.3 ns | ss_hot | extracted buffer, schematic ladder |
 | Settling within 100 ns, both steps (stretch) | at most 100 ns | 58.6 ns | ss_hot | extracted buffer, schematic ladder |
-| INL after endpoint fit | at most 1 LSB | 0.234 LSB | ff_hot | extracted buffer, schematic ladder |
+| INL after endpoint fit, 2 Ohm references | at most 1 LSB | 0.234 LSB | ff_hot | extracted buffer, schematic ladder |
 | DNL, mean plus 3 sigma over 50 samples | at most 0.9 LSB | 0.490 LSB | tt | extracted buffer, schematic ladder |
 | Offset at code 128, mean plus and minus 3 sigma (stretch) | within 10 mV | -10.73 mV, missed | tt | extracted buffer, schematic ladder |
 | Function error, code sequence into 20 pF, typical | at most 2 LSB | 0.147 LSB | tt | extracted buffer, schematic ladder |
@@ -84,7 +84,7 @@ The other rows of the project's own, from the same runs:
 | Settling, code 255 to 0, 10 and 30 pF | at most 150 ns | 61.3 ns | ss_hot, 30 pF | extracted buffer, schematic ladder |
 | Overshoot after either full-scale step, 10 and 30 pF (stretch) | at most 4 LSB | 30.0 LSB, missed | ff_cold, 30 pF | extracted buffer, schematic ladder |
 | Settling, code 255 to 0, fast corners at 1.62 V | at most 150 ns | 46.2 ns | ff_hot | extracted buffer, schematic ladder |
-| INL at ff_hot and 1.62 V | at most 1 LSB | 0.244 LSB | ff_hot | extracted buffer, schematic ladder |
+| INL at ff_hot and 1.62 V, 2 Ohm references | at most 1 LSB | 0.244 LSB | ff_hot | extracted buffer, schematic ladder |
 | Output error after a supply ramp | at most 2 LSB | 0.149 LSB | ss_hot | extracted buffer, schematic ladder |
 | Peak reference current on code steps | at most 20 mA | 14.0 mA | ff_cold | schematic ladder |
 | Reference charge per code step | at most 3 pC | 2.68 pC | ss_hot | schematic ladder |
@@ -110,7 +110,7 @@ At RANGE = 1 the DAC's figures are in LSB of that range (3.125 mV). The rows bel
 | Inner Miller loop margin, 10 to 30 pF, codes 0, 128 and 255 | at least 45 deg | 61.4 deg | ff_cold, 30 pF, code 128 | schematic, no wiring |
 | Settling to 1 LSB of the range, code 0 to 255, 10, 20 and 30 pF, tt | at most 150 ns | 50.7 ns | tt, 10 pF | extracted buffer, schematic ladder |
 | Settling to 1 LSB of the range, code 255 to 0, 10, 20 and 30 pF, tt | at most 150 ns | 60.6 ns | tt, 30 pF | extracted buffer, schematic ladder |
-| Gain error of the end codes, tt | within 1 % | -0.139 % | tt | extracted buffer, schematic ladder |
+| Gain error of the end codes, tt, 2 Ohm references | within 1 % | -0.139 % | tt | extracted buffer, schematic ladder |
 | Mode change at code 255 (0.5 to 0.9 V), 10 and 30 pF, tt, to 1.5625 mV | at most 150 ns | 42.5 ns | tt, 10 pF | extracted buffer, schematic ladder |
 | Mode change back (0.9 to 0.5 V), 10 and 30 pF, tt, to 1.5625 mV | at most 150 ns | 66.3 ns | tt, 30 pF | extracted buffer, schematic ladder |
 | Move at code 0 beyond the sample's own offset, 10 samples, tt | within 2 LSB of RANGE = 0 | 0.044 LSB | tt | extracted buffer, schematic ladder |
