@@ -249,9 +249,10 @@ The typical phase margin is the lowest over the loads and codes at tt, at
 slower of the two loads at tt. The falling step into 30 pF undershoots
 because stage 2 still pulls V2 below the FVF's window before the catch on
 V2 holds it, and it still settles within 60 ns. The INL figures above are
-made with 2 Ohm on each reference. With 5 Ohm on each reference, as the port table
-allows, the INL exceeds them. With 50 Ohm on each reference the INL reaches
-2.55 LSB at ff_hot, which is why the port table asks for at most 5 Ohm.
+made with 2 Ohm on each reference. With 5 Ohm on each reference, as the
+port table allows, the INL exceeds them. With 50 Ohm on each reference the
+INL reaches 2.55 LSB at ff_hot, which is why the port table asks for at
+most 5 Ohm.
 
 Magic's capacitance extraction, which the sign-off uses, counts the metal3
 to metal4 capacitance over each MIM top plate on top of the MIM device
@@ -625,9 +626,10 @@ The rising edges agree within 2 %. The falling edges agree less well,
 because the transistors fall through a large-signal event that the model
 leaves out. With the fold above the tail the fold cascodes stay on during
 either edge. But stage 2 sits on the feedforward device's gate, and to sink
-the load's slewing current it pulls V2 below the FVF's window. The follower lets go, the catch on V2 holds it near 0.55 V,
-and the pull-up stays off until V2 comes back. On the fast corners the
-output then undershoots and rings, so the model is early. On tt and ss_cold
+the load's slewing current it pulls V2 below the FVF's window. The follower
+lets go, the catch on V2 holds it near 0.55 V, and the pull-up stays off
+until V2 comes back. On the fast corners the output then undershoots and
+rings, so the model is early. On tt and ss_cold
 the transistors reach the 1 LSB band before the model, whose tanh rounds the
 end of the slew. The model does not follow the load either, since its poles
 are fitted with 20 pF.
@@ -705,10 +707,8 @@ linear range is 167 mV at ss_hot, and 150 ns needs only f_u above 5.6 MHz
   gives gm/Id = 12.0 /V there, so the tail needs 63.6 uA. We take seven
   half units of the bias, 70 uA (66.9 uA at ss_hot).
 - SR = 4 pi f_u / (gm/Id) = 18.9 V/us at the target. With the drawn tail
-  it is 19.9 V/us at ss_hot and 22.7 V/us at tt, and a full-scale step of
-  the DAC slews at it on the rising edge only: the falling edge slews more
-  slowly. The fold carries more than the whole tail, so a slewing pair cuts
-  off no fold cascode on either edge.
+  it is 19.9 V/us at ss_hot and 22.7 V/us at tt. A rising full-scale step
+  of the DAC slews at it, and a falling one more slowly.
 
 Output transconductance
 ~~~~~~~~~~~~~~~~~~~~~~~
